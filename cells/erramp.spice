@@ -1,0 +1,38 @@
+.subckt erramp vrect inp inn out ibias vss
+
+* BIAS MIRROR
+XMPB ibias ibias vrect vrect sg13_hv_pmos w=2u l=2u ng=1
+
+* TAIL
+* 7 x 2 uA
+XMT tail ibias vrect vrect sg13_hv_pmos w=14u l=2u ng=7
+
+* INPUT PAIR
+* weak inversion for gm; own n-well on the tail for headroom
+XMIN diode inn tail tail sg13_hv_pmos w=100u l=1u ng=10
+XMIP out1 inp tail tail sg13_hv_pmos w=100u l=1u ng=10
+
+* MIRROR LOAD
+XMLD diode diode vss vss sg13_hv_nmos w=10u l=2u ng=2
+XMLO out1 diode vss vss sg13_hv_nmos w=10u l=2u ng=2
+
+* FIRST-STAGE CLAMP
+* off in regulation; keeps out1 within a threshold of the mirror node
+XMCU out1 out1 diode vss sg13_hv_nmos w=1u l=1u ng=1
+XMCD diode diode out1 vss sg13_hv_nmos w=1u l=1u ng=1
+
+* SECOND STAGE
+* 14 uA; gm2 over the pass gate sets the second pole
+XMS2 out out1 vss vss sg13_hv_nmos w=20u l=0.5u ng=4
+XML out ibias vrect vrect sg13_hv_pmos w=14u l=2u ng=7
+
+* MILLER COMPENSATION
+* zero near 100 kHz, proportional gain gm1 Rz about 8
+XRZ out zmid vss rppd w=0.5u l=85u b=0
+XCC zmid out1 cap_cmim w=155u l=155u
+
+* WIRE LOADS
+XCW1 out1 vss cparasitic c=5f
+XCW2 out vss cparasitic c=10f
+XCW3 tail vss cparasitic c=5f
+.ends erramp
