@@ -3,10 +3,7 @@
 * CONSTANT-GM CORE
 * 1 uA per branch, 4:1 NMOS pair
 XMN1 nbias nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
-XMN2a nsrc_drain nbias nsrc vss sg13_hv_nmos w=4u l=2u ng=1
-XMN2b nsrc_drain nbias nsrc vss sg13_hv_nmos w=4u l=2u ng=1
-XMN2c nsrc_drain nbias nsrc vss sg13_hv_nmos w=4u l=2u ng=1
-XMN2d nsrc_drain nbias nsrc vss sg13_hv_nmos w=4u l=2u ng=1
+XMN2 nsrc_drain nbias nsrc vss sg13_hv_nmos w=16u l=2u ng=4
 * sets 1 uA with the 4:1 pair
 XRS nsrc vss vss rppd w=0.5u l=125u b=0
 * long PMOS mirror, low Vsg for 1.6 V supply
@@ -25,12 +22,9 @@ XMOKN bias_ok sense vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * OUTPUT SINKS
 * 2 uA each
-XMLIMa ib_lim nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
-XMLIMb ib_lim nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
-XMERRa ib_err nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
-XMERRb ib_err nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
-XMPORa ib_por nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
-XMPORb ib_por nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
+XMLIM ib_lim nbias vss vss sg13_hv_nmos w=8u l=2u ng=2
+XMERR ib_err nbias vss vss sg13_hv_nmos w=8u l=2u ng=2
+XMPOR ib_por nbias vss vss sg13_hv_nmos w=8u l=2u ng=2
 
 * WIRE LOADS
 XCW1 nbias vss cparasitic c=10f

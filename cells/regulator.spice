@@ -12,28 +12,20 @@ XMBADN bias_bad bias_ok vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * SOFT START
 * 1 us time constant; discharged until the bias is good
-XRSS1 vref ss_mid vss rhigh w=0.5u l=180u b=0
-XRSS2 ss_mid vref_soft vss rhigh w=0.5u l=180u b=0
+XRSS vref vref_soft vss rhigh w=0.5u l=360u b=0
 XCSS vref_soft vss cap_cmim w=30u l=30u
 XMSSD vref_soft bias_bad vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * FEEDBACK DIVIDER
-* 2:1, about 2 uA; four 75 kOhm units a leg
-XRU1 vout up1 vss rppd w=0.5u l=144u b=0
-XRU2 up1 up2 vss rppd w=0.5u l=144u b=0
-XRU3 up2 up3 vss rppd w=0.5u l=144u b=0
-XRU4 up3 fb vss rppd w=0.5u l=144u b=0
-XRL1 fb lo1 vss rppd w=0.5u l=144u b=0
-XRL2 lo1 lo2 vss rppd w=0.5u l=144u b=0
-XRL3 lo2 lo3 vss rppd w=0.5u l=144u b=0
-XRL4 lo3 vss vss rppd w=0.5u l=144u b=0
+* 2:1, 300 kOhm a leg, 2 uA
+XRU vout fb vss rppd w=0.5u l=576u b=0
+XRL fb vss vss rppd w=0.5u l=576u b=0
 * Cff matches the erramp input and wiring on fb
 XCFF vout fb cap_cmim w=22u l=22u
 
 * BLEED
 * 15 uA keeps the pass device's gm up at no load
-XRB1 vout bleed1 vss rppd w=0.5u l=80u b=0
-XRB2 bleed1 vss vss rppd w=0.5u l=80u b=0
+XRB vout vss vss rppd w=0.5u l=160u b=0
 
 * WIRE LOADS
 XCW1 gate vss cparasitic c=20f

@@ -1,0 +1,26 @@
+load step and release on the settled rail
+.include benches/coil.inc
+.include cells/babrect.spice
+
+.param irelease=0.2m t_step=14u t_release=18u
+
+* SOURCES
+Xcoil coil_p coil_n coil_source amp={vdd}
+Vref vref_src 0 {vref}
+Rref vref_src vref 10k
+
+* FRONT END
+Xdut coil_p coil_n vref vrect vout rst_n 0 babrect
+Xreset_load rst_bar rst_n vout 0 sg13g2_inv_1
+
+* LOAD
+* 0.2 mA, up to 2 mA with 10 ns edges, then down to irelease; resistive below 0.6 V
+Vload_meter vout load 0
+Bload load 0 I={0.2m + 1.8m*min(1, max(0, (time-t_step)/10n)) - (2m-irelease)*min(1, max(0, (time-t_release)/10n))} * min(1, max(0, v(load))/0.6)
+
+.save v(xcoil.env) v(vout) v(vrect) v(rst_n) i(Vload_meter)
+.control
+tran 0.5n 22u 0 0.5n
+wrdata step.txt v(xcoil.env) v(vout) v(vrect) v(rst_n) i(Vload_meter)
+.endc
+.end

@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+"""Rail, reset and current figures from the frontend and step benches' wrdata records."""
+
+import math
+import os
+import sys
+
+CARRIER_HZ = 13.56e6
+RAIL_V = 1.20
+BAND = 0.02
+RESET_HIGH_V = 0.6          # half the rail
+TRIP_RISE_V = 1.13
+WINDOW_CYCLES = 40
+
+
+class FigureError(Exception):
+    pass
+
+
+# READING
+def read_record(path, names):
+    """Return {name: [values]} and 'time' from wrdata rows 't a t b ...'."""
+    if not os.path.isfile(path):
+        raise FigureError(f"{path}: no such file")
+    columns = {name: [] for name in ["time"] + names}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * len(names):
+                raise FigureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise FigureError(f"{path}:{number}: not a number row: {line.strip()!r}")
+            if not all(math.isfinite(value) for value in values):
+                raise FigureError(f"{path}:{number}: value not finite")
+            time = values[0]
+            if any(values[2 * index] != time for index in range(len(names))):
+                raise FigureError(f"{path}:{number}: columns on different time points")
+            if columns["time"] and time <= columns["time"][-1]:
+                raise FigureError(f"{path}:{number}: time does not rise")
+            columns["time"].append(time)
+            for index, name in enumerate(names):
+                columns[name].append(values[2 * index + 1])
+    if len(columns["time"]) < 100:
+        raise FigureError(f"{path}: {len(columns['time'])} rows, too few")
+    return columns
+
+
+# WAVEFORM HELPERS
+def mean_over(time, values, start, stop):
+    """Time-weighted mean of a piecewise-linear record between start and stop."""
+    total = 0.0
+    for index in range(len(time) - 1):
+        left, right = max(time[index], start), min(time[index + 1], stop)
+        if right <= left:
+            continue
+        value_left = interpolate(time, values, left, index)
+        value_right = interpolate(time, values, right, index)
+        total += 0.5 * (value_left + value_right) * (right - left)
+    return total / (stop - start)
+
+
+def interpolate(time, values, at, index):
+    span = time[index + 1] - time[index]
+    share = (at - time[index]) / span
+    return values[index] + share * (values[index + 1] - values[index])
+
+
+def crossings(time, values, level, rising):
+    """Interpolated times where values pass level in the given direction."""
+    found = []
+    for index in range(len(time) - 1):
+        before, after = values[index], values[index + 1]
+        if rising and before < level <= after or not rising and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(time[index] + share * (time[index + 1] - time[index]))
+    return found
+
+
+def extreme(time, values, start, stop, pick):
+    inside = [value for moment, value in zip(time, values) if start <= moment <= stop]
+    if not inside:
+        raise FigureError(f"no samples between {start:.3g} and {stop:.3g} s")
+    return pick(inside)
+
+
+def steady_window(time, stop=None):
+    stop = time[-1] if stop is None else stop
+    start = stop - WINDOW_CYCLES / CARRIER_HZ
+    if start < time[0]:
+        raise FigureError("record shorter than the steady-state window")
+    return start, stop
+
+
+def carrier_on(time, envelope):
+    rises = crossings(time, envelope, 1e-3, rising=True)
+    if not rises:
+        raise FigureError("the carrier never starts")
+    return rises[0]
+
+
+def cycle_wobble(time, values, start, stop):
+    """Peak-to-peak of the one-carrier-cycle mean over a window."""
+    period = 1 / CARRIER_HZ
+    means = []
+    left = start
+    while left + period <= stop + 1e-15:
+        means.append(mean_over(time, values, left, left + period))
+        left += period / 4
+    return max(means) - min(means)
+
+
+# FRONTEND
+def frontend(record):
+    time = record["time"]
+    vout, vrect, reset = record["vout"], record["vrect"], record["rst_n"]
+    start_on = carrier_on(time, record["env"])
+    gaps = crossings(time, record["env"], 0.5, rising=False)
+    window_stop = gaps[0] if gaps else time[-1]
+    start, stop = steady_window(time, window_stop if gaps else None)
+    figures = {}
+
+    # settled rail
+    figures["rail_v"] = mean_over(time, vout, start, stop)
+    deviation = max(abs(value - RAIL_V) for moment, value in zip(time, vout) if start <= moment <= stop)
+    figures["rail_dev_pct"] = 100 * deviation / RAIL_V
+    figures["vout_peak_v"] = extreme(time, vout, start_on, window_stop, max)
+    figures["vrect_max_v"] = extreme(time, vrect, start_on, time[-1], max)
+    figures["vrect_trough_v"] = extreme(time, vrect, start, stop, min)
+    figures["vrect_wobble_mv"] = 1e3 * cycle_wobble(time, vrect, start, stop)
+
+    # rail within 2% for good
+    low, high = RAIL_V * (1 - BAND), RAIL_V * (1 + BAND)
+    outside = [index for index, moment in enumerate(time)
+               if moment <= window_stop and not low <= vout[index] <= high]
+    if not outside or outside[-1] == len(time) - 1 or time[outside[-1] + 1] > window_stop:
+        raise FigureError("rail not inside the 2% band at the end of the record")
+    last = outside[-1]
+    level = high if vout[last] > high else low
+    settled = time[last] + (level - vout[last]) / (vout[last + 1] - vout[last]) * (time[last + 1] - time[last])
+    figures["t_rail_us"] = 1e6 * (settled - start_on)
+
+    # reset release
+    releases = [moment for moment in crossings(time, reset, RESET_HIGH_V, rising=True) if moment <= window_stop]
+    asserts = [moment for moment in crossings(time, reset, RESET_HIGH_V, rising=False) if moment <= window_stop]
+    if not releases or (asserts and asserts[-1] > releases[-1]):
+        raise FigureError("reset not released before the end of the record")
+    figures["t_release_us"] = 1e6 * (releases[-1] - start_on)
+    figures["release_margin_us"] = 1e6 * (releases[0] - settled)
+
+    # quiescent draw of the copy
+    current = mean_over(time, record["i_copy"], start, stop)
+    if current < 0:
+        raise FigureError(f"copy draws {current:.3g} A: negative, check the meter's sign")
+    figures["iq_ua"] = 1e6 * current
+
+    if gaps:
+        figures.update(carrier_gap(record, gaps[0]))
+    return figures
+
+
+def carrier_gap(record, gap_start):
+    """Reset during a carrier gap and its release afterwards."""
+    time, vout, reset = record["time"], record["vout"], record["rst_n"]
+    returns = [moment for moment in crossings(time, record["env"], 0.5, rising=True) if moment > gap_start]
+    if not returns:
+        raise FigureError("the carrier does not return after the gap")
+    gap_end = returns[0]
+    figures = {"gap_rst_max_v": extreme(time, reset, gap_start + 0.5e-6, gap_end, max)}
+    recovered = [moment for moment in crossings(time, vout, TRIP_RISE_V, rising=True) if moment > gap_start]
+    releases = [moment for moment in crossings(time, reset, RESET_HIGH_V, rising=True) if moment > gap_end]
+    if not recovered or not releases:
+        raise FigureError("rail or reset does not recover after the gap within the record")
+    figures["gap_release_delay_us"] = 1e6 * (releases[0] - recovered[0])
+    return figures
+
+
+# STEP
+def step(record):
+    time, vout, reset, load = record["time"], record["vout"], record["rst_n"], record["i_load"]
+    rises = crossings(time, load, 1.1e-3, rising=True)
+    falls = [moment for moment in crossings(time, load, 1.1e-3, rising=False) if rises and moment > rises[0]]
+    if not rises or not falls:
+        raise FigureError("load step or release not found in the record")
+    step_at, release_at = rises[0], falls[0]
+    start, stop = steady_window(time, step_at - 5e-9)
+    before = mean_over(time, vout, start, stop)
+    lowest = extreme(time, vout, step_at, release_at, min)
+    return {
+        "rail_before_step_v": before,
+        "undershoot_mv": 1e3 * (before - lowest),
+        "rst_min_v": extreme(time, reset, step_at, time[-1], min),
+        "release_peak_v": extreme(time, vout, release_at, time[-1], max),
+        "release_vrect_max_v": extreme(time, record["vrect"], release_at, time[-1], max),
+    }
+
+
+BENCHES = {
+    "frontend": (["env", "vout", "vrect", "rst_n", "i_copy", "i_load"], frontend),
+    "step": (["env", "vout", "vrect", "rst_n", "i_load"], step),
+}
+
+
+def main(arguments):
+    if len(arguments) != 2 or arguments[0] not in BENCHES:
+        print("usage: rail_figures.py frontend|step FILE (relative to $SIGNOFF_DIR when set)", file=sys.stderr)
+        return 2
+    names, measure = BENCHES[arguments[0]]
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    path = os.path.join(folder, arguments[1]) if folder and not os.path.isabs(arguments[1]) else arguments[1]
+    try:
+        figures = measure(read_record(path, names))
+    except FigureError as error:
+        print(f"rail_figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
