@@ -11,14 +11,21 @@ XMP1 nsrc_drain nsrc_drain vrect vrect sg13_hv_pmos w=8u l=2u ng=1
 XMP2 nbias nsrc_drain vrect vrect sg13_hv_pmos w=8u l=2u ng=1
 
 * START-UP
-* weak pull-up, about 0.3 uA at 3.3 V
+* weak pull-up, about 0.3 uA at 3.3 V; the kick capacitor lifts sense on a fast vrect ramp,
+* which the long pull-up's own channel capacitance would otherwise hold low
 XMSU sense vss vrect vrect sg13_hv_pmos w=0.3u l=100u ng=1
+XCKICK vrect sense cap_cmim w=8u l=8u
 XMSD sense nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
 XMST nsrc_drain sense nbias vss sg13_hv_nmos w=1u l=1u ng=1
 
 * BIAS GOOD
-XMOKP bias_ok sense vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1
-XMOKN bias_ok sense vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+* 1 uA copy of the core current into 1.6 MOhm, so the flag is low whenever the core is off
+XMOKM ok_sense nsrc_drain vrect vrect sg13_hv_pmos w=8u l=2u ng=1
+XROK ok_sense vss vss rhigh w=0.5u l=600u b=0
+XMOK1P ok_bar ok_sense vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1
+XMOK1N ok_bar ok_sense vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMOK2P bias_ok ok_bar vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1
+XMOK2N bias_ok ok_bar vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * OUTPUT SINKS
 * 2 uA each
@@ -30,4 +37,5 @@ XMPOR ib_por nbias vss vss sg13_hv_nmos w=8u l=2u ng=2
 XCW1 nbias vss cparasitic c=10f
 XCW2 nsrc_drain vss cparasitic c=5f
 XCW3 bias_ok vss cparasitic c=5f
+XCW4 ok_sense vss cparasitic c=5f
 .ends bias

@@ -4,17 +4,26 @@
 * gm near 10 mS at 2 mA; 0.35 V dropout at ss_cold
 XMPASS vout gate vrect vrect sg13_hv_pmos w=600u l=0.4u ng=60
 
+* READY DELAY
+* ready follows bias_ok up after about 0.3 us and down at once, so the soft-start
+* capacitor is empty before the amplifier takes the pass gate.
+XMNOTP not_ok bias_ok vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1
+XMNOTN not_ok bias_ok vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XRDLY bias_ok ready vss rhigh w=0.5u l=200u b=0
+XCDLY ready vss cap_cmim w=20u l=20u
+XMCLR ready not_ok vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMBADP bias_bad ready vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1
+XMBADN bias_bad ready vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+
 * GATE HOLD
-* pass gate at vrect until the bias is good
-XMHOLD gate bias_ok vrect vrect sg13_hv_pmos w=2u l=0.4u ng=1
-XMBADP bias_bad bias_ok vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1
-XMBADN bias_bad bias_ok vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+* pass gate at vrect until ready; strong enough to charge the Miller capacitor at the vrect slew
+XMHOLD gate ready vrect vrect sg13_hv_pmos w=20u l=0.4u ng=2
 
 * SOFT START
-* 1 us time constant; discharged until the bias is good
+* 1.3 us time constant; empty until ready
 XRSS vref vref_soft vss rhigh w=0.5u l=360u b=0
 XCSS vref_soft vss cap_cmim w=30u l=30u
-XMSSD vref_soft bias_bad vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMSSD vref_soft bias_bad vss vss sg13_hv_nmos w=2u l=0.5u ng=1
 
 * FEEDBACK DIVIDER
 * 2:1, 300 kOhm a leg, 2 uA
