@@ -12,8 +12,8 @@ Rref_h vref_src vref_h 10k
 
 * LOW END
 Xbias_l vrect_l ib_lim_l ib_err_l ib_por_l ok_l 0 bias
-Xerr_l vrect_l inp_l soft_l gate_l ib_err_l 0 erramp
-Xreg_l vrect_l vref_l vout_l gate_l fb_l soft_l ok_l 0 regulator
+Xerr_l vrect_l inp_l soft_l gate_l pull_l ib_err_l 0 erramp
+Xreg_l vrect_l vref_l vout_l gate_l fb_l soft_l pull_l ok_l 0 regulator
 Xpor_l vrect_l vout_l vref_l ib_por_l rst_l 0 por
 Xcap_l vout_l 0 output_cap
 Xinv_l inv_l rst_l vout_l 0 sg13g2_inv_1
@@ -24,8 +24,8 @@ Iinj_l 0 fb_l dc 0 ac 0
 
 * HIGH END
 Xbias_h vrect_h ib_lim_h ib_err_h ib_por_h ok_h 0 bias
-Xerr_h vrect_h inp_h soft_h gate_h ib_err_h 0 erramp
-Xreg_h vrect_h vref_h vout_h gate_h fb_h soft_h ok_h 0 regulator
+Xerr_h vrect_h inp_h soft_h gate_h pull_h ib_err_h 0 erramp
+Xreg_h vrect_h vref_h vout_h gate_h fb_h soft_h pull_h ok_h 0 regulator
 Xpor_h vrect_h vout_h vref_h ib_por_h rst_h 0 por
 Xcap_h vout_h 0 output_cap
 Xinv_h inv_h rst_h vout_h 0 sg13g2_inv_1

@@ -1,4 +1,4 @@
-.subckt erramp vrect inp inn out ibias vss
+.subckt erramp vrect inp inn out pull ibias vss
 
 * BIAS MIRROR
 XMPB ibias ibias vrect vrect sg13_hv_pmos w=2u l=2u ng=1
@@ -26,6 +26,15 @@ XMCD diode diode out1 vss sg13_hv_nmos w=1u l=1u ng=1
 XMS2 out out1 vss vss sg13_hv_nmos w=20u l=0.5u ng=4
 XML out ibias vrect vrect sg13_hv_pmos w=14u l=2u ng=7
 
+* OVERSHOOT COMPARATOR
+* pull rises once inp is about 25 mV above inn (2:1 pair in weak inversion); it drives the
+* regulator's rail pull-down, which the linear loop alone is too slow to replace on a load release
+XMKT ctail ibias vrect vrect sg13_hv_pmos w=2u l=2u ng=1
+XMKB cmp_diode inp ctail ctail sg13_hv_pmos w=20u l=1u ng=2
+XMKA pull inn ctail ctail sg13_hv_pmos w=10u l=1u ng=1
+XMKD cmp_diode cmp_diode vss vss sg13_hv_nmos w=2u l=2u ng=1
+XMKO pull cmp_diode vss vss sg13_hv_nmos w=2u l=2u ng=1
+
 * MILLER COMPENSATION
 * zero near 100 kHz, proportional gain gm1 Rz about 8
 XRZ out zmid vss rppd w=0.5u l=85u b=0
@@ -35,4 +44,5 @@ XCC zmid out1 cap_cmim w=155u l=155u
 XCW1 out1 vss cparasitic c=5f
 XCW2 out vss cparasitic c=10f
 XCW3 tail vss cparasitic c=5f
+XCW4 pull vss cparasitic c=5f
 .ends erramp

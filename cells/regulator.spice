@@ -1,4 +1,4 @@
-.subckt regulator vrect vref vout gate fb vref_soft bias_ok vss
+.subckt regulator vrect vref vout gate fb vref_soft pull bias_ok vss
 
 * PASS DEVICE
 * gm near 10 mS at 2 mA; 0.35 V dropout at ss_cold
@@ -31,6 +31,10 @@ XRU vout fb vss rppd w=0.5u l=576u b=0
 XRL fb vss vss rppd w=0.5u l=576u b=0
 * Cff matches the erramp input and wiring on fb
 XCFF vout fb cap_cmim w=22u l=22u
+
+* RAIL PULL-DOWN
+* about 2 mA with pull at 1.3 V
+XMPULL vout pull vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 
 * BLEED
 * 15 uA keeps the pass device's gm up at no load

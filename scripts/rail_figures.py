@@ -172,8 +172,12 @@ def carrier_gap(record, gap_start):
     figures = {"gap_rst_max_v": extreme(time, reset, gap_start + 0.5e-6, gap_end, max)}
     recovered = [moment for moment in crossings(time, vout, TRIP_RISE_V, rising=True) if moment > gap_start]
     releases = [moment for moment in crossings(time, reset, RESET_HIGH_V, rising=True) if moment > gap_end]
+
+    # A reset that never fell has no release to time, so the delay figure is left out and its row fails.
     if not recovered or not releases:
-        raise FigureError("rail or reset does not recover after the gap within the record")
+        print("rail_figures: no rail recovery or no reset release after the gap; gap_release_delay_us not given",
+              file=sys.stderr)
+        return figures
     figures["gap_release_delay_us"] = 1e6 * (releases[0] - recovered[0])
     return figures
 

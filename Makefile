@@ -1,0 +1,36 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cells frontend test unit signoff bridge-sweep clean
+
+all: cells
+
+# GENERATED NETLISTS
+# The committed capacitor arrays must equal what their generator writes.
+cells: build/capacitor_arrays.spice
+	cmp build/capacitor_arrays.spice cells/capacitor_arrays.spice
+
+build/capacitor_arrays.spice: scripts/capacitor_arrays.py
+	mkdir -p build
+	$(PYTHON) scripts/capacitor_arrays.py $@
+
+# MAIN JOB
+frontend: cells
+	$(SIGNOFF) sim signoff/babrect.toml frontend --corner tt --samples 0 --at vdd=3.0 --at iload=1m
+
+# TESTS
+test: unit signoff
+
+unit: cells
+	$(PYTHON) -m unittest discover -s tests -v
+
+signoff: cells
+	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+# RECORDED SWEEPS
+bridge-sweep:
+	$(PYTHON) scripts/bridge_sweep.py --table build/bridge_sweep.rst
+
+clean:
+	rm -rf build

@@ -1,0 +1,415 @@
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "scripts", "rail_figures.py")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import rail_figures  # noqa: E402
+
+FRONTEND = rail_figures.BENCHES["frontend"][0]
+STEP = rail_figures.BENCHES["step"][0]
+US = 1e-6
+TIME_STEP = 5e-9
+RIPPLE_PERIOD = 40e-9       # eight time steps, so every ripple vertex is a sample
+PERIOD = 1 / rail_figures.CARRIER_HZ
+
+# KNOWN ANSWERS
+# The carrier ramps up over one time step from 0.5 us, so the 1 mV crossing lies 5 ps later.
+CARRIER_ON_US = 0.5 + 0.005 * 1e-3
+RAIL_SETTLED_US = 4.2           # overshoot 1.26 V at 3 us falling to 1.20 V at 5 us passes 1.224 V here
+RAIL_FIRST_ENTRY_US = 0.5 + 2.5 * 1.176 / 1.26
+RELEASE_US = 6.05
+GAP_START_US = 10.0025
+GAP_RECOVERY_US = 11.0 + 0.13 / 0.30
+GAP_RELEASE_US = 12.0 + 0.1 * (0.6 - 0.08) / (1.2 - 0.08)
+
+
+# WAVEFORMS
+def line(*vertices):
+    def value(time):
+        moment = time / US
+        if moment <= vertices[0][0]:
+            return vertices[0][1]
+        for (left, low), (right, high) in zip(vertices, vertices[1:]):
+            if moment <= right:
+                return low + (high - low) * (moment - left) / (right - left)
+        return vertices[-1][1]
+    return value
+
+
+def constant(level):
+    return lambda time: level
+
+
+def triangle(low, high, *spans):
+    def value(time):
+        if not any(start * US <= time <= stop * US for start, stop in spans):
+            return 0.0
+        phase = (time / RIPPLE_PERIOD) % 1
+        return low + (high - low) * abs(2 * phase - 1)
+    return value
+
+
+def total(*parts):
+    return lambda time: sum(part(time) for part in parts)
+
+
+def frontend_signals(**changes):
+    signals = {
+        "env": line((0.5, 0), (0.505, 1)),
+        "vout": total(line((0.5, 0), (3.0, 1.26), (5.0, 1.20)), triangle(-0.006, 0.006, (5, 25))),
+        "vrect": total(line((0.5, 0), (2.5, 2.10), (5.0, 1.60)), triangle(-0.05, 0.05, (5, 25))),
+        "rst_n": line((6.0, 0), (6.1, 1.2)),
+        "i_copy": constant(2.5e-6),
+        "i_load": constant(0.2e-3),
+    }
+    signals.update(changes)
+    return signals
+
+
+def gap_signals(**changes):
+    signals = {
+        "env": line((0.5, 0), (0.505, 1), (10.0, 1), (10.005, 0), (11.0, 0), (11.005, 1)),
+        "vout": total(line((0.5, 0), (3.0, 1.26), (5.0, 1.20), (10.0, 1.20), (11.0, 1.00), (12.0, 1.30),
+                           (13.0, 1.20)),
+                      triangle(-0.006, 0.006, (5, 10), (13, 25))),
+        "vrect": line((0.5, 0), (2.5, 2.10), (5.0, 1.60), (10.0, 1.60), (11.0, 0.9), (12.0, 2.30),
+                      (13.0, 1.60)),
+        "rst_n": line((6.0, 0), (6.1, 1.2), (10.2, 1.2), (10.3, 0.08), (12.0, 0.08), (12.1, 1.2)),
+    }
+    signals.update(changes)
+    return frontend_signals(**signals)
+
+
+def step_signals(settled=1.20, **changes):
+    signals = {
+        "env": line((0.2, 0), (0.205, 1)),
+        "vout": total(line((0.2, 0), (0.6, 1.35), (0.8, settled), (4.0, settled), (4.2, 1.08), (5.0, 1.20),
+                           (6.0, 1.20), (6.2, 1.29), (7.0, 1.20)),
+                      triangle(-0.006, 0.006, (0.8, 4.0), (5.0, 6.0), (7.0, 8.0))),
+        "vrect": line((0.2, 0), (0.6, 2.6), (1.0, 1.6), (6.0, 1.6), (6.3, 2.4), (7.0, 1.6)),
+        "rst_n": line((1.0, 0), (1.1, 1.2), (4.1, 1.2), (4.2, 0.9), (4.4, 1.2)),
+        "i_load": line((4.0, 0.2e-3), (4.01, 2e-3), (6.0, 2e-3), (6.01, 0.2e-3)),
+    }
+    signals.update(changes)
+    return signals
+
+
+def sample(signals, stop_us):
+    time = [index * TIME_STEP for index in range(round(stop_us * US / TIME_STEP) + 1)]
+    record = {"time": time}
+    for name, waveform in signals.items():
+        record[name] = [waveform(moment) for moment in time]
+    return record
+
+
+def write(record, names, path):
+    with open(path, "w") as handle:
+        for index, moment in enumerate(record["time"]):
+            handle.write("".join(f" {moment:.9e} {record[name][index]:.9e}" for name in names) + "\n")
+
+
+def run(*arguments, environment=None):
+    return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True, cwd=ROOT,
+                          env=environment or os.environ)
+
+
+def printed(result):
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+# FRONTEND
+class Frontend(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.record = sample(frontend_signals(), 25)
+        cls.figures = rail_figures.frontend(cls.record)
+
+    def test_rail_level_and_ripple(self):
+        self.assertAlmostEqual(self.figures["rail_v"], 1.200, delta=1e-4)
+        self.assertAlmostEqual(self.figures["rail_dev_pct"], 0.5, delta=0.005)
+
+    def test_peaks_and_trough(self):
+        self.assertAlmostEqual(self.figures["vout_peak_v"], 1.26, delta=1e-6)
+        self.assertAlmostEqual(self.figures["vrect_max_v"], 2.10, delta=1e-6)
+        self.assertAlmostEqual(self.figures["vrect_trough_v"], 1.55, delta=1e-6)
+
+    def test_rail_time_is_last_exit_from_band(self):
+        self.assertAlmostEqual(self.figures["t_rail_us"], RAIL_SETTLED_US - CARRIER_ON_US, delta=1e-3)
+        self.assertGreater(RAIL_SETTLED_US - RAIL_FIRST_ENTRY_US, 1.0)
+
+    def test_release_time_and_margin(self):
+        self.assertAlmostEqual(self.figures["t_release_us"], RELEASE_US - CARRIER_ON_US, delta=1e-3)
+        self.assertAlmostEqual(self.figures["release_margin_us"], RELEASE_US - RAIL_SETTLED_US, delta=1e-3)
+
+    def test_copy_current(self):
+        self.assertAlmostEqual(self.figures["iq_ua"], 2.5, delta=1e-3)
+
+    def test_no_gap_figures_without_gap(self):
+        self.assertNotIn("gap_rst_max_v", self.figures)
+        self.assertNotIn("gap_release_delay_us", self.figures)
+
+    def test_carrier_start_shifts_times(self):
+        later = frontend_signals(env=line((1.5, 0), (1.505, 1)))
+        figures = rail_figures.frontend(sample(later, 25))
+        self.assertAlmostEqual(figures["t_rail_us"], RAIL_SETTLED_US - CARRIER_ON_US - 1.0, delta=1e-3)
+        self.assertAlmostEqual(figures["t_release_us"], RELEASE_US - CARRIER_ON_US - 1.0, delta=1e-3)
+
+    def test_rail_deviation_takes_larger_side(self):
+        for low, high in ((-0.005, 0.009), (-0.009, 0.005)):
+            with self.subTest(low=low, high=high):
+                signals = frontend_signals(
+                    vout=total(line((0.5, 0), (3.0, 1.26), (5.0, 1.20)), triangle(low, high, (5, 25))))
+                figures = rail_figures.frontend(sample(signals, 25))
+                self.assertAlmostEqual(figures["rail_dev_pct"], 100 * 0.009 / 1.2, delta=0.005)
+                self.assertAlmostEqual(figures["rail_v"], 1.2 + (low + high) / 2, delta=1e-4)
+
+    def test_settling_from_below(self):
+        signals = frontend_signals(
+            vout=total(line((0.5, 0), (2.5, 1.10), (4.5, 1.20)), triangle(-0.006, 0.006, (5, 25))))
+        figures = rail_figures.frontend(sample(signals, 25))
+        settled = 2.5 + 2.0 * (1.176 - 1.10) / 0.10
+        self.assertAlmostEqual(figures["t_rail_us"], settled - CARRIER_ON_US, delta=1e-3)
+
+
+class Wobble(unittest.TestCase):
+    def test_ripple_at_twice_carrier_averages_out(self):
+        # a sine, because a triangle with its corners between samples leaves about 2 mV of residue
+        def ripple(time):
+            return 0.05 * math.sin(4 * math.pi * time / PERIOD) if time > 5 * US else 0.0
+
+        signals = frontend_signals(vrect=total(line((0.5, 0), (2.5, 2.10), (5.0, 1.60)), ripple))
+        figures = rail_figures.frontend(sample(signals, 25))
+        self.assertLess(figures["vrect_wobble_mv"], 0.5)
+
+    def test_slow_ramp(self):
+        # one-cycle means step by a quarter cycle across the 40-cycle window, so they span 39 cycles
+        slope = 0.02 / US
+        signals = frontend_signals(vrect=line((0.5, 0), (2.5, 1.6), (5.0, 1.6), (25.0, 1.6 + slope * 20 * US)))
+        figures = rail_figures.frontend(sample(signals, 25))
+        self.assertAlmostEqual(figures["vrect_wobble_mv"] / (1e3 * slope * 39 * PERIOD), 1, delta=0.01)
+
+
+class Release(unittest.TestCase):
+    def test_early_release_gives_negative_margin(self):
+        signals = frontend_signals(rst_n=line((2.0, 0), (2.1, 1.2), (3.0, 1.2), (3.1, 0), (6.0, 0), (6.1, 1.2)))
+        figures = rail_figures.frontend(sample(signals, 25))
+        self.assertAlmostEqual(figures["release_margin_us"], 2.05 - RAIL_SETTLED_US, delta=1e-3)
+        self.assertAlmostEqual(figures["t_release_us"], RELEASE_US - CARRIER_ON_US, delta=1e-3)
+
+    def test_assert_before_release_keeps_positive_margin(self):
+        signals = frontend_signals(rst_n=line((0.0, 1.2), (1.0, 1.2), (1.1, 0), (6.0, 0), (6.1, 1.2)))
+        figures = rail_figures.frontend(sample(signals, 25))
+        self.assertAlmostEqual(figures["release_margin_us"], RELEASE_US - RAIL_SETTLED_US, delta=1e-3)
+
+    def test_assert_after_last_release_fails(self):
+        signals = frontend_signals(rst_n=line((2.0, 0), (2.1, 1.2), (3.0, 1.2), (3.1, 0)))
+        with self.assertRaisesRegex(rail_figures.FigureError, "reset"):
+            rail_figures.frontend(sample(signals, 25))
+
+    def test_reset_never_released_fails(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "reset"):
+            rail_figures.frontend(sample(frontend_signals(rst_n=constant(0.0)), 25))
+
+    def test_negative_copy_current_fails(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "negative"):
+            rail_figures.frontend(sample(frontend_signals(i_copy=constant(-2.5e-6)), 25))
+
+
+# CARRIER GAP
+class CarrierGap(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.figures = rail_figures.frontend(sample(gap_signals(), 25))
+
+    def test_reset_held_low_in_gap(self):
+        self.assertAlmostEqual(self.figures["gap_rst_max_v"], 0.08, delta=1e-6)
+
+    def test_release_delay_after_recovery(self):
+        self.assertAlmostEqual(self.figures["gap_release_delay_us"], GAP_RELEASE_US - GAP_RECOVERY_US, delta=1e-3)
+
+    def test_steady_figures_end_at_gap(self):
+        self.assertAlmostEqual(self.figures["rail_v"], 1.200, delta=1e-4)
+        self.assertAlmostEqual(self.figures["vout_peak_v"], 1.26, delta=1e-6)
+        self.assertAlmostEqual(self.figures["vrect_max_v"], 2.30, delta=1e-6)
+        self.assertAlmostEqual(self.figures["t_rail_us"], RAIL_SETTLED_US - CARRIER_ON_US, delta=1e-3)
+        self.assertAlmostEqual(self.figures["t_release_us"], RELEASE_US - CARRIER_ON_US, delta=1e-3)
+
+    def test_release_ahead_of_recovery_is_negative(self):
+        signals = gap_signals(rst_n=line((6.0, 0), (6.1, 1.2), (10.2, 1.2), (10.3, 0.08), (11.1, 0.08), (11.2, 1.2)))
+        figures = rail_figures.frontend(sample(signals, 25))
+        release = 11.1 + 0.1 * (0.6 - 0.08) / (1.2 - 0.08)
+        self.assertAlmostEqual(figures["gap_release_delay_us"], release - GAP_RECOVERY_US, delta=1e-3)
+
+    def test_reset_high_through_gap(self):
+        vout = gap_signals()["vout"]
+        follower = line((6.0, 0), (6.1, 1))
+        signals = gap_signals(rst_n=lambda time: follower(time) * vout(time))
+        figures = rail_figures.frontend(sample(signals, 25))
+        self.assertAlmostEqual(figures["gap_rst_max_v"], vout((GAP_START_US + 0.5) * US), delta=0.005)
+        self.assertNotIn("gap_release_delay_us", figures)
+
+    def test_carrier_not_returning_fails(self):
+        signals = gap_signals(env=line((0.5, 0), (0.505, 1), (10.0, 1), (10.005, 0)))
+        with self.assertRaisesRegex(rail_figures.FigureError, "does not return"):
+            rail_figures.frontend(sample(signals, 25))
+
+
+# STEP
+class Step(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.figures = rail_figures.step(sample(step_signals(), 8))
+
+    def test_undershoot(self):
+        self.assertAlmostEqual(self.figures["rail_before_step_v"], 1.200, delta=1e-4)
+        self.assertAlmostEqual(self.figures["undershoot_mv"], 120, delta=1.2)
+
+    def test_undershoot_from_own_level(self):
+        figures = rail_figures.step(sample(step_signals(settled=1.19), 8))
+        self.assertAlmostEqual(figures["undershoot_mv"], 110, delta=1.1)
+
+    def test_reset_minimum_after_step(self):
+        self.assertAlmostEqual(self.figures["rst_min_v"], 0.9, delta=1e-6)
+
+    def test_release_peaks(self):
+        self.assertAlmostEqual(self.figures["release_peak_v"], 1.29, delta=1e-6)
+        self.assertAlmostEqual(self.figures["release_vrect_max_v"], 2.4, delta=1e-6)
+
+    def test_no_step_fails(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "load step"):
+            rail_figures.step(sample(step_signals(i_load=constant(0.2e-3)), 8))
+
+    def test_step_without_release_fails(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "load step"):
+            rail_figures.step(sample(step_signals(i_load=line((4.0, 0.2e-3), (4.01, 2e-3))), 8))
+
+
+# BAD RECORDS
+class BadRecord(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.rows = [[index * 1e-9] + [(column + 1) * 0.1 + index * 1e-3 for column in range(len(FRONTEND))]
+                     for index in range(150)]
+
+    def path(self, rows):
+        path = os.path.join(self.folder.name, "frontend.txt")
+        with open(path, "w") as handle:
+            for row in rows:
+                if isinstance(row, str):
+                    handle.write(row + "\n")
+                else:
+                    handle.write("".join(f" {row[0]:.9e} {value:.9e}" for value in row[1:]) + "\n")
+        return path
+
+    def assertFails(self, rows, words):
+        with self.assertRaisesRegex(rail_figures.FigureError, words):
+            rail_figures.read_record(self.path(rows), FRONTEND)
+
+    def test_clean_record_reads_columns_in_order(self):
+        record = rail_figures.read_record(self.path(self.rows), FRONTEND)
+        self.assertEqual(len(record["time"]), 150)
+        self.assertAlmostEqual(record["time"][20], 20e-9, delta=1e-15)
+        for column, name in enumerate(FRONTEND):
+            self.assertAlmostEqual(record[name][20], (column + 1) * 0.1 + 0.02, delta=1e-9)
+
+    def test_missing_file(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "no such file"):
+            rail_figures.read_record(os.path.join(self.folder.name, "absent.txt"), FRONTEND)
+
+    def test_garbled_line(self):
+        rows = list(self.rows)
+        rows[60] = " 6.0e-08 1.2 6.0e-08 1.2O" + " 6.0e-08 0.0" * (len(FRONTEND) - 2)
+        self.assertFails(rows, "not a number")
+
+    def test_not_finite(self):
+        rows = list(self.rows)
+        rows[60] = " 6.0e-08 nan" + " 6.0e-08 0.0" * (len(FRONTEND) - 1)
+        self.assertFails(rows, "not finite")
+
+    def test_wrong_column_count(self):
+        rows = list(self.rows)
+        rows[60] = rows[60][:-1]
+        self.assertFails(rows, "fields")
+
+    def test_step_columns_in_frontend_record(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "fields"):
+            rail_figures.read_record(self.path(self.rows), STEP)
+
+    def test_columns_on_different_times(self):
+        rows = list(self.rows)
+        rows[60] = " 6.0e-08 0.0 6.1e-08 0.0" + " 6.0e-08 0.0" * (len(FRONTEND) - 2)
+        self.assertFails(rows, "different time")
+
+    def test_time_not_rising(self):
+        for time in (59e-9, 58e-9):
+            with self.subTest(time=time):
+                rows = list(self.rows)
+                rows[60] = [time] + rows[60][1:]
+                self.assertFails(rows, "does not rise")
+
+    def test_too_few_rows(self):
+        self.assertFails(self.rows[:99], "too few")
+        self.assertEqual(len(rail_figures.read_record(self.path(self.rows[:100]), FRONTEND)["time"]), 100)
+
+    def test_record_shorter_than_window(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "shorter"):
+            rail_figures.frontend(sample(frontend_signals(), 2.5))
+
+    def test_rail_outside_band_at_end(self):
+        signals = frontend_signals(vout=line((0.5, 0), (3.0, 1.15)))
+        with self.assertRaisesRegex(rail_figures.FigureError, "band"):
+            rail_figures.frontend(sample(signals, 25))
+
+    def test_rail_leaving_band_at_end(self):
+        signals = frontend_signals(vout=line((0.5, 0), (3.0, 1.20), (24.0, 1.20), (25.0, 1.25)))
+        with self.assertRaisesRegex(rail_figures.FigureError, "band"):
+            rail_figures.frontend(sample(signals, 25))
+
+    def test_no_carrier(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "carrier"):
+            rail_figures.frontend(sample(frontend_signals(env=constant(0.0)), 25))
+
+
+# COMMAND LINE
+class Command(unittest.TestCase):
+    def test_frontend_record(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "frontend.txt")
+            write(sample(frontend_signals(), 25), FRONTEND, path)
+            result = run("frontend", path)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = printed(result)
+        self.assertAlmostEqual(figures["rail_v"], 1.200, delta=1e-4)
+        self.assertAlmostEqual(figures["t_rail_us"], RAIL_SETTLED_US - CARRIER_ON_US, delta=1e-3)
+        self.assertAlmostEqual(figures["iq_ua"], 2.5, delta=1e-3)
+
+    def test_step_record_under_signoff_dir(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(sample(step_signals(), 8), STEP, os.path.join(folder, "step.txt"))
+            result = run("step", "step.txt", environment=dict(os.environ, SIGNOFF_DIR=folder))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(printed(result)["undershoot_mv"], 120, delta=1.2)
+
+    def test_missing_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+            result = run("frontend", os.path.join(folder, "absent.txt"), environment=environment)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("=", result.stdout)
+        self.assertIn("no such file", result.stderr)
+
+    def test_unknown_bench(self):
+        result = run("rectifier", "frontend.txt")
+        self.assertEqual(result.returncode, 2)
+        self.assertEqual(result.stdout, "")
+
+
+if __name__ == "__main__":
+    unittest.main()
