@@ -1,66 +1,53 @@
 regulator loop gain at both ends of the rectified range
 .include cells/capacitor_arrays.spice
 
-* BOTH ENDS OF VRECT
-.param vrect_low=1.70 vrect_high=3.3
-
-Vlow vrect_l 0 {vrect_low}
-Vhigh vrect_h 0 {vrect_high}
+* SOURCES
+Vsupply vrect 0 1.70
 Vref vref_src 0 {vref}
-Rref_l vref_src vref_l 10k
-Rref_h vref_src vref_h 10k
+Rref vref_src vref 10k
 
-* LOW END
-Xbias_l vrect_l ib_lim_l ib_err_l ib_por_l ok_l 0 bias
-Xerr_l vrect_l inp_l soft_l gate_l pull_l ib_err_l 0 erramp
-Xreg_l vrect_l vref_l vout_l gate_l fb_l soft_l pull_l ok_l 0 regulator
-Xpor_l vrect_l vout_l vref_l ib_por_l rst_l 0 por
-Xcap_l vout_l 0 output_cap
-Xinv_l inv_l rst_l vout_l 0 sg13g2_inv_1
-XDlim_l ib_lim_l ib_lim_l vrect_l vrect_l sg13_hv_pmos w=4u l=2u ng=1
-Iload_l vout_l 0 {iload}
-Vinj_l inp_l fb_l dc 0 ac 0
-Iinj_l 0 fb_l dc 0 ac 0
+* REGULATOR AND ITS NEIGHBOURS
+Xbias vrect ib_lim ib_err ib_por bias_ok 0 bias
+Xerramp vrect inp vref_soft gate pull ib_err 0 erramp
+Xregulator vrect vref vout gate fb vref_soft pull bias_ok 0 regulator
+Xpor vrect vout vref ib_por rst_n 0 por
+Xoutput_cap vout 0 output_cap
+Xreset_load rst_bar rst_n vout 0 sg13g2_inv_1
+XDlimiter ib_lim ib_lim vrect vrect sg13_hv_pmos w=4u l=2u ng=1
+* constant current above 0.6 V, resistive below, as in the front-end benches
+Bload vout 0 I={iload}*min(1, max(0, v(vout))/0.6)
 
-* HIGH END
-Xbias_h vrect_h ib_lim_h ib_err_h ib_por_h ok_h 0 bias
-Xerr_h vrect_h inp_h soft_h gate_h pull_h ib_err_h 0 erramp
-Xreg_h vrect_h vref_h vout_h gate_h fb_h soft_h pull_h ok_h 0 regulator
-Xpor_h vrect_h vout_h vref_h ib_por_h rst_h 0 por
-Xcap_h vout_h 0 output_cap
-Xinv_h inv_h rst_h vout_h 0 sg13g2_inv_1
-XDlim_h ib_lim_h ib_lim_h vrect_h vrect_h sg13_hv_pmos w=4u l=2u ng=1
-Iload_h vout_h 0 {iload}
-Vinj_h inp_h fb_h dc 0 ac 0
-Iinj_h 0 fb_h dc 0 ac 0
+* LOOP BREAK AT FB
+Vinject inp fb dc 0 ac 0
+Iinject 0 fb dc 0 ac 0
 
 .control
-op
-echo "vout_low_v = $&v(vout_l)"
-echo "vout_high_v = $&v(vout_h)"
+foreach level 1.70 3.3
+  alter Vsupply dc = $level
+  set end = high
+  if $level < 2
+    set end = low
+  end
+  op
+  let vout_at_level = v(vout)
+  echo "vout_v = $&vout_at_level"
 
-* voltage injection
-alter Vinj_l ac = 1
-alter Vinj_h ac = 1
-ac dec 40 10 1G
-let tv_l = -v(fb_l)/v(inp_l)
-let tv_h = -v(fb_h)/v(inp_h)
+  * voltage injection
+  alter Vinject ac = 1
+  alter Iinject ac = 0
+  ac dec 40 10 1G
+  let voltage_gain = -v(fb)/v(inp)
+  set voltage_plot = $curplot
 
-* current injection
-alter Vinj_l ac = 0
-alter Vinj_h ac = 0
-alter Iinj_l ac = 1
-alter Iinj_h ac = 1
-ac dec 40 10 1G
-let ix_l = -i(Vinj_l)
-let ix_h = -i(Vinj_h)
-let ti_l = (1 - ix_l)/ix_l
-let ti_h = (1 - ix_h)/ix_h
-let tvl = ac1.tv_l
-let tvh = ac1.tv_h
-let t_low = (tvl*ti_l - 1)/(tvl + ti_l + 2)
-let t_high = (tvh*ti_h - 1)/(tvh + ti_h + 2)
-wrdata loop_low.txt real(t_low) imag(t_low)
-wrdata loop_high.txt real(t_high) imag(t_high)
+  * current injection
+  alter Vinject ac = 0
+  alter Iinject ac = 1
+  ac dec 40 10 1G
+  let current_forward = -i(Vinject)
+  let current_gain = (1 - current_forward)/current_forward
+  let tv = {$voltage_plot}.voltage_gain
+  let loop_gain = (tv*current_gain - 1)/(tv + current_gain + 2)
+  wrdata loop_{$end}.txt real(loop_gain) imag(loop_gain)
+end
 .endc
 .end

@@ -1,40 +1,61 @@
 limiter loop gain while clamping
 
-* RECTIFIER THEVENIN EQUIVALENT
-* 4.0 V is fixed on purpose. The envelope inductance is (pi^2/4) times the 1.0 uH coil.
-Vsrc src 0 4.0
-Rth src mid 36
-Lth mid vrect 2.47u
-XCres vrect 0 cap_cmim w=577u l=577u
+* THEVENIN EQUIVALENTS OF THE RECTIFIER
+* Two copies of the clamp are solved at once. The measured case is the bridge's own 3.3 V
+* behind 40 Ohm, the conservative case is 4.0 V behind 36 Ohm. The envelope inductance is
+* (pi^2/4) times the 1.0 uH coil in both.
+Vmeasured measured_src 0 3.3
+Rmeasured measured_src measured_mid 40
+Lmeasured measured_mid measured 2.47u
+XCmeasured measured 0 cap_cmim w=577u l=577u
 
-* LOOP BREAK
-* The limiter is a one-port on vrect, so the break sits in its supply wire. A series source
+Vstrong strong_src 0 4.0
+Rstrong strong_src strong_mid 36
+Lstrong strong_mid strong 2.47u
+XCstrong strong 0 cap_cmim w=577u l=577u
+
+* LOOP BREAKS
+* The limiter is a one-port on vrect, so each break sits in its supply wire. A series source
 * gives exactly Z(source) times Y(limiter), whose zeros are the closed-loop poles.
-Vbreak vlim vrect dc 0 ac 1
+Vbreak_measured measured_lim measured dc 0 ac 1
+Vbreak_strong strong_lim strong dc 0 ac 1
 
-* DEVICES
-XLIM vlim vref ibias 0 limiter
-XBIAS vlim ibias ib_err ib_por bias_ok 0 bias
+* LIMITERS AND BIAS
+XLIM_measured measured_lim vref_measured ib_lim_measured 0 limiter
+XBIAS_measured measured_lim ib_lim_measured ib_err_measured ib_por_measured ok_measured 0 bias
+XMERR_measured ib_err_measured ib_err_measured measured_lim measured_lim sg13_hv_pmos w=2u l=2u ng=1
+XMPOR_measured ib_por_measured ib_por_measured measured_lim measured_lim sg13_hv_pmos w=2u l=2u ng=1
+XCOK_measured ok_measured 0 cparasitic c=5f
 
-* NEXT STAGES OF THE BIAS
-XMERR ib_err ib_err vlim vlim sg13_hv_pmos w=2u l=2u ng=1
-XMPOR ib_por ib_por vlim vlim sg13_hv_pmos w=2u l=2u ng=1
-XCOK bias_ok 0 cparasitic c=5f
+XLIM_strong strong_lim vref_strong ib_lim_strong 0 limiter
+XBIAS_strong strong_lim ib_lim_strong ib_err_strong ib_por_strong ok_strong 0 bias
+XMERR_strong ib_err_strong ib_err_strong strong_lim strong_lim sg13_hv_pmos w=2u l=2u ng=1
+XMPOR_strong ib_por_strong ib_por_strong strong_lim strong_lim sg13_hv_pmos w=2u l=2u ng=1
+XCOK_strong ok_strong 0 cparasitic c=5f
 
-* REFERENCE
-Vref vref_src 0 {vref}
-Rref vref_src vref 10k
+* REFERENCES
+* Each case has its own 10 kOhm reference, so the two AC stimuli cannot couple through it.
+Vref_measured vref_measured_src 0 {vref}
+Rref_measured vref_measured_src vref_measured 10k
+Vref_strong vref_strong_src 0 {vref}
+Rref_strong vref_strong_src vref_strong 10k
 
 .control
 op
-let vclamp = v(vrect)
-let ishunt = (4.0 - v(vrect))/36*1000
-echo "vclamp_v = $&vclamp"
-echo "iclamp_ma = $&ishunt"
+let measured_v = v(measured)
+let measured_ma = (3.3 - v(measured))/40*1000
+let strong_v = v(strong)
+let strong_ma = (4.0 - v(strong))/36*1000
+echo "vclamp_measured_v = $&measured_v"
+echo "iclamp_measured_ma = $&measured_ma"
+echo "vclamp_v = $&strong_v"
+echo "iclamp_ma = $&strong_ma"
 
 ac dec 40 100 2g
-let loop_gain = -v(vrect)/v(vlim)
-wrdata limiter_loop.txt real(loop_gain) imag(loop_gain)
+let loop_measured = -v(measured)/v(measured_lim)
+let loop_strong = -v(strong)/v(strong_lim)
+wrdata limiter_loop_measured.txt real(loop_measured) imag(loop_measured)
+wrdata limiter_loop.txt real(loop_strong) imag(loop_strong)
 .endc
 
 .end

@@ -19,9 +19,10 @@ XMSD sense nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
 XMST nsrc_drain sense nbias vss sg13_hv_nmos w=1u l=1u ng=1
 
 * BIAS GOOD
-* 1 uA copy of the core current into 1.6 MOhm, so the flag is low whenever the core is off
+* 1 uA copy of the core current against a pull-down that sense drives while the core is off.
+* A resistor pull-down here kept ngspice's operating point from converging at ss_cold.
 XMOKM ok_sense nsrc_drain vrect vrect sg13_hv_pmos w=8u l=2u ng=1
-XROK ok_sense vss vss rhigh w=0.5u l=600u b=0
+XMOKD ok_sense sense vss vss sg13_hv_nmos w=1u l=1u ng=1
 XMOK1P ok_bar ok_sense vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1
 XMOK1N ok_bar ok_sense vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMOK2P bias_ok ok_bar vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1

@@ -1,41 +1,81 @@
 .subckt limiter vrect vref ibias vss
 
-* BIAS MIRROR
-* 4:1, 0.5 uA tail
-XMB ibias ibias vrect vrect sg13_hv_pmos w=8u l=2u ng=4
-XMT tail ibias vrect vrect sg13_hv_pmos w=2u l=2u ng=1
+* LOCAL BIAS
+* The tail is set by a resistor from vrect, so the limiter works before the bias block runs.
+* 0.15 uA at 2.3 V
+XMR pbias pbias vrect vrect sg13_hv_pmos w=2u l=2u ng=1
+* alive tap at 0.82
+XRR_top pbias alive vss rhigh w=0.5u l=680u b=0
+XRR_bottom alive vss vss rhigh w=0.5u l=3000u b=0
+* 7:1, 1 uA tail
+XMT tail pbias vrect vrect sg13_hv_pmos w=14u l=2u ng=7
 
 * INPUT PAIR
-* The output is taken on the vref side, so a low vrect sinks the shunt gate.
-XM1 gate vref tail tail sg13_hv_pmos w=10u l=1u ng=1
-XM2 load sense tail tail sg13_hv_pmos w=10u l=1u ng=1
+* weak inversion, 150 mV steers all
+XM1 d1 vref tail tail sg13_hv_pmos w=20u l=1u ng=4
+XM2 d2 sense tail tail sg13_hv_pmos w=20u l=1u ng=4
 
-* LOAD MIRROR
-XM3 load load vss vss sg13_hv_nmos w=2u l=4u ng=1
-XM4 gate load vss vss sg13_hv_nmos w=2u l=4u ng=1
+* INPUT LOADS
+XMD1 d1 d1 vss vss sg13_hv_nmos w=1u l=2u ng=1
+XMD2 d2 d2 vss vss sg13_hv_nmos w=1u l=2u ng=1
+
+* PULL-DOWN
+* 10:1, idle in triode
+XMPD gate d2 vss vss sg13_hv_nmos w=10u l=2u ng=2
+
+* PULL-UP
+* 2:1, then 5:1
+XMPN pu d1 vss vss sg13_hv_nmos w=2u l=2u ng=1
+XMPU1 pu pu vrect vrect sg13_hv_pmos w=2u l=2u ng=1
+XMPU2 gate pu vrect vrect sg13_hv_pmos w=10u l=2u ng=2
 
 * SENSE DIVIDER
-* 14 MOhm, tap at 0.195
-XRS_top vrect sense vss rhigh w=0.5u l=3520u b=0
-XRS_bottom sense vss vss rhigh w=0.5u l=856u b=0
+* 12 MOhm, tap at 0.199
+XRS_top vrect sense vss rhigh w=0.5u l=3534u b=0
+XRS_bottom sense vss vss rhigh w=0.5u l=878u b=0
+* same ratio, flat to HF
+XCS_top vrect sense cap_cmim w=16u l=16u
+XCS_bottom sense vss cap_cmim w=32u l=32u
 
-* GATE DIVIDER
-* The gate sits at vrect/3 through a compensated divider, so the shunt clamps on its own
-* before the bias exists and the OTA only trims the level. XCA plus the shunt's Cgd must
-* stay near half of XCB plus its Cgs, or the divider is no longer flat.
-XRG_top vrect gate vss rhigh w=0.5u l=4400u b=0
-XRG_bottom gate vss vss rhigh w=0.5u l=2200u b=0
-XCA vrect gate cap_cmim w=40u l=40u
-XCB gate vss cap_cmim w=40u l=40u
+* GATE HOLD
+* The hold switch keeps the gate low until the local bias runs. The kick capacitor lets the
+* hold node follow a fast vrect edge, which the 20 MOhm pull-up alone would not.
+XRH vrect hold vss rhigh w=0.5u l=7350u b=0
+* beats the pull-up's own capacitance
+XCH vrect hold cap_cmim w=20u l=20u
+* released once alive passes Vth
+XMRL hold alive vss vss sg13_hv_nmos w=4u l=0.5u ng=1
+* sinks the Miller current early
+XMH gate hold vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+* 4 MOhm, unpowered gate
+XRG gate vss vss rhigh w=0.5u l=1500u b=0
+
+* BIAS INPUT
+* The bias block's 2 uA sink joins the gate pull-down through a cascode, so it draws nothing
+* while the gate is low.
+XMBC gate alive ibias vss sg13_hv_nmos w=2u l=1u ng=1
+
+* COMPENSATION
+* The Miller capacitor turns the shunt into a damping resistor above the coil resonance. The
+* gate capacitor keeps its share of a fast vrect edge near a quarter, so the shunt stays off
+* on a 0.3 us start-up ramp.
+* 1 pF
+XCFF vrect gate cap_cmim w=25.8u l=25.8u
+* 2.4 pF
+XCX gate vss cap_cmim w=40u l=40u
 
 * SHUNT
-* 36 mA at 1 V gate, ss_cold
-XMS vrect gate vss vss sg13_hv_nmos w=2000u l=0.45u ng=100
+* 26 mA at 2 V gate, ss_cold
+XMS vrect gate vss vss sg13_hv_nmos w=160u l=0.45u ng=16
 
 * WIRE LOADS
-XCW1 gate vss cparasitic c=20f
+XCW1 gate vss cparasitic c=10f
 XCW2 tail vss cparasitic c=5f
 XCW3 sense vss cparasitic c=5f
-XCW4 load vss cparasitic c=5f
-XCW5 ibias vss cparasitic c=5f
+XCW4 d1 vss cparasitic c=5f
+XCW5 d2 vss cparasitic c=5f
+XCW6 pu vss cparasitic c=5f
+XCW7 pbias vss cparasitic c=5f
+XCW8 hold vss cparasitic c=5f
+XCW9 alive vss cparasitic c=5f
 .ends limiter
