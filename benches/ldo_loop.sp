@@ -8,8 +8,8 @@ Rref vref_src vref 10k
 
 * REGULATOR AND ITS NEIGHBOURS
 Xbias vrect ib_lim ib_err ib_por bias_ok 0 bias
-Xerramp vrect inp vref_soft gate pull ib_err 0 erramp
-Xregulator vrect vref vout gate fb vref_soft pull bias_ok 0 regulator
+Xerramp vrect inp vref_soft gate pull hold ib_err 0 erramp
+Xregulator vrect vref vout gate fb vref_soft pull hold bias_ok 0 regulator
 Xpor vrect vout vref ib_por rst_n 0 por
 Xoutput_cap vout 0 output_cap
 Xreset_load rst_bar rst_n vout 0 sg13g2_inv_1

@@ -16,7 +16,8 @@ Xreset_load rst_bar rst_n vout 0 sg13g2_inv_1
 * LOAD
 * 0.2 mA, up to 2 mA with 10 ns edges, then down to irelease; resistive below 0.6 V
 Vload_meter vout load 0
-Bload load 0 I={0.2m + 1.8m*min(1, max(0, (time-t_step)/10n)) - (2m-irelease)*min(1, max(0, (time-t_release)/10n))} * min(1, max(0, v(load))/0.6)
+Vrelease release_level 0 {irelease}
+Bload load 0 I=(0.2m + 1.8m*min(1, max(0, (time-{t_step})/10n)) - (2m-v(release_level))*min(1, max(0, (time-{t_release})/10n))) * min(1, max(0, v(load))/0.6)
 
 .save v(xcoil.env) v(vout) v(vrect) v(rst_n) i(Vload_meter)
 .control

@@ -6,12 +6,12 @@
 Xrectifier coil_p coil_n vrect vss rectifier
 Xreservoir vrect vss reservoir
 Xlimiter vrect vref ib_lim vss limiter
-Xregulator vrect vref vout gate fb vref_soft pull bias_ok vss regulator
+Xregulator vrect vref vout gate fb vref_soft pull hold bias_ok vss regulator
 Xoutput_cap vout vss output_cap
 
 * CONTROL
 Xbias vrect ib_lim ib_err ib_por bias_ok vss bias
-Xerramp vrect fb vref_soft gate pull ib_err vss erramp
+Xerramp vrect fb vref_soft gate pull hold ib_err vss erramp
 Xpor vrect vout vref ib_por rst_n vss por
 
 * WIRE LOADS

@@ -1,4 +1,4 @@
-.subckt erramp vrect inp inn out pull ibias vss
+.subckt erramp vrect inp inn out pull hold ibias vss
 
 * BIAS MIRROR
 XMPB ibias ibias vrect vrect sg13_hv_pmos w=2u l=2u ng=1
@@ -13,13 +13,17 @@ XMIN diode inn tail tail sg13_hv_pmos w=100u l=1u ng=10
 XMIP out1 inp tail tail sg13_hv_pmos w=100u l=1u ng=10
 
 * MIRROR LOAD
-XMLD diode diode vss vss sg13_hv_nmos w=10u l=2u ng=2
-XMLO out1 diode vss vss sg13_hv_nmos w=10u l=2u ng=2
+* weak inversion, so the pair stays out of triode while the soft start is near 0 V
+XMLD diode diode vss vss sg13_hv_nmos w=50u l=1u ng=5
+XMLO out1 diode vss vss sg13_hv_nmos w=50u l=1u ng=5
 
 * FIRST-STAGE CLAMP
-* off in regulation; keeps out1 within a threshold of the mirror node
+* off in regulation; keeps out1 within a threshold above the mirror node, so the drive to the
+* pass gate and the charge on the Miller capacitor stay bounded while the rail is still low.
+* There is no clamp the other way, which kept the second stage on after an overshoot.
 XMCU out1 out1 diode vss sg13_hv_nmos w=1u l=1u ng=1
-XMCD diode diode out1 vss sg13_hv_nmos w=1u l=1u ng=1
+* out1 is held low with the pass gate, so the loop starts from the pass device off
+XMHOLD out1 hold vss vss sg13_hv_nmos w=2u l=0.5u ng=1
 
 * SECOND STAGE
 * 14 uA; gm2 over the pass gate sets the second pole

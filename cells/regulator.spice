@@ -1,4 +1,4 @@
-.subckt regulator vrect vref vout gate fb vref_soft pull bias_ok vss
+.subckt regulator vrect vref vout gate fb vref_soft pull bias_bad bias_ok vss
 
 * PASS DEVICE
 * gm near 10 mS at 2 mA; 0.35 V dropout at ss_cold

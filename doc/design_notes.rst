@@ -1,0 +1,94 @@
+Design notes
+============
+
+These notes keep each design failure met while the first cut was built, with its cause and the fix
+we took. Figures are from the schematic with estimated wire loads, at the corner named, unless a
+note says otherwise.
+
+Rectifier
+---------
+
+- The size from the analytical model's r'ON of 60 Ohm (60 um NMOS, 96 um PMOS) gave only 69.4%
+  at tt. The coil inductance rings with the terminal capacitance at each commutation and flips the
+  crossed pairs back for part of the cycle, so the reservoir discharges into the coil. Wider
+  switches damp the ringing. We chose 150 um and 240 um, the efficiency peak of the size sweep.
+- With ngspice's default integration (trapezoidal, reltol 1e-3) the 60 um bridge read 1.854 V and
+  76.4%, against 1.712 V and 69.4% with gear and reltol 1e-4. Every testbench runs with the sign-off
+  options (gear, reltol 1e-4). A front-end run with reltol 1e-3 also stopped with a time step too
+  small at 5.8 us, so the tighter setting stays.
+
+Limiter
+-------
+
+- An OTA alone cannot clamp the start-up. vrect rises at about 8 V/us, and a 1 uA stage cannot
+  move a pF-scale shunt gate that fast. The first cut added a passive path (shunt gate at vrect/3).
+- That passive path made the shunt conduct at 2.5 V peak while vrect was only 1.8 to 2.3 V, and at
+  4.0 V it held vrect near 2.4 V while the slow OTA released the 2000 um shunt. The slow vrect ramp
+  then lifted the rail to 1.224 V and released the reset early. The second cut has its own bias, a
+  160 um shunt, a hold on the gate until its bias runs, and a 1 pF Miller capacitor.
+- One divider shared by sense and gate let the OTA pull its own sense tap down, which is positive
+  feedback. Sense and gate have separate dividers.
+- Loop gain by double injection at vrect reads zero, because the limiter is a one-port there. The
+  testbench injects in series with the limiter's supply, which gives source impedance times limiter
+  admittance exactly.
+- Without compensation the OTA crossed over near 9 to 10 MHz, above the 4.5 MHz resonance of the
+  envelope inductance with the reservoir, with a negative phase margin. The 1 pF capacitor from vrect
+  to the gate fixes it. That capacitor coupled most of the start-up ramp onto the gate, so 2.4 pF
+  from gate to vss and the gate hold were added.
+- Mirrors at L = 1 um moved the clamp about 100 mV low through channel-length modulation. They are
+  2 um long.
+
+Error amplifier and regulator
+-----------------------------
+
+- The first input pair (20 um by 2 um, body on vrect) ran at a source-gate voltage of 1.28 V at
+  5 uA. The thick-oxide PMOS was in strong inversion with body effect, so gm1 was about 20 uS and
+  the proportional gain gm1 Rz only 2. The pair is now 100 um by 1 um with its body on the tail, and
+  the first stage runs at 14 uA.
+- The crossover at 2 mA is 6.4 to 8 MHz, short of the 12 MHz that the plan aimed at, because the
+  pass device gives about 7 mS at 600 um and its gate capacitance limits the second stage. The phase
+  margin is 75 degrees or more there, and the undershoot meets its row at typical.
+- At carrier on (3.0 V peak) the rail reached 1.87 V. Bias-good rose while the soft-start capacitor
+  still held the reference, which it had charged from vref before the carrier, and the 2 um hold
+  device could not charge the 36 pF Miller capacitor at the vrect slew. A delayed ready signal now
+  gates the hold, the soft-start discharge and the first-stage hold, and the pass-gate hold is 20 um.
+- The first-stage clamp in both directions kept out1 within a threshold below the mirror node. After
+  an overshoot at 4.0 V the second stage could then not turn off, and the rail went to 2.5 V. Only
+  the upward clamp is kept.
+- With the soft-start reference near 0 V the input pair sat in triode above the mirror's 0.75 V
+  gate voltage, which gave about 70 mV of offset and a pass gate pulled low at release. The mirror
+  is in weak inversion (50 um by 1 um), which keeps the pair working down to 0 V.
+- A load release from 2 mA to zero peaked at 1.343 V at typical, because the integrator is slow and
+  the proportional path needs about the same error as the step. An overshoot comparator (2:1 pair,
+  about 25 mV on fb) now drives a rail pull-down of about 2 mA, and the peak is 1.298 V.
+
+Bias
+----
+
+- Bias-good from an inverter on the start-up sense node was high during a fast vrect ramp, because
+  the weak pull-up's own channel capacitance held the sense node low. Bias-good now comes from a
+  copy of the core current, and a kick capacitor lifts the sense node on a fast ramp.
+- With a 1.6 MOhm rhigh pull-down on the bias-good sense node, ngspice's operating point did not
+  converge at ss_cold near 1.7 V, and the fallback transient left the rail at 1.17 V. The pull-down
+  is an NMOS driven by the start-up sense node. A 1 TOhm shunt on every node (rshunt, 1 pA at 1 V)
+  was also needed for the regulator loop testbench at ss_cold.
+
+Power-on reset
+--------------
+
+- With the replica the same size as the comparator pair, the undervoltage path asserted only at
+  1.15 to 1.35 V, which would miss a carrier gap at ff_hot. A narrower replica puts it at 1.43 to
+  1.54 V.
+- A delay charged from the bias mirror spread from 2.4 to 5.7 us over the corners, because the bias
+  current runs from 1.6 to 2.8 uA. The delay is an RC from vout (2.7 to 4.8 us).
+- At a nominal falling trip of 0.97 V, ten mismatch samples reached 0.982 V. A larger pair and a
+  0.956 V nominal keep the worst of ten at 0.960 V.
+
+Testbenches
+-----------
+
+- An ideal 2 mA current sink present from the start pulled vrect below ground at the operating
+  point. The loads are constant-current above 0.6 V and resistive below.
+- A front-end run took 2 min 15 s of CPU at tt, over the 2-minute aim. About 70 poly resistors in
+  series chains were merged into single devices, and the quiescent-current copy of the front end is
+  only placed at the quiescent point.
