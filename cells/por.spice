@@ -47,6 +47,15 @@ XMclear ramp hold vss vss sg13_lv_nmos w=1u l=0.5u
 * 4 pF, RC about 3.8 us
 XCdelay ramp vss cap_cmim w=52u l=52u
 
+* COLLAPSE FORCE
+* When the carrier stops at 4.0 V, vrect stays up but vout collapses, so the vout-domain logic
+* loses its state and the last inverter follows vout back up. The comparator's own domain
+* pulls rst_n and the delay capacitor low until the rail is back above the rising trip.
+XMcmpbarp cmp_bar cmp vrect vrect sg13_hv_pmos w=1u l=0.5u
+XMcmpbarn cmp_bar cmp vss vss sg13_hv_nmos w=1u l=0.5u
+XMforce rst_n cmp_bar vss vss sg13_hv_nmos w=2u l=0.45u
+XMrampforce ramp cmp_bar vss vss sg13_hv_nmos w=1u l=0.45u
+
 * SCHMITT TRIGGER
 XMsp1 schmitt_p ramp vout vout sg13_lv_pmos w=0.3u l=1u
 XMsp2 schmitt_out ramp schmitt_p vout sg13_lv_pmos w=0.3u l=1u

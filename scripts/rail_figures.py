@@ -169,7 +169,10 @@ def carrier_gap(record, gap_start):
     if not returns:
         raise FigureError("the carrier does not return after the gap")
     gap_end = returns[0]
-    figures = {"gap_rst_max_v": extreme(time, reset, gap_start + 0.5e-6, gap_end, max)}
+    figures = {
+        "gap_rst_max_v": extreme(time, reset, gap_start + 0.5e-6, gap_end, max),
+        "gap_vout_peak_v": extreme(time, vout, gap_end, time[-1], max),
+    }
     recovered = [moment for moment in crossings(time, vout, TRIP_RISE_V, rising=True) if moment > gap_start]
     releases = [moment for moment in crossings(time, reset, RESET_HIGH_V, rising=True) if moment > gap_end]
 
