@@ -38,6 +38,13 @@ XMKB cmp_diode inp ctail ctail sg13_hv_pmos w=20u l=1u ng=2
 XMKA pull inn ctail ctail sg13_hv_pmos w=10u l=1u ng=1
 XMKD cmp_diode cmp_diode vss vss sg13_hv_nmos w=2u l=2u ng=1
 XMKO pull cmp_diode vss vss sg13_hv_nmos w=2u l=2u ng=1
+* The same output pulls the pass gate up, because the second stage's 14 uA load alone slews the
+* gate against the Miller capacitor at only 0.4 V/us.
+XMKN lift_bar pull vss vss sg13_hv_nmos w=2u l=0.5u ng=1
+XMKL lift_bar ibias vrect vrect sg13_hv_pmos w=1u l=2u ng=1
+XMKU out lift_bar vrect vrect sg13_hv_pmos w=4u l=0.4u ng=1
+* and resets the integrator, so the loop restarts from the pass device off
+XMKR out1 pull vss vss sg13_hv_nmos w=1u l=1u ng=1
 
 * MILLER COMPENSATION
 * zero near 100 kHz, proportional gain gm1 Rz about 8

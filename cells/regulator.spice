@@ -5,11 +5,11 @@
 XMPASS vout gate vrect vrect sg13_hv_pmos w=600u l=0.4u ng=60
 
 * READY DELAY
-* ready follows bias_ok up after about 0.3 us and down at once, so the soft-start
-* capacitor is empty before the amplifier takes the pass gate.
+* ready follows bias_ok up after about 1 us and down at once, so the soft-start capacitor is
+* at its pedestal and vrect has finished its start-up swing before the amplifier takes the gate.
 XMNOTP not_ok bias_ok vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1
 XMNOTN not_ok bias_ok vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-XRDLY bias_ok ready vss rhigh w=0.5u l=200u b=0
+XRDLY bias_ok ready vss rhigh w=0.5u l=600u b=0
 XCDLY ready vss cap_cmim w=20u l=20u
 XMCLR ready not_ok vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMBADP bias_bad ready vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1
@@ -20,10 +20,12 @@ XMBADN bias_bad ready vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMHOLD gate ready vrect vrect sg13_hv_pmos w=20u l=0.4u ng=2
 
 * SOFT START
-* 1.3 us time constant; empty until ready
+* 1.3 us time constant from a 0.19 to 0.32 V pedestal. The amplifier's input pair has too little
+* headroom near 0 V and can steer the wrong way there, so the ramp starts above it.
 XRSS vref vref_soft vss rhigh w=0.5u l=360u b=0
 XCSS vref_soft vss cap_cmim w=30u l=30u
-XMSSD vref_soft bias_bad vss vss sg13_hv_nmos w=2u l=0.5u ng=1
+XMSSD vref_soft bias_bad pedestal vss sg13_hv_nmos w=2u l=0.5u ng=1
+XMPED pedestal pedestal vss vss sg13_lv_nmos w=1u l=1u ng=1
 
 * FEEDBACK DIVIDER
 * 2:1, 300 kOhm a leg, 2 uA

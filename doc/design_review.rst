@@ -63,7 +63,7 @@ Rows marked "own row" are rows of our own in ``signoff/babrect.toml``, beside th
      - major
      - vrect undervoltage path in the reset block, asserted at zero bias current, which clears the
        delay capacitor.
-     - own rows carrier_gap_reset and carrier_gap_delay (frontend testbench with a gap at 14 us)
+     - own rows carrier_gap_reset and carrier_gap_delay (frontend testbench with a gap at 16 us)
    * - R8
      - A 2 nF output capacitor does not reduce the undershoot.
      - minor
