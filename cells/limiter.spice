@@ -7,6 +7,9 @@ XMR pbias pbias vrect vrect sg13_hv_pmos w=2u l=2u ng=1
 * alive tap at 0.82
 XRR_top pbias alive vss rhigh w=0.5u l=680u b=0
 XRR_bottom alive vss vss rhigh w=0.5u l=3000u b=0
+* The kick capacitor lifts alive on a fast vrect edge, which the 10 MOhm string alone
+* would hold back for about a microsecond.
+XCR_top vrect alive cap_cmim w=9u l=9u
 * 7:1, 1 uA tail
 XMT tail pbias vrect vrect sg13_hv_pmos w=14u l=2u ng=7
 
@@ -33,9 +36,11 @@ XMPU2 gate pu vrect vrect sg13_hv_pmos w=10u l=2u ng=2
 * 12 MOhm, tap at 0.199
 XRS_top vrect sense vss rhigh w=0.5u l=3534u b=0
 XRS_bottom sense vss vss rhigh w=0.5u l=878u b=0
-* same ratio, flat to HF
+* The bottom capacitor is trimmed for the pair's gate and the plates' own parasitics, so the
+* ratio at the carrier stays within 5% of the resistors' at every corner. A low ratio raises
+* the clamp level on every fast edge until the divider settles, which takes about 2 us.
 XCS_top vrect sense cap_cmim w=16u l=16u
-XCS_bottom sense vss cap_cmim w=32u l=32u
+XCS_bottom sense vss cap_cmim w=30.9u l=30.9u
 
 * GATE HOLD
 * The hold switch keeps the gate low until the local bias runs. The kick capacitor lets the
@@ -56,17 +61,26 @@ XRG gate vss vss rhigh w=0.5u l=1500u b=0
 XMBC gate alive ibias vss sg13_hv_nmos w=2u l=1u ng=1
 
 * COMPENSATION
-* The Miller capacitor turns the shunt into a damping resistor above the coil resonance. The
-* gate capacitor keeps its share of a fast vrect edge near a quarter, so the shunt stays off
-* on a 0.3 us start-up ramp.
-* 1 pF
-XCFF vrect gate cap_cmim w=25.8u l=25.8u
-* 2.4 pF
-XCX gate vss cap_cmim w=40u l=40u
+* The Miller capacitor turns the shunt into a damping resistor above the coil resonance. Until
+* alive is up, only the small one is on the gate, so a 0.3 us start-up ramp couples about an
+* eighth of its swing and the shunt stays off.
+* 0.5 pF
+XCFF vrect gate cap_cmim w=18u l=18u
+* 2 pF
+XCX gate vss cap_cmim w=36u l=36u
+
+* SWITCHED FEEDFORWARD
+* Once alive is up, 4.5 pF more joins the Miller capacitor, so a fast vrect edge drives the
+* gate with about 60% of its swing. This clamps the return of the carrier after a gap, when
+* vrect rises from below 2 V to the clamp within two carrier cycles, long before the OTA can
+* move the gate. The reset switch keeps the plate at vss while hold is high.
+XCK vrect kick cap_cmim w=55u l=55u
+XMKS kick alive gate vss sg13_hv_nmos w=40u l=0.45u ng=4
+XMKR kick hold vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 
 * SHUNT
-* 26 mA at 2 V gate, ss_cold
-XMS vrect gate vss vss sg13_hv_nmos w=160u l=0.45u ng=16
+* 19 mA at 1.1 V gate, tt
+XMS vrect gate vss vss sg13_hv_nmos w=480u l=0.45u ng=48
 
 * WIRE LOADS
 XCW1 gate vss cparasitic c=10f
@@ -78,4 +92,5 @@ XCW6 pu vss cparasitic c=5f
 XCW7 pbias vss cparasitic c=5f
 XCW8 hold vss cparasitic c=5f
 XCW9 alive vss cparasitic c=5f
+XCW10 kick vss cparasitic c=5f
 .ends limiter

@@ -26,6 +26,9 @@ XRSS vref vref_soft vss rhigh w=0.5u l=360u b=0
 XCSS vref_soft vss cap_cmim w=30u l=30u
 XMSSD vref_soft bias_bad pedestal vss sg13_hv_nmos w=2u l=0.5u ng=1
 XMPED pedestal pedestal vss vss sg13_lv_nmos w=1u l=1u ng=1
+* The reference is kept within a threshold of fb, so after the rail collapses (a carrier gap
+* with the bias still running) the loop comes back on a fresh ramp instead of a wound-up one.
+XMTRACK vref_soft vref_soft fb vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * FEEDBACK DIVIDER
 * 2:1, 300 kOhm a leg, 2 uA
