@@ -37,6 +37,15 @@ Limiter
   from gate to vss and the gate hold were added.
 - Mirrors at L = 1 um moved the clamp about 100 mV low through channel-length modulation. They are
   2 um long.
+- The second cut still let the start-up overshoot through (3.26 V at tt, 3.40 V at ff_hot in the
+  whole front end), because the peak is carrier ripple on an average only 20 mV above the set point,
+  and the gate cannot reach threshold in the 70 ns the peak lasts. Idling the gate just below
+  threshold failed the 1 uA leakage aim at 2.9 V. The third cut adds a 4.5 pF feedforward capacitor
+  from vrect that is switched onto the gate once the limiter's own bias runs, and a 480 um shunt.
+  A larger always-on Miller capacitor instead conducted milliamps during the start-up ramp.
+- During a 1 us gap the bridge discharges the reservoir from 3.07 V to about 1.57 V within 0.6 us,
+  so each return of the carrier is a second start-up with a 20 ns edge. The third cut clamps that
+  return at 3.16 to 3.33 V in the limiter testbench, still 33 mV over the limit at ss_cold.
 
 Error amplifier and regulator
 -----------------------------
@@ -58,6 +67,15 @@ Error amplifier and regulator
 - With the soft-start reference near 0 V the input pair sat in triode above the mirror's 0.75 V
   gate voltage, which gave about 70 mV of offset and a pass gate pulled low at release. The mirror
   is in weak inversion (50 um by 1 um), which keeps the pair working down to 0 V.
+- Released from its hold with the reference at its pedestal and fb near 0 V, the loop kicked the
+  rail to 2.0 V at ff_hot and 4.0 V. The large error saturates the first stage, the second stage's
+  14 uA load can only lift the pass gate at about 0.4 V/us against the Miller capacitor, and the pass
+  gate does not follow the 0.35 V carrier ripple on vrect. The overshoot comparator now also lifts
+  the pass gate and resets out1, the ready delay is 1 us so vrect has settled before the release, and
+  the peak is 1.22 V.
+- After a 1 us carrier gap with the bias still running, the integrator wound up and the rail came
+  back to 1.35 V at ff_hot (2.5 V, 2 mA). A diode-connected lv NMOS keeps the soft-start reference
+  within a threshold of fb, so the loop comes back on a fresh ramp and the rail stays near 1.20 V.
 - A load release from 2 mA to zero peaked at 1.343 V at typical, because the integrator is slow and
   the proportional path needs about the same error as the step. An overshoot comparator (2:1 pair,
   about 25 mV on fb) now drives a rail pull-down of about 2 mA, and the peak is 1.298 V.
