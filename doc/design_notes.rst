@@ -89,7 +89,14 @@ Bias
 - With a 1.6 MOhm rhigh pull-down on the bias-good sense node, ngspice's operating point did not
   converge at ss_cold near 1.7 V, and the fallback transient left the rail at 1.17 V. The pull-down
   is an NMOS driven by the start-up sense node. A 1 TOhm shunt on every node (rshunt, 1 pA at 1 V)
-  was also needed for the regulator loop testbench at ss_cold.
+  is set for every testbench as a convergence aid.
+
+- With the tracking diode in place, a loop break at fb left a second, positive loop through the
+  amplifier's other input unbroken, so the measured loop gain was negative at low frequency and
+  the operating point did not converge. The loop testbench now breaks the loop at the pass gate,
+  which every loop passes, and takes each operating point from a 60 us transient from power-up
+  (ngspice's optran), because iteration, gmin and source stepping do not converge at every corner.
+  The rail at those operating points is 1.199 to 1.200 V, as in the front-end runs.
 
 Power-on reset
 --------------

@@ -50,7 +50,8 @@ Rows marked "own row" are rows of our own in ``signoff/babrect.toml``, beside th
      - major
      - cap_cmim across the upper divider resistor, sized with the error amplifier's input
        capacitance.
-     - loop_phase_margin at no load and 2 mA, both ends of vrect, every corner
+     - loop_phase_margin at no load and 2 mA, both ends of vrect, every corner (the loop is broken
+       at the pass gate, which every loop passes)
    * - R6
      - The start-up rows hold the rail within 2% with ripple and mismatch, tighter than the 3%
        budget.
