@@ -27,11 +27,44 @@ vref   o---------------+---------+----[soft start]--------- fb -------+------+
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (kit cparasitic), simulated in
-ngspice 45 with the kit's models, by `signoff sim signoff/babrect.toml BENCH --corner CORNER
---samples 0` with the conditions given. The limits are those of the specification.
+Every figure below comes from the schematic with estimated wire loads (kit cparasitic), simulated
+in ngspice 45 with the kit's models, in the CI run of `.ci/run` on a clean clone on 2026-12-25
+(`signoff run signoff/babrect.toml`, last line SIGNOFF OPEN). The worst value over the corners
+(tt, ss_cold, ff_hot), the conditions and the 20 mismatch samples is given with where it occurred.
+The table is printed from that run's `build/signoff/babrect/spec/table.md` by
+`scripts/results_table.py`. Rows after the quiescent current are our own, and the two model rows
+are not built yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Whole front end at typical: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1993 | V | tt iload=1m | met on the schematic |
+| Whole front end: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1989 | V | ss_cold iload=1m | met on the schematic |
+| Rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 81.89 | % | ff_hot vdd=2.5 | met on the schematic |
+| Rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 83.24 | % | tt vdd=2.5 | met on the schematic (stretch) |
+| Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak | at most 3 | 0.93658 | % | ff_hot iload=2m vdd=4.0 | met on the schematic |
+| Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA | at most 3 | 0.69302 | % | tt iload=2m vdd=2.5 sample 17 | met on the schematic |
+| Rail undershoot for a 0.2 to 2 mA step with 10 ns edges | at most 150 | 139.69 | mV | ff_hot vdd=2.5 | met on the schematic |
+| Regulator loop phase margin at no load and 2 mA | at least 45 | 56.12 | deg | ff_hot iload=0 | met on the schematic |
+| Highest rectified node from carrier on, 4.0 V peak, no load | at most 3.3 | 3.2749 | V | ff_hot iload=0 vdd=4.0 | met on the schematic |
+| Limiter loop phase margin while clamping | at least 45 | 47.54 | deg | tt | met on the schematic |
+| Carrier on to rail within 2% for good | at most 20 | 10.856 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
+| Carrier on to reset released | at most 20 | 13.222 | us | ss_cold iload=2m vdd=2.5 | met on the schematic |
+| First reset release after the rail is within 2% for good | at least 0 | 1.3026 | us | tt iload=2m vdd=4.0 | met on the schematic |
+| Carrier on to reset released under mismatch, 2.5 V peak, 2 mA | at most 20 | 9.9214 | us | tt iload=2m vdd=2.5 sample 11 | met on the schematic |
+| No early release under mismatch, 2.5 V peak, 2 mA | at least 0 | 1.5871 | us | tt iload=2m vdd=2.5 sample 17 | met on the schematic |
+| Bias current after a slow and a fast supply ramp, over its forced operating value | at least 0.95 | 0.99998 |  | tt | met on the schematic |
+| Quiescent current at 2.5 V peak, no load, limiter off | at most 80 | 55.689 | uA | tt iload=0 vdd=2.5 | met on the schematic |
+| Real-number model against transistors on the rectified voltage | at most 5 |  | % |  | not measured |
+| Model against the published cross-coupled case: power, efficiency and both optimum loads | at most 5 |  | % |  | not measured |
+| Highest rail from carrier on; it feeds thin-oxide logic | at most 1.32 | 1.2219 | V | ff_hot iload=0 vdd=4.0 | met on the schematic |
+| Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation) | at most 20 | 0.8807 | mV | tt iload=0 vdd=4.0 | met on the schematic |
+| Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA | at most 0.3 | 2.7767e-05 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Reset release after the gap, counted from the rail's return through 1.13 V | at least 2 | 2.9695 | us | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Lowest rst_n after the 0.2 to 2 mA step and the release; it must stay released | at least 0.6 | 1.0594 | V | ff_hot vdd=2.5 | met on the schematic |
+| Highest rail after the load falls from 2 to 0.2 mA | at most 1.32 | 1.3083 | V | ff_hot vdd=2.5 | met on the schematic |
+| Highest rail after the load falls from 2 mA to zero | at most 1.32 | 1.3141 | V | ff_hot irelease=0 vdd=2.5 | met on the schematic |
+| Highest vrect after the load falls from 2 mA to zero | at most 3.3 | 3.1854 | V | ff_hot irelease=0 vdd=4.0 | met on the schematic |
+| Highest rail after the carrier returns from the gap | at most 1.32 | 1.2025 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
 
 What is not met yet, and what is not built yet, is listed with its reason in `signoff/pending`,
 which CI prints.
@@ -63,7 +96,8 @@ the pending list, which is not a sign-off.
     .ci/run           # the tests: own unit tests, then signoff run on every configuration
 
 `.ci/run` calls `make test`, which runs `python3 -m unittest discover -s tests` and then
-`signoff run` on each configuration in `signoff/`. CI_TIME
+`signoff run` on each configuration in `signoff/`. The CI run that made the results table took
+1245 s of wall time (156 CPU minutes) on 8 cores.
 
 Longer sweeps are make targets whose results are recorded in `doc/`:
 
