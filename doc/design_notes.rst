@@ -2,8 +2,10 @@ Design notes
 ============
 
 These notes keep each design failure met while the first cut was built, with its cause and the fix
-we took. Figures are from the schematic with estimated wire loads, at the corner named, unless a
-note says otherwise.
+we took. Figures are from the schematic with estimated wire loads, from ``signoff sim`` runs of the
+testbench named (frontend, step, rect, ldo_loop, limiter_loop) at the corner named, or from the
+block-level ngspice decks where a note says so, each made on the circuit of that moment. The final
+figures are in the README's results table, from the CI run.
 
 Rectifier
 ---------

@@ -74,7 +74,7 @@ which CI prints.
 | Block | File | Contents |
 |---|---|---|
 | rectifier | cells/rectifier.spice | cross-coupled bridge, 150 um sg13_hv_nmos and 240 um sg13_hv_pmos per side |
-| limiter | cells/limiter.spice | rhigh sense divider, OTA against vref, 160 um sg13_hv_nmos shunt |
+| limiter | cells/limiter.spice | rhigh sense divider, OTA against vref with its own bias, switched feedforward, 480 um sg13_hv_nmos shunt |
 | bias | cells/bias.spice | constant-gm reference with start-up and a bias-good flag, 2 uA sinks |
 | erramp | cells/erramp.spice | two-stage Miller amplifier with nulling resistor, first-stage clamp and hold, overshoot comparator |
 | regulator | cells/regulator.spice | 600 um pass PMOS, gate hold, ready delay, soft start, 2:1 divider with Cff, bleed, rail pull-down |
