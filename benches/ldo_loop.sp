@@ -39,6 +39,12 @@ foreach level 1.70 3.3
   let vout_at_level = v(vout)
   echo "vout_v = $&vout_at_level"
 
+  * an operating point off the regulated rail gives no margin
+  if abs(vout_at_level - 1.2) > 0.024
+    echo "Error: operating point with vout = $&vout_at_level V, not regulated"
+    quit 1
+  end
+
   * voltage injection
   alter Vinject ac = 1
   alter Iinject ac = 0

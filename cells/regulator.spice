@@ -1,7 +1,7 @@
 .subckt regulator vrect vref vout gate fb vref_soft pull bias_bad bias_ok vss
 
 * PASS DEVICE
-* gm near 10 mS at 2 mA; 0.35 V dropout at ss_cold
+* 2 mA at ss_cold from the 1.79 V vrect trough; wider only adds gate capacitance
 XMPASS vout gate vrect vrect sg13_hv_pmos w=600u l=0.4u ng=60
 
 * READY DELAY
@@ -34,7 +34,7 @@ XMTRACK vref_soft vref_soft fb vss sg13_lv_nmos w=2u l=0.5u ng=1
 * 2:1, 300 kOhm a leg, 2 uA
 XRU vout fb vss rppd w=0.5u l=576u b=0
 XRL fb vss vss rppd w=0.5u l=576u b=0
-* Cff matches the erramp input and wiring on fb
+* Cff at least the amplifier and comparator gate capacitance on fb, so the divider stays flat
 XCFF vout fb cap_cmim w=22u l=22u
 
 * RAIL PULL-DOWN

@@ -84,7 +84,8 @@ Rows marked "own row" are rows of our own in ``signoff/babrect.toml``, beside th
      - major
      - An overshoot comparator in the error amplifier (2:1 input pair, about 25 mV on fb) drives a
        rail pull-down of about 2 mA. At typical the release to zero peaked at 1.343 V without it
-       and 1.298 V with it.
+       and 1.298 V with it (step testbench, schematic, during design); the worst in the CI run is
+       1.314 V at ff_hot.
      - own rows release_overshoot, release_overshoot_no_load and release_vrect (step testbench at
        2.5 and 4.0 V)
    * - S3

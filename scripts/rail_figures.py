@@ -152,10 +152,13 @@ def frontend(record):
     figures["release_margin_us"] = 1e6 * (releases[0] - settled)
 
     # quiescent draw of the copy
-    current = mean_over(time, record["i_copy"], start, stop)
-    if current < 0:
-        raise FigureError(f"copy draws {current:.3g} A: negative, check the meter's sign")
-    figures["iq_ua"] = 1e6 * current
+    # The copy is only placed at the quiescent point; elsewhere its meter reads exactly zero, and
+    # iq_ua is left out rather than printed as a zero draw.
+    if any(value != 0.0 for value in record["i_copy"]):
+        current = mean_over(time, record["i_copy"], start, stop)
+        if current < 0:
+            raise FigureError(f"copy draws {current:.3g} A: negative, check the meter's sign")
+        figures["iq_ua"] = 1e6 * current
 
     if gaps:
         figures.update(carrier_gap(record, gaps[0]))

@@ -220,6 +220,11 @@ class Release(unittest.TestCase):
         with self.assertRaisesRegex(rail_figures.FigureError, "negative"):
             rail_figures.frontend(sample(frontend_signals(i_copy=constant(-2.5e-6)), 25))
 
+    def test_no_copy_gives_no_quiescent_figure(self):
+        figures = rail_figures.frontend(sample(frontend_signals(i_copy=constant(0.0)), 25))
+        self.assertNotIn("iq_ua", figures)
+        self.assertIn("rail_v", figures)
+
 
 # CARRIER GAP
 class CarrierGap(unittest.TestCase):
