@@ -97,7 +97,7 @@ the pending list, which is not a sign-off.
 
 `.ci/run` calls `make test`, which runs `python3 -m unittest discover -s tests` and then
 `signoff run` on each configuration in `signoff/`. The CI run that made the results table took
-1245 s of wall time (156 CPU minutes) on 8 cores.
+1182 s of wall time (148 CPU minutes) on 8 cores.
 
 Longer sweeps are make targets whose results are recorded in `doc/`:
 
