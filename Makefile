@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells frontend test unit signoff bridge-sweep clean
+.PHONY: all cells frontend test unit signoff bridge-sweep crossings clean
 
 all: cells
 
@@ -29,8 +29,17 @@ signoff: cells
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # RECORDED SWEEPS
+JOBS ?= 8
+
 bridge-sweep:
 	$(PYTHON) scripts/bridge_sweep.py --table build/bridge_sweep.rst
+
+# Every block's shortest testbench at the crossings of the ranges, recorded in doc/crossings.rst.
+# A missed row is part of the record, so only a run that cannot finish stops the target.
+crossings: cells
+	status=0; $(SIGNOFF) run crossings/babrect_crossings.toml --only spec -j $(JOBS) --out build/crossings || status=$$?; \
+	test $$status -le 1 && test -f build/crossings/spec/table.md
+	$(PYTHON) scripts/results_table.py build/crossings/spec/table.md
 
 clean:
 	rm -rf build
