@@ -35,7 +35,7 @@ XMPU1 pu pu vrect vrect sg13_hv_pmos w=4u l=4u ng=1
 XMPU2 gate pu vrect vrect sg13_hv_pmos w=20u l=4u ng=2
 
 * SENSE DIVIDER
-* 14 and 4 units of 232 um, 11.4 MOhm, tap at 2/9. The clamp sits near 2.78 V, 2.70 V from the
+* 14 and 4 units of 232 um, 13.5 MOhm, tap at 2/9. The clamp sits near 2.78 V, 2.70 V from the
 * tap plus the offset that the bias sink's 2 uA costs the OTA.
 XRS_top vrect sense vss rhigh w=0.5u l=3248u b=0
 XRS_bottom sense vss vss rhigh w=0.5u l=928u b=0
