@@ -77,9 +77,9 @@ XCX gate vss cap_cmim w=25.5u l=25.5u
 * pins gate and plate at vss. After the release a fast vrect edge drives the gate with about 85%
 * of its swing, which clamps the first peak after carrier on and the return of the carrier after
 * a gap, long before the OTA can move the gate.
-* The switch gate is on vrect, so its resistance stays far below the capacitor's reactance at the
-* loop crossover at every corner. Driven from alive, it was barely on at a high shunt gate, and
-* that resistance cost up to 40 degrees of margin at sf.
+* The switch gate is on vrect, not on alive. A switch that is barely on at a high shunt gate
+* puts its resistance in series with the capacitor near the loop crossover, which cost up to
+* 40 degrees of margin at sf.
 XCK vrect kick cap_cmim w=77.8u l=77.8u
 XMKS kick vrect gate vss sg13_hv_nmos w=40u l=0.45u ng=4
 XMKR kick hold vss vss sg13_hv_nmos w=20u l=0.45u ng=2
