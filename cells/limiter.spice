@@ -82,15 +82,4 @@ XMKR kick hold vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 * 19 mA at 1.1 V gate, tt
 XMS vrect gate vss vss sg13_hv_nmos w=480u l=0.45u ng=48
 
-* WIRE LOADS
-XCW1 gate vss cparasitic c=10f
-XCW2 tail vss cparasitic c=5f
-XCW3 sense vss cparasitic c=5f
-XCW4 d1 vss cparasitic c=5f
-XCW5 d2 vss cparasitic c=5f
-XCW6 pu vss cparasitic c=5f
-XCW7 pbias vss cparasitic c=5f
-XCW8 hold vss cparasitic c=5f
-XCW9 alive vss cparasitic c=5f
-XCW10 kick vss cparasitic c=5f
 .ends limiter

@@ -10,8 +10,4 @@ XMn_n coil_n coil_p vss vss sg13_hv_nmos w={150u*scale} l=0.45u ng=30
 XMp_p coil_p coil_n vrect vrect sg13_hv_pmos w={240u*scale} l=0.4u ng=48
 XMp_n coil_n coil_p vrect vrect sg13_hv_pmos w={240u*scale} l=0.4u ng=48
 
-* WIRE LOADS
-XCw1 coil_p vss cparasitic c=50f
-XCw2 coil_n vss cparasitic c=50f
-XCw3 vrect vss cparasitic c=50f
 .ends rectifier

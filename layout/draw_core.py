@@ -1,0 +1,588 @@
+"""Rectifier and limiter core of babrect, drawn from the kit's PCells with explicit straps."""
+
+import math
+import os
+import sys
+
+KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path[:0] = [os.path.join(KLAYOUT_TECH, "python"),
+                os.path.join(KLAYOUT_TECH, "python/pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# LAYERS
+ACTIV, GATPOLY, CONT, NSD, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0)
+NWELL, THICK_OXIDE, EXTBLOCK = (31, 0), (44, 0), (111, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
+
+# RULES (um)
+VIA_SIZE = 0.19
+VIA_PITCH = 0.48        # array spacing 0.29 holds for any array size
+VIA_ENCLOSURE = 0.06
+CONT_SIZE = 0.16
+TAP_WIDTH = 1.0         # NBL.a
+
+# CURRENT DENSITY
+# Process specification, maximum current densities (mean current, 11 years at 105 C):
+# Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, Via1 to Via4 0.4 mA each. Widths below are
+# set for the peak current at 4.0 V, so the mean (about 1/pi of it) has a margin of three.
+BRIDGE_PEAK_MA = 23.1   # rect bench, ff_hot, vdd=4.0, 1 kOhm: peak coil terminal current
+SHUNT_PEAK_MA = 25.0    # limiter_loop bench, ff_hot: shunt current, 4.0 V behind 36 Ohm
+BUS_WIDTH = 12.5        # Metal2 or Metal3 at 2 mA/um carries 25 mA
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+class Canvas:
+    """A cell drawn in um, with via arrays and labels."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        box = db.DBox(grid(x1), grid(y1), grid(x2), grid(y2))
+        self.cell.shapes(self.layout.layer(*layer)).insert(box)
+
+    def metal(self, level, x1, y1, x2, y2):
+        self.box(METAL[level], x1, y1, x2, y2)
+
+    def vias(self, level, x1, y1, x2, y2, limit=None):
+        """Via cuts from Metal(level) to Metal(level+1) filling the box, with both metals over it."""
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.metal(level, x1, y1, x2, y2)
+        self.metal(level + 1, x1, y1, x2, y2)
+        columns = max(1, int((x2 - x1 - 2 * VIA_ENCLOSURE - VIA_SIZE) / VIA_PITCH) + 1)
+        rows = max(1, int((y2 - y1 - 2 * VIA_ENCLOSURE - VIA_SIZE) / VIA_PITCH) + 1)
+        if limit:
+            rows = min(rows, limit)
+        span_x = (columns - 1) * VIA_PITCH + VIA_SIZE
+        span_y = (rows - 1) * VIA_PITCH + VIA_SIZE
+        left = grid((x1 + x2 - span_x) / 2)
+        bottom = grid((y1 + y2 - span_y) / 2) if not limit else grid(y1 + VIA_ENCLOSURE)
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * VIA_PITCH
+                y = bottom + row * VIA_PITCH
+                self.box(VIA[level], x, y, x + VIA_SIZE, y + VIA_SIZE)
+
+    def stack(self, low, high, x1, y1, x2, y2):
+        for level in range(low, high):
+            self.vias(level, x1, y1, x2, y2)
+
+    def label(self, level, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABEL[level])).insert(db.DText(text, grid(x), grid(y)))
+
+    def place(self, child, x, y, mirror=False):
+        rotation = db.DCplxTrans(1, 0, True, 0, 0) if mirror else db.DCplxTrans()
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(grid(x), grid(y)) * rotation))
+
+    def pcell(self, name, x, y, **parameters):
+        # via_stack counts are integers, every other parameter a string
+        values = {k: v if k.endswith(("columns", "rows")) else str(v) for k, v in parameters.items()}
+        child = self.layout.create_cell(name, "SG13_dev", values)
+        self.place(child, x, y)
+        return child
+
+
+def tap(canvas, kind, x1, y1, x2, y2):
+    """A substrate or n-well tie over the box, with Metal1 over its whole area."""
+    width, length = x2 - x1, y2 - y1
+    if width <= length:
+        canvas.pcell(kind, x1, y1, w=f"{width:.3f}u", l=f"{length:.3f}u")
+    else:
+        child = canvas.layout.create_cell(kind, "SG13_dev", {"w": f"{length:.3f}u", "l": f"{width:.3f}u"})
+        canvas.cell.insert(db.DCellInstArray(child.cell_index(),
+                                             db.DCplxTrans(1, 90, False, grid(x2), grid(y1))))
+    canvas.metal(1, x1, y1, x2, y2)
+
+
+def ring(canvas, kind, x1, y1, x2, y2):
+    """Tie ring of TAP_WIDTH around the box; the corners keep a gap, so no two PCells touch."""
+    t, gap = TAP_WIDTH, 0.4
+    tap(canvas, kind, x1 - t, y1 - t, x2 + t, y1)
+    tap(canvas, kind, x1 - t, y2, x2 + t, y2 + t)
+    tap(canvas, kind, x1 - t, y1 + gap, x1, y2 - gap)
+    tap(canvas, kind, x2, y1 + gap, x2 + t, y2 - gap)
+
+
+def centroid_order(units):
+    """A B B A repeated: both devices share one centroid within a tenth of a unit."""
+    return ["A" if index % 4 in (0, 3) else "B" for index in range(units)]
+
+
+# RECTIFIER
+# (device in cells/rectifier.spice, PCell, l, width and fingers of each device)
+BRIDGE = {
+    "low": ("nmosHV", "ptap1", 0.45, 150.0, 30),    # XMn_p (A), XMn_n (B)
+    "high": ("pmosHV", "ntap1", 0.40, 240.0, 48),   # XMp_p (A), XMp_n (B)
+}
+STRIPE_M1 = 0.29        # Metal1 over each source and drain stripe, room for Via1
+STRIPE_M2 = 0.5         # one finger, 0.77 mA peak (NMOS), rated 1.0 mA
+DRAIN_M2 = 1.0          # drain stripe above the fingers, two fingers, 1.54 mA peak, rated 2.0 mA
+GATE_STRAP = 0.8        # gate current only
+RING_CLEARANCE = 3.0    # device edge to the inner edge of the tie ring
+
+
+def stripes(cell, layer_index):
+    boxes = [shape.dbbox() for shape in cell.each_shape(layer_index)]
+    return sorted(boxes, key=lambda box: box.left)
+
+
+def draw_pair(layout, name, pcell, tie, length, width, fingers):
+    """A cross-coupled pair, drains up, sources down, in its own tie ring.
+
+    Gates of A (drain coil_p) take coil_n from the bar above the fingers; gates of B (drain
+    coil_n) take coil_p from the bar below. Returns the canvas and the device's width."""
+    canvas = Canvas(layout, name)
+    height = width / fingers
+    device = canvas.pcell(pcell, 0, 0, w=f"{2 * width:g}u", l=f"{length:g}u", ng=2 * fingers)
+    metal1 = [box for box in stripes(device, layout.layer(*METAL[1])) if box.height() > height / 2]
+    gates = [box for box in stripes(device, layout.layer(*GATPOLY)) if box.height() > height / 2]
+    assert len(metal1) == 2 * fingers + 1 and len(gates) == 2 * fingers
+    right = max(box.right for box in gates) + (gates[1].left - gates[0].right)
+    order = centroid_order(fingers)
+    top_bar = (height + 0.45, height + 0.95)
+    bottom_bar = (-0.95, -0.45)
+    ring_box = (-RING_CLEARANCE, -1.6, right + RING_CLEARANCE, height + 1.6)
+    bus_bottom = ring_box[1] - TAP_WIDTH - 0.5
+    first_bus = (ring_box[3] + TAP_WIDTH + 0.6, ring_box[3] + TAP_WIDTH + 0.6 + BUS_WIDTH)
+    midline = first_bus[1] + 1.0 + BUS_WIDTH / 2
+
+    # GATES
+    for index, gate in enumerate(gates):
+        centre = gate.center().x
+        if order[index // 2] == "A":
+            canvas.box(GATPOLY, gate.left, gate.top, gate.right, top_bar[1])
+            canvas.box(CONT, centre - 0.08, height + 0.6, centre + 0.08, height + 0.76)
+        else:
+            canvas.box(GATPOLY, gate.left, bottom_bar[0], gate.right, gate.bottom)
+            canvas.box(CONT, centre - 0.08, -0.76, centre + 0.08, -0.6)
+    canvas.box(THICK_OXIDE, -0.5, -1.25, right + 0.5, height + 1.25)
+    canvas.metal(1, 0, top_bar[0], right + 2.4, top_bar[1])
+    canvas.metal(1, -2.4, bottom_bar[0], right, bottom_bar[1])
+    canvas.vias(1, right + 1.6, top_bar[0], right + 1.6 + GATE_STRAP, top_bar[1])
+    canvas.metal(2, right + 1.6, top_bar[0], right + 1.6 + GATE_STRAP, midline - 0.3)
+    canvas.vias(2, right + 1.6, midline - 2.3, right + 1.6 + GATE_STRAP, midline - 0.3)
+    canvas.vias(1, -2.4, bottom_bar[0], -2.4 + GATE_STRAP, bottom_bar[1])
+    canvas.metal(2, -2.4, bottom_bar[0], -2.4 + GATE_STRAP, first_bus[0] + 2.2)
+    canvas.vias(2, -2.4, first_bus[0] + 0.2, -2.4 + GATE_STRAP, first_bus[0] + 2.2)
+
+    # SOURCES AND DRAINS
+    for index, stripe in enumerate(metal1):
+        centre = stripe.center().x
+        canvas.vias(1, centre - STRIPE_M1 / 2, 0, centre + STRIPE_M1 / 2, height)
+        if index % 2 == 0:
+            canvas.metal(2, centre - STRIPE_M2 / 2, bus_bottom, centre + STRIPE_M2 / 2, height)
+            canvas.vias(1, centre - STRIPE_M2 / 2, ring_box[1] - TAP_WIDTH + 0.1,
+                        centre + STRIPE_M2 / 2, ring_box[1] - 0.1)
+            continue
+        canvas.metal(2, centre - STRIPE_M2 / 2, 0, centre + STRIPE_M2 / 2, height + 0.25)
+        if order[index // 2] == "A":
+            top, via_bottom = first_bus[0] + 2.2, first_bus[0] + 0.2
+        else:
+            top, via_bottom = midline - 0.3, midline - 2.3
+        canvas.metal(2, centre - DRAIN_M2 / 2, height + 0.25, centre + DRAIN_M2 / 2, top)
+        canvas.vias(2, centre - DRAIN_M2 / 2, via_bottom, centre + DRAIN_M2 / 2, top)
+
+    # TIES AND SOURCE BUS
+    ring(canvas, tie, *ring_box)
+    if tie == "ntap1":
+        canvas.box(NWELL, ring_box[0] - TAP_WIDTH - 0.31, ring_box[1] - TAP_WIDTH - 0.31,
+                   ring_box[2] + TAP_WIDTH + 0.31, ring_box[3] + TAP_WIDTH + 0.31)
+    # sources, 23.1 mA peak: 12.5 um of Metal2
+    canvas.metal(2, ring_box[0] - TAP_WIDTH, bus_bottom - BUS_WIDTH, ring_box[2] + TAP_WIDTH, bus_bottom)
+    return canvas, right, dict(first_bus=first_bus, midline=midline, ring=ring_box, source_bus=bus_bottom)
+
+
+def draw_rectifier(layout):
+    canvas = Canvas(layout, "rectifier")
+    low, low_width, low_at = draw_pair(layout, "rectifier_low", *BRIDGE["low"])
+    high, high_width, high_at = draw_pair(layout, "rectifier_high", *BRIDGE["high"])
+    midline = low_at["midline"]
+    assert abs(midline - high_at["midline"]) < 1e-6
+    x_low = (high_width - low_width) / 2
+    canvas.place(low.cell, x_low, 0)
+    canvas.place(high.cell, 0, 2 * midline, mirror=True)
+    outer = RING_CLEARANCE + TAP_WIDTH
+    bus = low_at["first_bus"]
+
+    # COIL_P
+    # Each pair's coil_p bus and the strap joining them, 23.1 mA peak: 12.5 um of Metal3 and Metal4
+    strap = (high_width + outer + 1.0, high_width + outer + 1.0 + BUS_WIDTH)
+    canvas.metal(3, x_low - outer, bus[0], strap[1], bus[1])
+    canvas.metal(3, -outer, 2 * midline - bus[1], strap[1], 2 * midline - bus[0])
+    canvas.metal(4, strap[0], bus[0], strap[1], 2 * midline - bus[0])
+    canvas.vias(3, strap[0], bus[0], strap[1], bus[1], limit=4)
+    canvas.vias(3, strap[0], 2 * midline - bus[0], strap[1], 2 * midline - bus[1], limit=4)
+    canvas.label(3, "coil_p", x_low + low_width / 2, (bus[0] + bus[1]) / 2)
+
+    # COIL_N
+    # the drains of B from both pairs, 23.1 mA peak: 12.5 um of Metal3
+    canvas.metal(3, -outer, midline - BUS_WIDTH / 2, high_width + outer, midline + BUS_WIDTH / 2)
+    canvas.label(3, "coil_n", high_width / 2, midline)
+
+    # SUBSTRATE TIES BETWEEN THE PAIRS
+    # The low pair's ring goes on up to a row under coil_n, so both coil terminals have a
+    # substrate tie beside them when they swing below vss.
+    ring_top = low_at["ring"][3] + TAP_WIDTH
+    for x in (x_low - outer, x_low + low_width + RING_CLEARANCE):
+        tap(canvas, "ptap1", x, ring_top + 0.4, x + TAP_WIDTH, midline - 0.9)
+        canvas.metal(1, x, ring_top, x + TAP_WIDTH, midline + 0.5)
+    tap(canvas, "ptap1", x_low - outer, midline - 0.5, x_low + low_width + outer, midline + 0.5)
+
+    # PORTS ON THE SOURCE BUSES
+    source = low_at["source_bus"] - BUS_WIDTH / 2
+    canvas.label(2, "vss", x_low + low_width / 2, source)
+    canvas.label(2, "vrect", high_width / 2, 2 * midline - source)
+    return canvas
+
+
+
+# LIMITER
+# Sizes as in cells/limiter.spice. A size change is one edit here: w and l in um, ng as in the
+# netlist. Resistor lengths are totals; the script cuts them into an even number of segments.
+LIMITER_MOS = [
+    # name, PCell, w, l, ng, drain, gate, source
+    ("XMS", "nmosHV", 480, 0.45, 48, "vrect", "gate", "vss"),
+    ("XMD1", "nmosHV", 1, 2, 1, "d1", "d1", "vss"),
+    ("XMD2", "nmosHV", 1, 2, 1, "d2", "d2", "vss"),
+    ("XMPD", "nmosHV", 10, 2, 2, "gate", "d2", "vss"),
+    ("XMPN", "nmosHV", 2, 2, 1, "pu", "d1", "vss"),
+    ("XMRL", "nmosHV", 4, 0.5, 1, "hold", "alive", "vss"),
+    ("XMH", "nmosHV", 10, 0.45, 2, "gate", "hold", "vss"),
+    ("XMBC", "nmosHV", 2, 1, 1, "gate", "alive", "ibias"),
+    ("XMKS", "nmosHV", 40, 0.45, 4, "kick", "alive", "gate"),
+    ("XMKR", "nmosHV", 4, 0.45, 1, "kick", "hold", "vss"),
+    ("XMR", "pmosHV", 2, 2, 1, "pbias", "pbias", "vrect"),
+    ("XMT", "pmosHV", 14, 2, 7, "tail", "pbias", "vrect"),
+    ("XMPU1", "pmosHV", 2, 2, 1, "pu", "pu", "vrect"),
+    ("XMPU2", "pmosHV", 10, 2, 2, "gate", "pu", "vrect"),
+    ("XM1", "pmosHV", 20, 1, 4, "d1", "vref", "tail"),
+    ("XM2", "pmosHV", 20, 1, 4, "d2", "sense", "tail"),
+]
+SHUNT = "XMS"
+INPUT_PAIR = ("XM1", "XM2")     # bodies on tail, in their own well
+LIMITER_RES = [
+    # name, l (w 0.5 um), first terminal, second terminal
+    ("XRR_top", 680, "pbias", "alive"),
+    ("XRR_bottom", 3000, "alive", "vss"),
+    ("XRS_top", 3534, "vrect", "sense"),
+    ("XRS_bottom", 878, "sense", "vss"),
+    ("XRH", 7350, "vrect", "hold"),
+    ("XRG", 1500, "gate", "vss"),
+]
+DIVIDER = ("XRS_top", "XRS_bottom")     # interleaved units, common centroid
+LIMITER_CAP = [
+    # name, side (um), top plate, bottom plate
+    ("XCK", 55, "vrect", "kick"),
+    ("XCX", 36, "gate", "vss"),
+    ("XCS_bottom", 30.9, "sense", "vss"),
+    ("XCH", 20, "vrect", "hold"),
+    ("XCFF", 18, "vrect", "gate"),
+    ("XCS_top", 16, "vrect", "sense"),
+    ("XCR_top", 9, "vrect", "alive"),
+]
+TRACKS = ["vss", "gate", "alive", "hold", "kick", "pbias", "tail", "d1", "d2", "pu", "sense", "vref", "ibias"]
+SEGMENT = 222.0         # longest rhigh segment, a divider unit
+RES_PITCH = 1.4         # SalBlock spacing between segments
+TRACK_PITCH = 1.0
+RISER = 0.5
+
+
+class Pins:
+    """Vertical risers that end on their net's track in the channel: Metal2 from below, Metal4 from above."""
+
+    def __init__(self):
+        self.below, self.above = [], []
+
+    def up(self, net, x, y):
+        self.below.append((net, x, y))
+
+    def down(self, net, x, y):
+        self.above.append((net, x, y))
+
+
+def draw_mos(canvas, pins, x0, pcell, w, l, ng, drain, gate, source, tie_net):
+    """One device at x0, fingers from y=0; gate bar above, drain strap above it, source strap on the tie row."""
+    layout = canvas.layout
+    height = w / ng
+    device = canvas.pcell(pcell, x0, 0, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+    metal1 = [box.moved(x0, 0) for box in stripes(device, layout.layer(*METAL[1])) if box.height() > height / 2]
+    gates = [box.moved(x0, 0) for box in stripes(device, layout.layer(*GATPOLY)) if box.height() > height / 2]
+    assert len(metal1) == ng + 1 and len(gates) == ng
+    right = max(box.right for box in metal1) + 0.1
+    bar = (height + 0.45, height + 0.95)
+    for box in gates:
+        centre = box.center().x
+        canvas.box(GATPOLY, box.left, box.top, box.right, bar[1])
+        canvas.box(CONT, centre - 0.08, height + 0.6, centre + 0.08, height + 0.76)
+    canvas.metal(1, gates[0].left, bar[0], right + 1.2, bar[1])
+    canvas.vias(1, right + 0.45, bar[0], right + 0.95, bar[1])
+    pins.up(gate, right + 0.7, bar[0])
+
+    strap = (-3.05, -2.55)
+    drains = []
+    for index, box in enumerate(metal1):
+        centre = box.center().x
+        canvas.vias(1, centre - STRIPE_M1 / 2, 0, centre + STRIPE_M1 / 2, height)
+        if index % 2 == 0:
+            canvas.metal(2, centre - STRIPE_M2 / 2, strap[0], centre + STRIPE_M2 / 2, height)
+        else:
+            canvas.metal(2, centre - STRIPE_M2 / 2, 0, centre + STRIPE_M2 / 2, height + 1.8)
+            drains.append(centre)
+    canvas.metal(2, drains[0] - STRIPE_M2 / 2, height + 1.3, drains[-1] + STRIPE_M2 / 2, height + 1.8)
+    pins.up(drain, (drains[0] + drains[-1]) / 2, height + 1.3)
+    last_source = metal1[-1 if ng % 2 == 0 else -2].center().x
+    canvas.metal(2, x0 - 1.45, strap[0], last_source + STRIPE_M2 / 2, strap[1])
+    if source == tie_net:
+        canvas.vias(1, x0 - 1.45, strap[0], last_source + STRIPE_M2 / 2, strap[1])
+    pins.up(source, x0 - 1.2, strap[0])
+    return right + 1.2, height
+
+
+def draw_group(canvas, pins, x0, devices, tie, tie_net):
+    """Devices side by side in one tie ring (an n-well ring for PMOS)."""
+    x = x0 + 1.95
+    top = 0
+    for device in devices:
+        right, height = draw_mos(canvas, pins, x, *device, tie_net)
+        top = max(top, height)
+        x = right + 2.45
+    box = (x0, -2.3, x - 1.95, top + 2.3)
+    canvas.box(THICK_OXIDE, box[0] + 0.35, box[1] + 0.35, box[2] - 0.35, box[3] - 0.35)
+    ring(canvas, tie, *box)
+    if tie == "ntap1":
+        canvas.box(NWELL, box[0] - TAP_WIDTH - 0.31, box[1] - TAP_WIDTH - 0.31,
+                   box[2] + TAP_WIDTH + 0.31, box[3] + TAP_WIDTH + 0.31)
+    return box[2] + TAP_WIDTH, box[3] + TAP_WIDTH
+
+
+def draw_shunt(canvas, pins, x0, name, pcell, w, l, ng, drain, gate, source):
+    """The shunt in its own substrate-tie ring: drains up into the vrect track, sources down to the vss bus."""
+    layout = canvas.layout
+    height = w / ng
+    x = x0 + 3.0
+    device = canvas.pcell(pcell, x, 0, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+    metal1 = [box.moved(x, 0) for box in stripes(device, layout.layer(*METAL[1])) if box.height() > height / 2]
+    gates = [box.moved(x, 0) for box in stripes(device, layout.layer(*GATPOLY)) if box.height() > height / 2]
+    right = max(box.right for box in metal1) + 0.1
+    bar = (height + 0.45, height + 0.95)
+    for box in gates:
+        centre = box.center().x
+        canvas.box(GATPOLY, box.left, box.top, box.right, bar[1])
+        canvas.box(CONT, centre - 0.08, height + 0.6, centre + 0.08, height + 0.76)
+    canvas.metal(1, gates[0].left, bar[0], right + 1.2, bar[1])
+    canvas.vias(1, right + 0.45, bar[0], right + 0.95, bar[1])
+    pins.up(gate, right + 0.7, bar[0])
+    box = (x0, -1.6, right + 2.0, height + 1.6)
+    canvas.box(THICK_OXIDE, box[0] + 0.35, box[1] + 0.35, box[2] - 0.35, box[3] - 0.35)
+    ring(canvas, "ptap1", *box)
+    bus_top = box[1] - TAP_WIDTH - 0.5
+    drains = []
+    for index, stripe in enumerate(metal1):
+        centre = stripe.center().x
+        canvas.vias(1, centre - STRIPE_M1 / 2, 0, centre + STRIPE_M1 / 2, height)
+        if index % 2 == 0:
+            # two fingers, 1.04 mA: 0.5 um Metal2 over 0.29 um Metal1 in the finger, 1.0 um below it
+            canvas.metal(2, centre - STRIPE_M2 / 2, -0.25, centre + STRIPE_M2 / 2, height)
+            canvas.metal(2, centre - DRAIN_M2 / 2, bus_top, centre + DRAIN_M2 / 2, -0.25)
+            canvas.vias(1, centre - DRAIN_M2 / 2, box[1] - TAP_WIDTH + 0.1, centre + DRAIN_M2 / 2, box[1] - 0.1)
+        else:
+            canvas.metal(2, centre - STRIPE_M2 / 2, 0, centre + STRIPE_M2 / 2, height + 0.25)
+            drains.append(centre)
+    # shunt current, 25 mA: 12.5 um of Metal2
+    canvas.metal(2, box[0] - TAP_WIDTH, bus_top - BUS_WIDTH, box[2] + TAP_WIDTH, bus_top)
+    canvas.label(2, "vss", (box[0] + box[2]) / 2, bus_top - BUS_WIDTH / 2)
+    canvas.metal(2, x0 + 1.0, bus_top, x0 + 1.0 + RISER, box[3] + TAP_WIDTH + 0.5)
+    pins.up(source, x0 + 1.0 + RISER / 2, bus_top)
+    return box[2] + TAP_WIDTH, box[3] + TAP_WIDTH, drains
+
+
+def segment_count(length):
+    """Even, and each segment on the 5 nm grid."""
+    count = math.ceil(length / SEGMENT - 1e-9)
+    count += count % 2
+    steps = round(length * 200)
+    for candidate in range(count, 2 * count + 2, 2):
+        if steps % candidate == 0:
+            return candidate
+    raise ValueError(f"no even cut of {length} um into segments on the grid")
+
+
+def resistor_rows():
+    """Segment order: each resistor in its own run, the divider's units interleaved about one centre."""
+    order = []
+    for name, length, first, second in LIMITER_RES:
+        if name == DIVIDER[1]:
+            continue
+        count = segment_count(length)
+        if name != DIVIDER[0]:
+            order += [name] * count
+            continue
+        lower = segment_count(dict((r[0], r[1]) for r in LIMITER_RES)[DIVIDER[1]])
+        total = count + lower
+        units = [DIVIDER[0]] * total
+        for index in range(lower):
+            units[round((index + 0.5) * total / lower - 0.5)] = DIVIDER[1]
+        order += units
+    return order
+
+
+def draw_resistors(canvas, pins, x0, y0):
+    """rhigh segments side by side, each resistor a serpentine from its first terminal to its second, both below."""
+    order = resistor_rows()
+    lengths = {name: length / segment_count(length) for name, length, _, _ in LIMITER_RES}
+    terminals = {name: (first, second) for name, _, first, second in LIMITER_RES}
+    for index, name in enumerate(order):
+        canvas.pcell("rhigh", x0 + index * RES_PITCH, y0, w="0.5u", l=f"{lengths[name]:.3f}u", b=0)
+    for name in terminals:
+        places = [index for index, entry in enumerate(order) if entry == name]
+        layer = 3 if name == DIVIDER[1] else 2
+        top_track = y0 + max(lengths[entry] for entry in order) + (1.5 if layer == 2 else 2.5)
+        for step, (left, right) in enumerate(zip(places, places[1:])):
+            at_top = step % 2 == 0
+            xl, xr = x0 + left * RES_PITCH, x0 + right * RES_PITCH
+            if at_top:
+                head = (y0 + lengths[name] + 0.15, y0 + lengths[name] + 0.41)
+                tab = (head[0], head[1] + 0.5)
+                track = (top_track, top_track + 0.5)
+            else:
+                head = (y0 - 0.41, y0 - 0.15)
+                tab = (head[0] - 0.5, head[1])
+                track = (y0 - 1.5 - (layer - 2) - 0.5, y0 - 1.5 - (layer - 2))
+            if right - left == 1:
+                canvas.metal(1, xl + 0.02, head[0], xr + 0.48, head[1])
+                continue
+            for x in (xl, xr):
+                via = (tab[0], tab[0] + 0.5) if at_top else (tab[1] - 0.5, tab[1])
+                canvas.metal(1, x + 0.02, min(tab), x + 0.48, max(tab))
+                canvas.vias(1, x + 0.02, via[0], x + 0.48, via[1])
+                if layer == 3:
+                    canvas.vias(2, x + 0.02, via[0], x + 0.48, via[1])
+                reach = (min(via[0], track[0]), max(via[1], track[1]))
+                canvas.metal(layer, x + 0.02, reach[0], x + 0.48, reach[1])
+            canvas.metal(layer, xl + 0.02, track[0], xr + 0.48, track[1])
+        for index, net in ((places[0], terminals[name][0]), (places[-1], terminals[name][1])):
+            x = x0 + index * RES_PITCH
+            canvas.metal(1, x + 0.02, y0 - 0.91, x + 0.48, y0 - 0.15)
+            canvas.stack(1, 4, x + 0.02, y0 - 0.91, x + 0.48, y0 - 0.41)
+            pins.down(net, x + 0.25, y0 - 0.91)
+    return x0 + len(order) * RES_PITCH, y0 + max(lengths.values())
+
+
+def draw_caps(canvas, pins, x0, y0):
+    """cmim capacitors in a column; each plate has a tab to the right and a Metal4 stub to its riser."""
+    widest = max(side for _, side, _, _ in LIMITER_CAP)
+    stubs = []
+    y = y0
+    for name, side, top_net, bottom_net in LIMITER_CAP:
+        canvas.pcell("cmim", x0, y, w=f"{side:g}u", l=f"{side:g}u")
+        # bottom plate: Metal5 tab, Via4 down to Metal4
+        canvas.metal(5, x0 + side, y + 0.5, x0 + side + 3.0, y + 1.5)
+        canvas.vias(4, x0 + side + 1.5, y + 0.5, x0 + side + 3.0, y + 1.5)
+        stubs.append((y + 0.5, x0 + side + 1.5, bottom_net))
+        # top plate: TopMetal1 tab out past the Metal5 plate, stack down to Metal4
+        tab_y = y + side - 2.2
+        canvas.metal(6, x0 + side - 1.0, tab_y, x0 + side + 6.0, tab_y + 2.0)
+        canvas.pcell("via_stack", x0 + side + 4.5, tab_y + 1.0, b_layer="Metal4", t_layer="TopMetal1",
+                     vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1)
+        stubs.append((tab_y + 0.7, x0 + side + 4.1, top_net))
+        y += side + 4.0
+    riser_x = x0 + widest + 8.0
+    for index, (stub_y, stub_x, net) in enumerate(sorted(stubs)):
+        x = riser_x + index * TRACK_PITCH
+        canvas.metal(4, stub_x, stub_y, x + RISER, stub_y + RISER)
+        pins.down(net, x + RISER / 2, stub_y + RISER)
+    return riser_x + len(stubs) * TRACK_PITCH, y
+
+
+def draw_limiter(layout):
+    canvas = Canvas(layout, "limiter")
+    pins = Pins()
+    devices = {entry[0]: entry[1:] for entry in LIMITER_MOS}
+
+    # DEVICE ROW
+    right, top, shunt_drains = draw_shunt(canvas, pins, 0, SHUNT, *devices[SHUNT])
+    nmos = [devices[name] for name in devices if name != SHUNT and devices[name][0] == "nmosHV"]
+    pmos = [devices[name] for name in devices if name not in INPUT_PAIR and devices[name][0] == "pmosHV"]
+    units = []
+    for letter in centroid_order(4):
+        pcell, w, l, ng, *nets = devices[INPUT_PAIR[0 if letter == "A" else 1]]
+        units.append((pcell, w * 2 / ng, l, 2, *nets))
+    tops = [top]
+    right, top = draw_group(canvas, pins, right + 3.0, nmos, "ptap1", "vss")
+    tops.append(top)
+    right, top = draw_group(canvas, pins, right + 4.0, pmos, "ntap1", "vrect")
+    tops.append(top)
+    right, top = draw_group(canvas, pins, right + 4.0, units, "ntap1", "tail")
+    tops.append(top)
+    row_right = right
+
+    # CHANNEL
+    # vrect carries the shunt current, 25 mA: 12.5 um of Metal3
+    vrect = (max(tops) + 1.0, max(tops) + 1.0 + BUS_WIDTH)
+    track_y = {net: vrect[1] + 1.0 + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
+    channel_top = track_y[TRACKS[-1]] + RISER
+
+    # RESISTORS AND CAPACITORS
+    res_right, res_top = draw_resistors(canvas, pins, 0, channel_top + 4.5)
+    caps_right, caps_top = draw_caps(canvas, pins, res_right + 4.0, channel_top + 4.0)
+    width = max(row_right, caps_right)
+
+    canvas.metal(3, -TAP_WIDTH, vrect[0], width, vrect[1])
+    canvas.label(3, "vrect", width / 2, (vrect[0] + vrect[1]) / 2)
+    for x in shunt_drains:
+        canvas.metal(2, x - DRAIN_M2 / 2, tops[0] - TAP_WIDTH - 1.35, x + DRAIN_M2 / 2, vrect[0] + 2.0)
+        canvas.vias(2, x - DRAIN_M2 / 2, vrect[0], x + DRAIN_M2 / 2, vrect[0] + 2.0)
+    spans = {}
+    for net, x, y in pins.below + pins.above:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net, x, y in pins.below:
+        if net == "vrect":
+            canvas.metal(2, x - RISER / 2, y, x + RISER / 2, vrect[0] + 2.0)
+            canvas.vias(2, x - RISER / 2, vrect[0] + 1.0, x + RISER / 2, vrect[0] + 2.0)
+            continue
+        canvas.metal(2, x - RISER / 2, y, x + RISER / 2, track_y[net] + RISER)
+        canvas.vias(2, x - RISER / 2, track_y[net], x + RISER / 2, track_y[net] + RISER)
+    for net, x, y in pins.above:
+        if net == "vrect":
+            canvas.metal(4, x - RISER / 2, vrect[1] - 2.0, x + RISER / 2, y)
+            canvas.vias(3, x - RISER / 2, vrect[1] - 2.0, x + RISER / 2, vrect[1] - 1.0)
+            continue
+        canvas.metal(4, x - RISER / 2, track_y[net], x + RISER / 2, y)
+        canvas.vias(3, x - RISER / 2, track_y[net], x + RISER / 2, track_y[net] + RISER)
+    for net, (low, high) in spans.items():
+        if net != "vrect":
+            canvas.metal(3, low - RISER / 2, track_y[net], high + RISER / 2, track_y[net] + RISER)
+    for net in ("vref", "ibias"):
+        canvas.label(3, net, spans[net][0], track_y[net] + RISER / 2)
+    return canvas
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(out, exist_ok=True)
+    for draw in (draw_rectifier, draw_limiter):
+        layout = db.Layout()
+        layout.technology_name = "sg13g2"
+        layout.dbu = 0.001
+        canvas = draw(layout)
+        keep = [canvas.cell.cell_index()] + list(canvas.cell.called_cells())
+        for index in [cell.cell_index() for cell in layout.each_cell()]:
+            if index not in keep:
+                layout.delete_cell(index)
+        layout.write(os.path.join(out, f"{canvas.cell.name}.gds"))
+
+
+if __name__ == "__main__":
+    main()
