@@ -1,8 +1,9 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells frontend test unit signoff bridge-sweep clean
+.PHONY: all cells layout layout-pictures frontend test unit signoff bridge-sweep clean
 
 all: cells
 
@@ -15,6 +16,13 @@ build/capacitor_arrays.spice: scripts/capacitor_arrays.py
 	mkdir -p build
 	$(PYTHON) scripts/capacitor_arrays.py $@
 
+# DRAWN CORE
+layout:
+	$(KLAYOUT_PYTHON) layout/draw_core.py build/gds
+
+layout-pictures:
+	$(KLAYOUT_PYTHON) layout/draw_core.py build/gds layout
+
 # MAIN JOB
 frontend: cells
 	$(SIGNOFF) sim signoff/babrect.toml frontend --corner tt --samples 0 --at vdd=3.0 --at iload=1m
@@ -25,7 +33,7 @@ test: unit signoff
 unit: cells
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: cells
+signoff: cells layout
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # RECORDED SWEEPS

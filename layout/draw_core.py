@@ -569,8 +569,20 @@ def draw_limiter(layout):
     return canvas
 
 
+def picture(gds, png, size=900):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds, True)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, size, size)
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    pictures = sys.argv[2] if len(sys.argv) > 2 else None
     os.makedirs(out, exist_ok=True)
     for draw in (draw_rectifier, draw_limiter):
         layout = db.Layout()
@@ -581,7 +593,10 @@ def main():
         for index in [cell.cell_index() for cell in layout.each_cell()]:
             if index not in keep:
                 layout.delete_cell(index)
-        layout.write(os.path.join(out, f"{canvas.cell.name}.gds"))
+        gds = os.path.join(out, f"{canvas.cell.name}.gds")
+        layout.write(gds)
+        if pictures:
+            picture(gds, os.path.join(pictures, f"{canvas.cell.name}.png"))
 
 
 if __name__ == "__main__":
