@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cells layout layout-pictures frontend test unit signoff bridge-sweep clean
@@ -24,7 +24,7 @@ layout-pictures:
 	$(KLAYOUT_PYTHON) layout/draw_core.py build/gds layout
 
 # MAIN JOB
-frontend: cells
+frontend: cells layout
 	$(SIGNOFF) sim signoff/babrect.toml frontend --corner tt --samples 0 --at vdd=3.0 --at iload=1m
 
 # TESTS

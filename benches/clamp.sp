@@ -1,6 +1,7 @@
 limiter clamp from carrier on, bridge and limiter alone
 .include benches/coil.inc
 .include cells/capacitor_arrays.spice
+.include cells/bias.spice
 
 * SOURCES
 Xcoil coil_p coil_n coil_source amp={vdd}

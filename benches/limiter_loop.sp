@@ -21,6 +21,7 @@ Vbreak_measured measured_lim measured dc 0 ac 1
 Vbreak_strong strong_lim strong dc 0 ac 1
 
 * LIMITERS AND BIAS
+.include cells/bias.spice
 XLIM_measured measured_lim vref_measured ib_lim_measured 0 limiter
 XBIAS_measured measured_lim ib_lim_measured ib_err_measured ib_por_measured ok_measured 0 bias
 XMERR_measured ib_err_measured ib_err_measured measured_lim measured_lim sg13_hv_pmos w=2u l=2u ng=1

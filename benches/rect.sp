@@ -1,6 +1,6 @@
 Rectifier efficiency into 1 kOhm
 .include benches/coil.inc
-.param bridge_scale=1 rload=1k iextra=0
+.param rload=1k iextra=0
 
 * SOURCE AND AMMETERS
 Xcoil src_p src_n coil_source amp={vdd}
@@ -8,7 +8,7 @@ Vp src_p coil_p 0
 Vn src_n coil_n 0
 
 * BRIDGE
-Xrect coil_p coil_n vrect 0 rectifier scale={bridge_scale}
+Xrect coil_p coil_n vrect 0 rectifier
 
 * RESERVOIR 0.5 NF
 XCr1 vrect 0 cap_cmim w=289u l=289u

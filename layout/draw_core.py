@@ -12,8 +12,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # LAYERS
-ACTIV, GATPOLY, CONT, NSD, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0)
-NWELL, THICK_OXIDE, EXTBLOCK = (31, 0), (44, 0), (111, 0)
+GATPOLY, CONT, NWELL, THICK_OXIDE = (5, 0), (6, 0), (31, 0), (44, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
@@ -22,7 +21,6 @@ LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126
 VIA_SIZE = 0.19
 VIA_PITCH = 0.48        # array spacing 0.29 holds for any array size
 VIA_ENCLOSURE = 0.06
-CONT_SIZE = 0.16
 TAP_WIDTH = 1.0         # NBL.a
 
 # CURRENT DENSITY
@@ -31,7 +29,8 @@ TAP_WIDTH = 1.0         # NBL.a
 # set for the peak current at 4.0 V, so the mean (about 1/pi of it) has a margin of three.
 BRIDGE_PEAK_MA = 23.1   # rect bench, ff_hot, vdd=4.0, 1 kOhm: peak coil terminal current
 SHUNT_PEAK_MA = 25.0    # limiter_loop bench, ff_hot: shunt current, 4.0 V behind 36 Ohm
-BUS_WIDTH = 12.5        # Metal2 or Metal3 at 2 mA/um carries 25 mA
+METAL_MA_PER_UM = 2.0   # Metal2 to Metal5
+BUS_WIDTH = max(BRIDGE_PEAK_MA, SHUNT_PEAK_MA) / METAL_MA_PER_UM    # 12.5 um
 
 
 def grid(value):
@@ -106,12 +105,17 @@ def tap(canvas, kind, x1, y1, x2, y2):
 
 
 def ring(canvas, kind, x1, y1, x2, y2):
-    """Tie ring of TAP_WIDTH around the box; the corners keep a gap, so no two PCells touch."""
+    """Tie ring of TAP_WIDTH around the box.
+
+    The side PCells stop short of the corners, because two ties that touch put their contacts
+    closer than Cnt.b. Metal1 closes the ring over the gaps."""
     t, gap = TAP_WIDTH, 0.4
     tap(canvas, kind, x1 - t, y1 - t, x2 + t, y1)
     tap(canvas, kind, x1 - t, y2, x2 + t, y2 + t)
     tap(canvas, kind, x1 - t, y1 + gap, x1, y2 - gap)
     tap(canvas, kind, x2, y1 + gap, x2 + t, y2 - gap)
+    canvas.metal(1, x1 - t, y1, x1, y2)
+    canvas.metal(1, x2, y1, x2 + t, y2)
 
 
 def centroid_order(units):
@@ -141,7 +145,8 @@ def draw_pair(layout, name, pcell, tie, length, width, fingers):
     """A cross-coupled pair, drains up, sources down, in its own tie ring.
 
     Gates of A (drain coil_p) take coil_n from the bar above the fingers; gates of B (drain
-    coil_n) take coil_p from the bar below. Returns the canvas and the device's width."""
+    coil_n) take coil_p from the bar below. Returns the canvas, the device's width and the
+    heights that the level above joins."""
     canvas = Canvas(layout, name)
     height = width / fingers
     device = canvas.pcell(pcell, 0, 0, w=f"{2 * width:g}u", l=f"{length:g}u", ng=2 * fingers)
@@ -246,7 +251,6 @@ def draw_rectifier(layout):
     return canvas
 
 
-
 # LIMITER
 # Sizes as in cells/limiter.spice. A size change is one edit here: w and l in um, ng as in the
 # netlist. Resistor lengths are totals; the script cuts them into an even number of segments.
@@ -294,7 +298,7 @@ LIMITER_CAP = [
 TRACKS = ["vss", "gate", "alive", "hold", "kick", "pbias", "tail", "d1", "d2", "pu", "sense", "vref", "ibias"]
 SEGMENT = 222.0         # longest rhigh segment, a divider unit
 RES_PITCH = 1.4         # SalBlock spacing between segments
-TRACK_PITCH = 1.0
+TRACK_PITCH = 2.0      # 1.5 um between tracks keeps their coupling to a few fF
 RISER = 0.5
 
 
@@ -311,15 +315,19 @@ class Pins:
         self.above.append((net, x, y))
 
 
-def draw_mos(canvas, pins, x0, pcell, w, l, ng, drain, gate, source, tie_net):
-    """One device at x0, fingers from y=0; gate bar above, drain strap above it, source strap on the tie row."""
+def fingers(canvas, pcell, x0, w, l, ng):
+    """Place a device and return its source and drain stripes, its gates and its finger height."""
     layout = canvas.layout
     height = w / ng
     device = canvas.pcell(pcell, x0, 0, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
     metal1 = [box.moved(x0, 0) for box in stripes(device, layout.layer(*METAL[1])) if box.height() > height / 2]
     gates = [box.moved(x0, 0) for box in stripes(device, layout.layer(*GATPOLY)) if box.height() > height / 2]
     assert len(metal1) == ng + 1 and len(gates) == ng
-    right = max(box.right for box in metal1) + 0.1
+    return metal1, gates, height
+
+
+def gate_bar(canvas, pins, gates, height, right, net):
+    """Every gate extended up to a contact on one Metal1 bar, and a riser at the bar's right end."""
     bar = (height + 0.45, height + 0.95)
     for box in gates:
         centre = box.center().x
@@ -327,7 +335,14 @@ def draw_mos(canvas, pins, x0, pcell, w, l, ng, drain, gate, source, tie_net):
         canvas.box(CONT, centre - 0.08, height + 0.6, centre + 0.08, height + 0.76)
     canvas.metal(1, gates[0].left, bar[0], right + 1.2, bar[1])
     canvas.vias(1, right + 0.45, bar[0], right + 0.95, bar[1])
-    pins.up(gate, right + 0.7, bar[0])
+    pins.up(net, right + 0.7, bar[0])
+
+
+def draw_mos(canvas, pins, x0, pcell, w, l, ng, drain, gate, source, tie_net):
+    """One device at x0, fingers from y=0; gate bar above, drain strap above it, source strap on the tie row."""
+    metal1, gates, height = fingers(canvas, pcell, x0, w, l, ng)
+    right = max(box.right for box in metal1) + 0.1
+    gate_bar(canvas, pins, gates, height, right, gate)
 
     strap = (-3.05, -2.55)
     drains = []
@@ -368,21 +383,9 @@ def draw_group(canvas, pins, x0, devices, tie, tie_net):
 
 def draw_shunt(canvas, pins, x0, name, pcell, w, l, ng, drain, gate, source):
     """The shunt in its own substrate-tie ring: drains up into the vrect track, sources down to the vss bus."""
-    layout = canvas.layout
-    height = w / ng
-    x = x0 + 3.0
-    device = canvas.pcell(pcell, x, 0, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
-    metal1 = [box.moved(x, 0) for box in stripes(device, layout.layer(*METAL[1])) if box.height() > height / 2]
-    gates = [box.moved(x, 0) for box in stripes(device, layout.layer(*GATPOLY)) if box.height() > height / 2]
+    metal1, gates, height = fingers(canvas, pcell, x0 + 3.0, w, l, ng)
     right = max(box.right for box in metal1) + 0.1
-    bar = (height + 0.45, height + 0.95)
-    for box in gates:
-        centre = box.center().x
-        canvas.box(GATPOLY, box.left, box.top, box.right, bar[1])
-        canvas.box(CONT, centre - 0.08, height + 0.6, centre + 0.08, height + 0.76)
-    canvas.metal(1, gates[0].left, bar[0], right + 1.2, bar[1])
-    canvas.vias(1, right + 0.45, bar[0], right + 0.95, bar[1])
-    pins.up(gate, right + 0.7, bar[0])
+    gate_bar(canvas, pins, gates, height, right, gate)
     box = (x0, -1.6, right + 2.0, height + 1.6)
     canvas.box(THICK_OXIDE, box[0] + 0.35, box[1] + 0.35, box[2] - 0.35, box[3] - 0.35)
     ring(canvas, "ptap1", *box)
@@ -480,29 +483,24 @@ def draw_resistors(canvas, pins, x0, y0):
 
 
 def draw_caps(canvas, pins, x0, y0):
-    """cmim capacitors in a column; each plate has a tab to the right and a Metal4 stub to its riser."""
-    widest = max(side for _, side, _, _ in LIMITER_CAP)
-    stubs = []
-    y = y0
+    """cmim capacitors in a row just above the channel, both plates brought down at the bottom edge.
+
+    Risers stay a few um long: in a column, 200 um of parallel risers coupled 50 fF into alive
+    and 60 fF between gate and vrect."""
+    x = x0
     for name, side, top_net, bottom_net in LIMITER_CAP:
-        canvas.pcell("cmim", x0, y, w=f"{side:g}u", l=f"{side:g}u")
+        canvas.pcell("cmim", x, y0, w=f"{side:g}u", l=f"{side:g}u")
         # bottom plate: Metal5 tab, Via4 down to Metal4
-        canvas.metal(5, x0 + side, y + 0.5, x0 + side + 3.0, y + 1.5)
-        canvas.vias(4, x0 + side + 1.5, y + 0.5, x0 + side + 3.0, y + 1.5)
-        stubs.append((y + 0.5, x0 + side + 1.5, bottom_net))
-        # top plate: TopMetal1 tab out past the Metal5 plate, stack down to Metal4
-        tab_y = y + side - 2.2
-        canvas.metal(6, x0 + side - 1.0, tab_y, x0 + side + 6.0, tab_y + 2.0)
-        canvas.pcell("via_stack", x0 + side + 4.5, tab_y + 1.0, b_layer="Metal4", t_layer="TopMetal1",
+        canvas.metal(5, x + 0.5, y0 - 3.6, x + 2.5, y0)
+        canvas.vias(4, x + 0.5, y0 - 3.6, x + 2.5, y0 - 2.6)
+        pins.down(bottom_net, x + 1.5, y0 - 2.6)
+        # top plate: TopMetal1 tab past the Metal5 plate, stack down to Metal4
+        canvas.metal(6, x + side - 3.0, y0 - 6.0, x + side - 1.0, y0 + 1.0)
+        canvas.pcell("via_stack", x + side - 2.0, y0 - 5.0, b_layer="Metal4", t_layer="TopMetal1",
                      vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1)
-        stubs.append((tab_y + 0.7, x0 + side + 4.1, top_net))
-        y += side + 4.0
-    riser_x = x0 + widest + 8.0
-    for index, (stub_y, stub_x, net) in enumerate(sorted(stubs)):
-        x = riser_x + index * TRACK_PITCH
-        canvas.metal(4, stub_x, stub_y, x + RISER, stub_y + RISER)
-        pins.down(net, x + RISER / 2, stub_y + RISER)
-    return riser_x + len(stubs) * TRACK_PITCH, y
+        pins.down(top_net, x + side - 2.0, y0 - 5.0)
+        x += side + 5.0
+    return x, y0 + max(side for _, side, _, _ in LIMITER_CAP)
 
 
 def draw_limiter(layout):
@@ -535,7 +533,7 @@ def draw_limiter(layout):
 
     # RESISTORS AND CAPACITORS
     res_right, res_top = draw_resistors(canvas, pins, 0, channel_top + 4.5)
-    caps_right, caps_top = draw_caps(canvas, pins, res_right + 4.0, channel_top + 4.0)
+    caps_right, caps_top = draw_caps(canvas, pins, res_right + 4.0, channel_top + 8.0)
     width = max(row_right, caps_right)
 
     canvas.metal(3, -TAP_WIDTH, vrect[0], width, vrect[1])

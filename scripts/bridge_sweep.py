@@ -22,7 +22,7 @@ CASES = (
     ("headroom", "ss_cold", ("rload=1G", f"iextra={HEADROOM_LOAD}")),
 )
 
-RESULT_LINE = re.compile(r"^rect (\S+) (.*?): (.*)$")
+RESULT_LINE = re.compile(r"^bridge_sweep (\S+) (.*?): (.*)$")
 
 
 def base_widths(path):
@@ -37,7 +37,8 @@ def base_widths(path):
 
 
 def run_case(corner, extra, scales, out, cores):
-    command = ["signoff", "sim", CONFIG, "rect", "--corner", corner, "--out", out, "-j", str(cores),
+    command = ["signoff", "sim", CONFIG, "bridge_sweep", "--schematic", "--corner", corner, "--out", out,
+               "-j", str(cores),
                "--at", f"vdd={VDD}", "--at", "bridge_scale=" + ",".join(str(scale) for scale in scales)]
     for setting in extra:
         command += ["--at", setting]

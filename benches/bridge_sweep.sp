@@ -1,0 +1,38 @@
+Rectifier efficiency into 1 kOhm, bridge width scaled
+.include benches/coil.inc
+.param bridge_scale=1 rload=1k iextra=0
+
+* SOURCE AND AMMETERS
+Xcoil src_p src_n coil_source amp={vdd}
+Vp src_p coil_p 0
+Vn src_n coil_n 0
+
+* BRIDGE
+Xrect coil_p coil_n vrect 0 rectifier scale={bridge_scale}
+
+* RESERVOIR 0.5 NF
+XCr1 vrect 0 cap_cmim w=289u l=289u
+XCr2 vrect 0 cap_cmim w=289u l=289u
+XCr3 vrect 0 cap_cmim w=289u l=289u
+XCr4 vrect 0 cap_cmim w=289u l=289u
+
+* LOAD
+* iextra with a large rload gives the constant-current headroom case
+Vload vrect load 0
+Rload load 0 {rload}
+Iload load 0 {iextra}
+
+.control
+save v(coil_p) v(coil_n) v(vrect) i(vp) i(vn) i(vload)
+tran 0.25n 4u 2u 0.25n
+
+* LAST 20 CARRIER CYCLES
+let tstop = 4u
+let tstart = tstop - 20/13.56e6
+meas tran vrect_avg_v avg v(vrect) from=$&tstart to=$&tstop
+meas tran vrect_min_v min v(vrect) from=$&tstart to=$&tstop
+
+set wr_singlescale
+set wr_vecnames
+wrdata rect_wave.txt v(coil_p) i(vp) v(coil_n) i(vn) v(vrect) i(vload)
+.endc
