@@ -542,6 +542,8 @@ def draw_limiter(layout):
         canvas.metal(2, x - DRAIN_M2 / 2, tops[0] - TAP_WIDTH - 1.35, x + DRAIN_M2 / 2, vrect[0] + 2.0)
         canvas.vias(2, x - DRAIN_M2 / 2, vrect[0], x + DRAIN_M2 / 2, vrect[0] + 2.0)
     spans = {}
+    if missing := {net for net, _, _ in pins.below + pins.above} - set(TRACKS) - {"vrect"}:
+        raise ValueError(f"nets without a track in TRACKS: {sorted(missing)}")
     for net, x, y in pins.below + pins.above:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
