@@ -196,7 +196,7 @@ def draw_pair(layout, name, pcell, tie, length, width, fingers):
         else:
             top, via_bottom = midline - 0.3, midline - 2.3
         canvas.metal(2, centre - DRAIN_M2 / 2, height + 0.25, centre + DRAIN_M2 / 2, top)
-        canvas.vias(2, centre - DRAIN_M2 / 2, via_bottom, centre + DRAIN_M2 / 2, top)
+        canvas.vias(2, centre - DRAIN_M2 / 2, via_bottom, centre + DRAIN_M2 / 2, top)   # 8 Via2, 3.2 mA
 
     # TIES AND SOURCE BUS
     ring(canvas, tie, *ring_box)
@@ -226,7 +226,7 @@ def draw_rectifier(layout):
     canvas.metal(3, x_low - outer, bus[0], strap[1], bus[1])
     canvas.metal(3, -outer, 2 * midline - bus[1], strap[1], 2 * midline - bus[0])
     canvas.metal(4, strap[0], bus[0], strap[1], 2 * midline - bus[0])
-    canvas.vias(3, strap[0], bus[0], strap[1], bus[1], limit=4)
+    canvas.vias(3, strap[0], bus[0], strap[1], bus[1], limit=4)     # 104 Via3, 41 mA
     canvas.vias(3, strap[0], 2 * midline - bus[0], strap[1], 2 * midline - bus[1], limit=4)
     canvas.label(3, "coil_p", x_low + low_width / 2, (bus[0] + bus[1]) / 2)
 
@@ -538,6 +538,7 @@ def draw_limiter(layout):
 
     canvas.metal(3, -TAP_WIDTH, vrect[0], width, vrect[1])
     canvas.label(3, "vrect", width / 2, (vrect[0] + vrect[1]) / 2)
+    # shunt drains, two fingers, 1.04 mA each: 1.0 um of Metal2 and 8 Via2
     for x in shunt_drains:
         canvas.metal(2, x - DRAIN_M2 / 2, tops[0] - TAP_WIDTH - 1.35, x + DRAIN_M2 / 2, vrect[0] + 2.0)
         canvas.vias(2, x - DRAIN_M2 / 2, vrect[0], x + DRAIN_M2 / 2, vrect[0] + 2.0)
