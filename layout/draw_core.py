@@ -136,9 +136,10 @@ GATE_STRAP = 0.8        # gate current only
 RING_CLEARANCE = 3.0    # device edge to the inner edge of the tie ring
 
 
-def stripes(cell, layer_index):
+def stripes(cell, layer_index, height):
+    """The cell's boxes on one layer that run the length of a finger, left to right."""
     boxes = [shape.dbbox() for shape in cell.each_shape(layer_index)]
-    return sorted(boxes, key=lambda box: box.left)
+    return sorted((box for box in boxes if box.height() > height / 2), key=lambda box: box.left)
 
 
 def draw_pair(layout, name, pcell, tie, length, width, fingers):
@@ -150,8 +151,8 @@ def draw_pair(layout, name, pcell, tie, length, width, fingers):
     canvas = Canvas(layout, name)
     height = width / fingers
     device = canvas.pcell(pcell, 0, 0, w=f"{2 * width:g}u", l=f"{length:g}u", ng=2 * fingers)
-    metal1 = [box for box in stripes(device, layout.layer(*METAL[1])) if box.height() > height / 2]
-    gates = [box for box in stripes(device, layout.layer(*GATPOLY)) if box.height() > height / 2]
+    metal1 = stripes(device, layout.layer(*METAL[1]), height)
+    gates = stripes(device, layout.layer(*GATPOLY), height)
     assert len(metal1) == 2 * fingers + 1 and len(gates) == 2 * fingers
     right = max(box.right for box in gates) + (gates[1].left - gates[0].right)
     order = centroid_order(fingers)
@@ -320,8 +321,8 @@ def fingers(canvas, pcell, x0, w, l, ng):
     layout = canvas.layout
     height = w / ng
     device = canvas.pcell(pcell, x0, 0, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
-    metal1 = [box.moved(x0, 0) for box in stripes(device, layout.layer(*METAL[1])) if box.height() > height / 2]
-    gates = [box.moved(x0, 0) for box in stripes(device, layout.layer(*GATPOLY)) if box.height() > height / 2]
+    metal1 = [box.moved(x0, 0) for box in stripes(device, layout.layer(*METAL[1]), height)]
+    gates = [box.moved(x0, 0) for box in stripes(device, layout.layer(*GATPOLY), height)]
     assert len(metal1) == ng + 1 and len(gates) == ng
     return metal1, gates, height
 
@@ -339,7 +340,7 @@ def gate_bar(canvas, pins, gates, height, right, net):
 
 
 def draw_mos(canvas, pins, x0, pcell, w, l, ng, drain, gate, source, tie_net):
-    """One device at x0, fingers from y=0; gate bar above, drain strap above it, source strap on the tie row."""
+    """One device at x0, fingers from y=0, gate bar and drain strap above, source strap on the tie row."""
     metal1, gates, height = fingers(canvas, pcell, x0, w, l, ng)
     right = max(box.right for box in metal1) + 0.1
     gate_bar(canvas, pins, gates, height, right, gate)
@@ -382,7 +383,7 @@ def draw_group(canvas, pins, x0, devices, tie, tie_net):
 
 
 def draw_shunt(canvas, pins, x0, name, pcell, w, l, ng, drain, gate, source):
-    """The shunt in its own substrate-tie ring: drains up into the vrect track, sources down to the vss bus."""
+    """The shunt in its own substrate-tie ring, drains up to the vrect track, sources down to the vss bus."""
     metal1, gates, height = fingers(canvas, pcell, x0 + 3.0, w, l, ng)
     right = max(box.right for box in metal1) + 0.1
     gate_bar(canvas, pins, gates, height, right, gate)
@@ -398,7 +399,8 @@ def draw_shunt(canvas, pins, x0, name, pcell, w, l, ng, drain, gate, source):
             # two fingers, 1.04 mA: 0.5 um Metal2 over 0.29 um Metal1 in the finger, 1.0 um below it
             canvas.metal(2, centre - STRIPE_M2 / 2, -0.25, centre + STRIPE_M2 / 2, height)
             canvas.metal(2, centre - DRAIN_M2 / 2, bus_top, centre + DRAIN_M2 / 2, -0.25)
-            canvas.vias(1, centre - DRAIN_M2 / 2, box[1] - TAP_WIDTH + 0.1, centre + DRAIN_M2 / 2, box[1] - 0.1)
+            canvas.vias(1, centre - DRAIN_M2 / 2, box[1] - TAP_WIDTH + 0.1,
+                        centre + DRAIN_M2 / 2, box[1] - 0.1)
         else:
             canvas.metal(2, centre - STRIPE_M2 / 2, 0, centre + STRIPE_M2 / 2, height + 0.25)
             drains.append(centre)
@@ -441,7 +443,7 @@ def resistor_rows():
 
 
 def draw_resistors(canvas, pins, x0, y0):
-    """rhigh segments side by side, each resistor a serpentine from its first terminal to its second, both below."""
+    """rhigh segments side by side, each resistor a serpentine with both terminals at the bottom."""
     order = resistor_rows()
     lengths = {name: length / segment_count(length) for name, length, _, _ in LIMITER_RES}
     terminals = {name: (first, second) for name, _, first, second in LIMITER_RES}
