@@ -447,6 +447,7 @@ def draw_resistors(canvas, pins, x0, y0):
     order = resistor_rows()
     lengths = {name: length / segment_count(length) for name, length, _, _ in LIMITER_RES}
     terminals = {name: (first, second) for name, _, first, second in LIMITER_RES}
+    # The PCell draws EXTBlock and nSD over each body, which a GDS written by Magic would lack.
     for index, name in enumerate(order):
         canvas.pcell("rhigh", x0 + index * RES_PITCH, y0, w="0.5u", l=f"{lengths[name]:.3f}u", b=0)
     for name in terminals:
