@@ -298,7 +298,8 @@ LIMITER_CAP = [
 ]
 TRACKS = ["vss", "gate", "alive", "hold", "kick", "pbias", "tail", "d1", "d2", "pu", "sense", "vref", "ibias"]
 SEGMENT = 222.0         # longest rhigh segment, a divider unit
-RES_PITCH = 1.4         # SalBlock spacing between segments
+RES_PITCH = 0.8         # SalBlock of neighbours merges, so Sal.b does not apply
+RES_GAP = 1.4           # between segments of unequal length, for Sal.b, Sal.d and Sal.e
 TRACK_PITCH = 2.0      # 1.5 um between tracks keeps their coupling to a few fF
 RISER = 0.5
 
@@ -447,16 +448,19 @@ def draw_resistors(canvas, pins, x0, y0):
     order = resistor_rows()
     lengths = {name: length / segment_count(length) for name, length, _, _ in LIMITER_RES}
     terminals = {name: (first, second) for name, _, first, second in LIMITER_RES}
+    place = [x0]
+    for before, after in zip(order, order[1:]):
+        place.append(place[-1] + (RES_PITCH if lengths[before] == lengths[after] else RES_GAP))
     # The PCell draws EXTBlock and nSD over each body, which a GDS written by Magic would lack.
     for index, name in enumerate(order):
-        canvas.pcell("rhigh", x0 + index * RES_PITCH, y0, w="0.5u", l=f"{lengths[name]:.3f}u", b=0)
+        canvas.pcell("rhigh", place[index], y0, w="0.5u", l=f"{lengths[name]:.3f}u", b=0)
     for name in terminals:
         places = [index for index, entry in enumerate(order) if entry == name]
         layer = 3 if name == DIVIDER[1] else 2
         top_track = y0 + max(lengths[entry] for entry in order) + (1.5 if layer == 2 else 2.5)
         for step, (left, right) in enumerate(zip(places, places[1:])):
             at_top = step % 2 == 0
-            xl, xr = x0 + left * RES_PITCH, x0 + right * RES_PITCH
+            xl, xr = place[left], place[right]
             if at_top:
                 head = (y0 + lengths[name] + 0.15, y0 + lengths[name] + 0.41)
                 tab = (head[0], head[1] + 0.5)
@@ -478,11 +482,11 @@ def draw_resistors(canvas, pins, x0, y0):
                 canvas.metal(layer, x + 0.02, reach[0], x + 0.48, reach[1])
             canvas.metal(layer, xl + 0.02, track[0], xr + 0.48, track[1])
         for index, net in ((places[0], terminals[name][0]), (places[-1], terminals[name][1])):
-            x = x0 + index * RES_PITCH
+            x = place[index]
             canvas.metal(1, x + 0.02, y0 - 0.91, x + 0.48, y0 - 0.15)
             canvas.stack(1, 4, x + 0.02, y0 - 0.91, x + 0.48, y0 - 0.41)
             pins.down(net, x + 0.25, y0 - 0.91)
-    return x0 + len(order) * RES_PITCH, y0 + max(lengths.values())
+    return place[-1] + RES_GAP, y0 + max(lengths.values())
 
 
 def draw_caps(canvas, pins, x0, y0):
