@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells layout layout-pictures frontend test unit signoff bridge-sweep crossings clean
+.PHONY: all cells layout extracted layout-pictures frontend test unit signoff bridge-sweep crossings clean
 
 all: cells
 
@@ -20,11 +20,18 @@ build/capacitor_arrays.spice: scripts/capacitor_arrays.py
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py build/gds
 
+# Magic gives one device per gate stripe, which slows every front-end run several times and stops
+# some on a time step too small; the stripes are folded back into their devices, capacitors kept.
+extracted: layout
+	$(SIGNOFF) extract layout/extract.toml rectifier limiter
+	$(PYTHON) scripts/fold_stripes.py build/extracted/rectifier.spice build/folded/rectifier.spice
+	$(PYTHON) scripts/fold_stripes.py build/extracted/limiter.spice build/folded/limiter.spice
+
 layout-pictures:
 	$(KLAYOUT_PYTHON) layout/draw_core.py build/gds layout
 
 # MAIN JOB
-frontend: cells layout
+frontend: cells extracted
 	$(SIGNOFF) sim signoff/babrect.toml frontend --corner tt --samples 0 --at vdd=3.0 --at iload=1m
 
 # TESTS
@@ -33,7 +40,7 @@ test: unit signoff
 unit: cells
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: cells layout
+signoff: cells extracted
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # RECORDED SWEEPS

@@ -80,7 +80,9 @@ XCX gate vss cap_cmim w=25.5u l=25.5u
 * The switch gate is on vrect, not on alive. A switch that is barely on at a high shunt gate
 * puts its resistance in series with the capacitor near the loop crossover, which cost up to
 * 40 degrees of margin at sf.
-XCK vrect kick cap_cmim w=77.8u l=77.8u
+* two halves, each under the kit's largest MIM device
+XCK1 vrect kick cap_cmim w=55u l=55u
+XCK2 vrect kick cap_cmim w=55u l=55u
 XMKS kick vrect gate vss sg13_hv_nmos w=40u l=0.45u ng=4
 XMKR kick hold vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 

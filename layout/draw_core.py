@@ -258,21 +258,21 @@ def draw_rectifier(layout):
 LIMITER_MOS = [
     # name, PCell, w, l, ng, drain, gate, source
     ("XMS", "nmosHV", 480, 0.45, 48, "vrect", "gate", "vss"),
-    ("XMD1", "nmosHV", 1, 2, 1, "d1", "d1", "vss"),
-    ("XMD2", "nmosHV", 1, 2, 1, "d2", "d2", "vss"),
-    ("XMPD", "nmosHV", 10, 2, 2, "gate", "d2", "vss"),
-    ("XMPN", "nmosHV", 2, 2, 1, "pu", "d1", "vss"),
+    ("XMD1", "nmosHV", 2, 8, 1, "d1", "d1", "vss"),
+    ("XMD2", "nmosHV", 2, 8, 1, "d2", "d2", "vss"),
+    ("XMPD", "nmosHV", 20, 8, 2, "gate", "d2", "vss"),
+    ("XMPN", "nmosHV", 4, 8, 1, "pu", "d1", "vss"),
     ("XMRL", "nmosHV", 4, 0.5, 1, "hold", "alive", "vss"),
-    ("XMH", "nmosHV", 10, 0.45, 2, "gate", "hold", "vss"),
+    ("XMH", "nmosHV", 40, 0.45, 4, "gate", "hold", "vss"),
     ("XMBC", "nmosHV", 2, 1, 1, "gate", "alive", "ibias"),
-    ("XMKS", "nmosHV", 40, 0.45, 4, "kick", "alive", "gate"),
-    ("XMKR", "nmosHV", 4, 0.45, 1, "kick", "hold", "vss"),
+    ("XMKS", "nmosHV", 40, 0.45, 4, "kick", "vrect", "gate"),
+    ("XMKR", "nmosHV", 20, 0.45, 2, "kick", "hold", "vss"),
     ("XMR", "pmosHV", 2, 2, 1, "pbias", "pbias", "vrect"),
     ("XMT", "pmosHV", 14, 2, 7, "tail", "pbias", "vrect"),
-    ("XMPU1", "pmosHV", 2, 2, 1, "pu", "pu", "vrect"),
-    ("XMPU2", "pmosHV", 10, 2, 2, "gate", "pu", "vrect"),
-    ("XM1", "pmosHV", 20, 1, 4, "d1", "vref", "tail"),
-    ("XM2", "pmosHV", 20, 1, 4, "d2", "sense", "tail"),
+    ("XMPU1", "pmosHV", 4, 4, 1, "pu", "pu", "vrect"),
+    ("XMPU2", "pmosHV", 20, 4, 2, "gate", "pu", "vrect"),
+    ("XM1", "pmosHV", 40, 1, 8, "d1", "vref", "tail"),
+    ("XM2", "pmosHV", 40, 1, 8, "d2", "sense", "tail"),
 ]
 SHUNT = "XMS"
 INPUT_PAIR = ("XM1", "XM2")     # bodies on tail, in their own well
@@ -280,24 +280,25 @@ LIMITER_RES = [
     # name, l (w 0.5 um), first terminal, second terminal
     ("XRR_top", 680, "pbias", "alive"),
     ("XRR_bottom", 3000, "alive", "vss"),
-    ("XRS_top", 3534, "vrect", "sense"),
-    ("XRS_bottom", 878, "sense", "vss"),
+    ("XRS_top", 3248, "vrect", "sense"),
+    ("XRS_bottom", 928, "sense", "vss"),
     ("XRH", 7350, "vrect", "hold"),
     ("XRG", 1500, "gate", "vss"),
 ]
 DIVIDER = ("XRS_top", "XRS_bottom")     # interleaved units, common centroid
 LIMITER_CAP = [
     # name, side (um), top plate, bottom plate
-    ("XCK", 55, "vrect", "kick"),
-    ("XCX", 36, "gate", "vss"),
-    ("XCS_bottom", 30.9, "sense", "vss"),
+    ("XCK1", 55, "vrect", "kick"),
+    ("XCK2", 55, "vrect", "kick"),
+    ("XCX", 25.5, "gate", "vss"),
+    ("XCS_bottom", 27.6, "sense", "vss"),
     ("XCH", 20, "vrect", "hold"),
     ("XCFF", 18, "vrect", "gate"),
     ("XCS_top", 16, "vrect", "sense"),
     ("XCR_top", 9, "vrect", "alive"),
 ]
 TRACKS = ["vss", "gate", "alive", "hold", "kick", "pbias", "tail", "d1", "d2", "pu", "sense", "vref", "ibias"]
-SEGMENT = 222.0         # longest rhigh segment, a divider unit
+SEGMENT = 232.0         # longest rhigh segment, a divider unit
 RES_PITCH = 0.8         # SalBlock of neighbours merges, so Sal.b does not apply
 RES_GAP = 1.4           # between segments of unequal length, for Sal.b, Sal.d and Sal.e
 TRACK_PITCH = 2.0      # 1.5 um between tracks keeps their coupling to a few fF
@@ -519,8 +520,9 @@ def draw_limiter(layout):
     right, top, shunt_drains = draw_shunt(canvas, pins, 0, SHUNT, *devices[SHUNT])
     nmos = [devices[name] for name in devices if name != SHUNT and devices[name][0] == "nmosHV"]
     pmos = [devices[name] for name in devices if name not in INPUT_PAIR and devices[name][0] == "pmosHV"]
+    # two-finger units, A B B A, so each side of the pair has ng / 2 units
     units = []
-    for letter in centroid_order(4):
+    for letter in centroid_order(devices[INPUT_PAIR[0]][3]):
         pcell, w, l, ng, *nets = devices[INPUT_PAIR[0 if letter == "A" else 1]]
         units.append((pcell, w * 2 / ng, l, 2, *nets))
     tops = [top]
