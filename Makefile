@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells layout extracted layout-pictures frontend test unit signoff bridge-sweep crossings clean
+.PHONY: all cells layout extracted layout-pictures frontend test unit rules signoff bridge-sweep crossings clean
 
 all: cells
 
@@ -35,10 +35,14 @@ frontend: cells extracted
 	$(SIGNOFF) sim signoff/babrect.toml frontend --corner tt --samples 0 --at vdd=3.0 --at iload=1m
 
 # TESTS
-test: unit signoff
+test: unit rules signoff
 
 unit: cells
 	$(PYTHON) -m unittest discover -s tests -v
+
+# LU.b and the wide-metal spacing, measured on the drawn cells by a script of our own
+rules: layout
+	$(PYTHON) scripts/layout_rules.py build/gds/rectifier.gds build/gds/limiter.gds
 
 signoff: cells extracted
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done

@@ -1,0 +1,137 @@
+Drawn core
+==========
+
+The rectifier and the limiter are drawn by ``layout/draw_core.py``, which places the kit's PCells
+(SG13_dev) and draws the straps and tracks between them. ``make layout`` writes
+``build/gds/rectifier.gds`` and ``build/gds/limiter.gds``, and ``make layout-pictures`` renews the
+pictures beside the script. The reservoir, the output capacitor and the other blocks stay
+schematic. Every port is labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Devices as drawn
+     - Extracted
+   * - rectifier
+     - 97.0 x 87.1
+     - one nmosHV (ng 60) and one pmosHV (ng 96) PCell, each holding both devices of its pair
+     - 156 MOS stripes, 4 devices after folding
+   * - limiter
+     - 342.9 x 307.4
+     - 19 MOS PCells for 16 devices, 88 rhigh segments, 8 cmim
+     - 92 MOS stripes, 16 devices after folding, 88 rhigh, 8 cap_cmim
+
+Floorplan
+---------
+
+- Rectifier. The PMOS pair sits in one n-well with a ring of n-well ties on top, the NMOS pair in a
+  ring of substrate ties below it. The NMOS ring goes on up to a row of substrate ties under the
+  coil_n bus, so both coil terminals have a tie beside them when they swing below vss at each
+  transition. The vrect bus is above the PMOS pair and the vss bus below the NMOS pair.
+- Limiter. The shunt sits at the left in its own substrate-tie ring, followed by the NMOS group,
+  the PMOS group and the input pair in its own well tied to tail. The vrect bus and a channel of
+  tracks run above the device row. The resistor segments stand above the channel at the left and
+  the capacitors in a row beside them, with short risers to the tracks. The area above the
+  capacitors is empty in this cut.
+
+Matching
+--------
+
+- Each cross-coupled pair of the bridge is split into two-finger units in the order A B B A, so
+  both devices of a pair share one centroid.
+- The limiter's input pair is eight two-finger units per side, A B B A repeated.
+- The sense divider is 14 and 4 units of 232 um of rhigh, interleaved about one centre, so the
+  ratio holds under a gradient.
+
+Wires
+-----
+
+The kit's process specification gives the mean current densities for 11 years at 105 C: 1 mA/um
+on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA for each of Via1 to Via4. The widths are set
+for the peak current, so the mean current has a margin of about three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - Width
+     - Current
+   * - bridge vss and vrect source buses (Metal2)
+     - 12.5 um
+     - 23.1 mA peak at the coil terminals (rect testbench, ff_hot, 4.0 V, 1 kOhm)
+   * - coil_p buses (Metal3) and the strap joining them (Metal4, 104 Via3 at each end)
+     - 12.5 um
+     - 23.1 mA
+   * - coil_n bus (Metal3)
+     - 12.5 um
+     - 23.1 mA
+   * - bridge drain stripes above the fingers (Metal2, 8 Via2 each)
+     - 1.0 um
+     - 1.54 mA peak, rated 2.0 mA
+   * - bridge drain stripes in the 5 um finger (Metal2 over Metal1)
+     - 0.5 um and 0.29 um
+     - 1.54 mA peak, 0.49 mA mean, rated 1.29 mA
+   * - shunt vss bus (Metal2) and the limiter's vrect bus (Metal3)
+     - 17.4 um
+     - 34.8 mA, the clamp current with 4.0 V behind 36 Ohm (limiter_loop testbench)
+   * - shunt drain stripes (Metal2, 8 Via2 each)
+     - 1.0 um
+     - 1.45 mA in the 36 Ohm case
+
+The 36 Ohm case is a stress case. The bridge's own source at 4.0 V (3.3 V behind 40 Ohm) clamps at
+13 mA, which puts 0.54 mA in each shunt finger.
+
+Extraction and folding
+----------------------
+
+Magic extracts one device per gate stripe. The first whole front end on that netlist took about
+twice the CPU time of the folded one at tt, and some runs stop with a time step too small at the
+coil node (the clamp testbench at ff_hot, the front end at -20 C). ``scripts/fold_stripes.py``
+folds the stripes of each device back into one device with its ng, adding the widths, the
+junction areas and perimeters (each on the side that it feeds) and keeping every extracted
+capacitor. ``make extracted`` runs Magic through ``layout/extract.toml`` and writes the folded
+netlists to ``build/folded/``, which both sign-off configurations simulate.
+
+The folded netlist was checked once against the raw one, on the whole front end at tt (3.0 V,
+1 mA, with the current limiter and the regulator of the landed design), with ``signoff sim``
+and the ``stripes`` variable of ``signoff/babrect.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Raw extraction
+     - Folded
+   * - rail_v (V)
+     - 1.1993
+     - 1.1993
+   * - vrect_max_v (V)
+     - 2.4020
+     - 2.4019
+   * - vrect_trough_v (V)
+     - 2.1718
+     - 2.1704
+   * - t_rail_us
+     - 7.282
+     - 7.315
+   * - t_release_us
+     - 9.355
+     - 9.355
+   * - CPU time of the three front-end runs (plain, gap, -20 C)
+     - 1874 s, the -20 C run stopped at 5.8 us
+     - 802 s
+
+The clamp testbench on both netlists gave 2.962 and 2.962 V at tt and 2.908 and 2.908 V at
+ss_cold. At ff_hot the raw run stopped at 6.95 us, and the folded one gave 3.021 V. The limiter
+margin was 89.6 against 89.4 deg at tt. All these runs were made on a machine shared with other
+simulations, so the times compare the two netlists and not the budget.
+
+Rule measures
+-------------
+
+``scripts/layout_rules.py`` measures two of the kit's rules on each GDS on its own: every part of
+an N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside wide lines
+on Metal1 to Metal5 and TopMetal2. It finds no violation in either cell. Its tests draw small
+layouts with known distances.
