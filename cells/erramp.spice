@@ -9,26 +9,32 @@ XMT tail ibias vrect vrect sg13_hv_pmos w=14u l=2u ng=7
 
 * INPUT PAIR
 * weak inversion for gm; own n-well on the tail for headroom
-XMIN diode inn tail tail sg13_hv_pmos w=100u l=1u ng=10
-XMIP out1 inp tail tail sg13_hv_pmos w=100u l=1u ng=10
+XMIN ref_side inn tail tail sg13_hv_pmos w=100u l=1u ng=10
+XMIP fb_side inp tail tail sg13_hv_pmos w=100u l=1u ng=10
 
-* MIRROR LOAD
+* DIODE LOADS
 * weak inversion, so the pair stays out of triode while the soft start is near 0 V
-XMLD diode diode vss vss sg13_hv_nmos w=50u l=1u ng=5
-XMLO out1 diode vss vss sg13_hv_nmos w=50u l=1u ng=5
+XMDN ref_side ref_side vss vss sg13_hv_nmos w=50u l=1u ng=5
+XMDP fb_side fb_side vss vss sg13_hv_nmos w=50u l=1u ng=5
 
-* FIRST-STAGE CLAMP
-* off in regulation; keeps out1 within a threshold above the mirror node, so the drive to the
-* pass gate and the charge on the Miller capacitor stay bounded while the rail is still low.
-* There is no clamp the other way, which kept the second stage on after an overshoot.
-XMCU out1 out1 diode vss sg13_hv_nmos w=1u l=1u ng=1
+* OUTPUT MIRRORS
+* out1 sits between a PMOS copy of the fb side and an NMOS copy of the reference side, so it is
+* referred to vrect like the pass gate, and the Miller capacitor sees no change when vrect moves.
+XMON out1 ref_side vss vss sg13_hv_nmos w=50u l=1u ng=5
+XMFP up_side fb_side vss vss sg13_hv_nmos w=50u l=1u ng=5
+XMUD up_side up_side vrect vrect sg13_hv_pmos w=40u l=1u ng=4
+XMUO out1 up_side vrect vrect sg13_hv_pmos w=40u l=1u ng=4
+
+* HOLD
 * out1 is held low with the pass gate, so the loop starts from the pass device off
 XMHOLD out1 hold vss vss sg13_hv_nmos w=2u l=0.5u ng=1
 
 * SECOND STAGE
-* 14 uA; gm2 over the pass gate sets the second pole
-XMS2 out out1 vss vss sg13_hv_nmos w=20u l=0.5u ng=4
-XML out ibias vrect vrect sg13_hv_pmos w=14u l=2u ng=7
+* 14 uA from vrect; gm2 over the pass gate sets the second pole
+XMS2 out out1 vrect vrect sg13_hv_pmos w=40u l=0.5u ng=4
+* The sink copies the fb side at 2:1, so a falling rail pulls the pass gate down with up to
+* twice its quiescent 14 uA.
+XMSK out fb_side vss vss sg13_hv_nmos w=100u l=1u ng=10
 
 * OVERSHOOT COMPARATOR
 * pull rises once inp is about 25 mV above inn (2:1 pair in weak inversion); it drives the
@@ -38,13 +44,6 @@ XMKB cmp_diode inp ctail ctail sg13_hv_pmos w=20u l=1u ng=2
 XMKA pull inn ctail ctail sg13_hv_pmos w=10u l=1u ng=1
 XMKD cmp_diode cmp_diode vss vss sg13_hv_nmos w=2u l=2u ng=1
 XMKO pull cmp_diode vss vss sg13_hv_nmos w=2u l=2u ng=1
-* The same output pulls the pass gate up, because the second stage's 14 uA load alone slews the
-* gate against the Miller capacitor at only 0.4 V/us.
-XMKN lift_bar pull vss vss sg13_hv_nmos w=2u l=0.5u ng=1
-XMKL lift_bar ibias vrect vrect sg13_hv_pmos w=1u l=2u ng=1
-XMKU out lift_bar vrect vrect sg13_hv_pmos w=4u l=0.4u ng=1
-* and resets the integrator, so the loop restarts from the pass device off
-XMKR out1 pull vss vss sg13_hv_nmos w=1u l=1u ng=1
 
 * MILLER COMPENSATION
 * zero near 100 kHz, proportional gain gm1 Rz about 8

@@ -95,6 +95,22 @@ def steady_window(time, stop=None):
     return start, stop
 
 
+def largest_dip(time, values, start, stop):
+    """Largest fall of values below their running peak between start and stop."""
+    peak = None
+    dip = 0.0
+    for moment, value in zip(time, values):
+        if moment < start:
+            continue
+        if moment > stop:
+            break
+        peak = value if peak is None else max(peak, value)
+        dip = max(dip, peak - value)
+    if peak is None:
+        raise FigureError(f"no samples between {start:.3g} and {stop:.3g} s")
+    return dip
+
+
 def carrier_on(time, envelope):
     rises = crossings(time, envelope, 1e-3, rising=True)
     if not rises:
@@ -150,6 +166,7 @@ def frontend(record):
         raise FigureError("reset not released before the end of the record")
     figures["t_release_us"] = 1e6 * (releases[-1] - start_on)
     figures["release_margin_us"] = 1e6 * (releases[0] - settled)
+    figures["vout_dip_mv"] = 1e3 * largest_dip(time, vout, start_on, releases[0])
 
     # quiescent draw of the copy
     # The copy is only placed at the quiescent point; elsewhere its meter reads exactly zero, and

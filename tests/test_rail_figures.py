@@ -177,6 +177,40 @@ class Frontend(unittest.TestCase):
         self.assertAlmostEqual(figures["t_rail_us"], settled - CARRIER_ON_US, delta=1e-3)
 
 
+class StartupDip(unittest.TestCase):
+    def test_overshoot_and_ripple_before_release(self):
+        # peak 1.26 V at 3 us, then the ripple's lowest point on 1.20 V before the release at 6.05 us
+        figures = rail_figures.frontend(sample(frontend_signals(), 25))
+        self.assertAlmostEqual(figures["vout_dip_mv"], 66, delta=0.1)
+
+    def test_monotonic_rise_gives_zero(self):
+        signals = frontend_signals(vout=line((0.5, 0), (5.0, 1.20)))
+        figures = rail_figures.frontend(sample(signals, 25))
+        self.assertEqual(figures["vout_dip_mv"], 0.0)
+
+    def test_larger_dip_wins_in_either_order(self):
+        for first, second in ((0.03, 0.01), (0.01, 0.03)):
+            with self.subTest(first=first, second=second):
+                signals = frontend_signals(vout=line((0.5, 0), (2.0, 0.8), (2.5, 0.8 - first), (3.5, 1.1),
+                                                     (4.0, 1.1 - second), (5.0, 1.20)))
+                figures = rail_figures.frontend(sample(signals, 25))
+                self.assertAlmostEqual(figures["vout_dip_mv"], 30, delta=0.01)
+
+    def test_dip_after_release_not_counted(self):
+        signals = frontend_signals(vout=line((0.5, 0), (5.0, 1.20), (7.0, 1.20), (7.5, 1.18), (8.0, 1.20)))
+        figures = rail_figures.frontend(sample(signals, 25))
+        self.assertEqual(figures["vout_dip_mv"], 0.0)
+
+    def test_dip_before_carrier_not_counted(self):
+        signals = frontend_signals(vout=line((0.0, 0.05), (0.3, 0.0), (0.5, 0), (5.0, 1.20)))
+        figures = rail_figures.frontend(sample(signals, 25))
+        self.assertEqual(figures["vout_dip_mv"], 0.0)
+
+    def test_empty_window_fails(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "no samples"):
+            rail_figures.largest_dip([0.0, 1e-6], [0.0, 1.0], 2e-6, 3e-6)
+
+
 class Wobble(unittest.TestCase):
     def test_ripple_at_twice_carrier_averages_out(self):
         # a sine, because a triangle with its corners between samples leaves about 2 mV of residue
@@ -394,6 +428,7 @@ class Command(unittest.TestCase):
         self.assertAlmostEqual(figures["rail_v"], 1.200, delta=1e-4)
         self.assertAlmostEqual(figures["t_rail_us"], RAIL_SETTLED_US - CARRIER_ON_US, delta=1e-3)
         self.assertAlmostEqual(figures["iq_ua"], 2.5, delta=1e-3)
+        self.assertAlmostEqual(figures["vout_dip_mv"], 66, delta=0.1)
 
     def test_step_record_under_signoff_dir(self):
         with tempfile.TemporaryDirectory() as folder:
