@@ -6,8 +6,8 @@ regulator on a moving rectified node
 * SOURCES
 * Power-up to 1.70 V and a hold until the rail has settled, a ramp across the rectified range
 * at 0.16 V/us and back, with 0.3 V steps (10 ns edges) held 3 us at the top and at the bottom.
-Vsupply supply 0 PWL(0 0 1u 1.7 16u 1.7 26u 3.3 28u 3.3 28.01u 3.0 31u 3.0 31.01u 3.3 34u 3.3
-+ 44u 1.7 46u 1.7 46.01u 2.0 49u 2.0 49.01u 1.7 52u 1.7)
+Vsupply supply 0 PWL(0 0 1u 1.7 24u 1.7 34u 3.3 36u 3.3 36.01u 3.0 39u 3.0 39.01u 3.3 42u 3.3
++ 52u 1.7 54u 1.7 54.01u 2.0 57u 2.0 57.01u 1.7 60u 1.7)
 Rsupply supply vrect 5
 Vref vref_src 0 {vref}
 Rref vref_src vref 10k
@@ -28,17 +28,17 @@ XCW2 vout 0 cparasitic c=200f
 
 .save v(vrect) v(vout) v(rst_n) v(pull) v(gate)
 .control
-tran 2n 52u 0 5n
+tran 2n 60u 0 5n
 
 * The window opens 0.2 us after the first release of rst_n, past its edge, and the settled
 * stretch for the comparator is the last 3 us before the ramp.
 meas tran t_release when v(rst_n)=0.6 rise=1
 let t_settled = t_release + 0.2u
-meas tran vout_max max v(vout) from=$&t_settled to=52u
-meas tran vout_min min v(vout) from=$&t_settled to=52u
-meas tran rst_min min v(rst_n) from=$&t_settled to=52u
-meas tran pull_settled max v(pull) from=13u to=16u
-if t_settled > 13u
+meas tran vout_max max v(vout) from=$&t_settled to=60u
+meas tran vout_min min v(vout) from=$&t_settled to=60u
+meas tran rst_min min v(rst_n) from=$&t_settled to=60u
+meas tran pull_settled max v(pull) from=21u to=24u
+if t_settled > 21u
   echo "Error: rail not settled before the ramp (t_settled = $&t_settled)"
   quit 1
 end

@@ -81,6 +81,26 @@ Error amplifier and regulator
 - A load release from 2 mA to zero peaked at 1.343 V at typical, because the integrator is slow and
   the proportional path needs about the same error as the step. An overshoot comparator (2:1 pair,
   about 25 mV on fb) now drives a rail pull-down of about 2 mA, and the peak is 1.298 V.
+- Fed from a DC source ramping from 1.7 to 3.3 V in 10 us at 2 mA (tt), the rail rose to 1.28 V
+  and then cycled at about 10 MHz between 1.22 and 1.32 V for the whole ramp, and it sat at 1.09 V
+  on the way down (line testbench, 9.9%). The pass gate must follow vrect, but out1 was referred to
+  vss, so the first stage had to carry every volt of vrect across the 36 pF Miller capacitor. That
+  takes an error at fb of about the slew rate over the zero frequency times gm1 Rz (30 mV at
+  0.16 V/us), and a 0.3 V step in 10 ns moved the rail by 90 mV. Whenever the rail rose, the
+  overshoot comparator reset the integrator and lifted the gate, and the loop restarted from the
+  pass device off. The soft start at 4.0 V (ff, -20 C) showed the same six pull pulses.
+- The first stage is now a mirror OTA. Each side of the pair has its own NMOS diode, the fb side
+  reaches out1 through a PMOS mirror on vrect and the reference side through an NMOS mirror, and
+  the second stage is a PMOS common source from vrect. out1 and the pass gate are then both
+  referred to vrect, and the Miller capacitor sees no change when vrect moves. The tail, Rz and Cc
+  are unchanged. The line deviation is 0.6% at 2 mA, and the rail rises from carrier on without a
+  dip (0.3 mV at ff, -20 C, 4.0 V, no load), so the first-stage clamp was dropped.
+- The second stage's load is a 2:1 copy of the fb side's diode, so a falling rail pulls the pass
+  gate down with up to 28 uA. This proportional path bypasses the Miller capacitor and raised the
+  crossover at 2 mA from 7.9 to 10.3 MHz (tt, vrect 3.3 V), with the phase margin down from 75.6 to
+  56.4 degrees. The undershoot at ss, 85 C, 2.5 V fell from 153 to 83 mV.
+- The overshoot comparator now only drives the rail pull-down. Its integrator reset and gate lift
+  were removed, because the PMOS second stage lifts the gate at full strength.
 
 Bias
 ----
