@@ -20,9 +20,9 @@ XMBADN bias_bad ready vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMHOLD gate ready vrect vrect sg13_hv_pmos w=20u l=0.4u ng=2
 
 * SOFT START
-* 1.3 us time constant from a 0.19 to 0.32 V pedestal. The amplifier's input pair has too little
+* 0.9 us time constant from a 0.19 to 0.32 V pedestal. The amplifier's input pair has too little
 * headroom near 0 V and can steer the wrong way there, so the ramp starts above it.
-XRSS vref vref_soft vss rhigh w=0.5u l=360u b=0
+XRSS vref vref_soft vss rhigh w=0.5u l=240u b=0
 XCSS vref_soft vss cap_cmim w=30u l=30u
 XMSSD vref_soft bias_bad pedestal vss sg13_hv_nmos w=2u l=0.5u ng=1
 XMPED pedestal pedestal vss vss sg13_lv_nmos w=1u l=1u ng=1
