@@ -101,6 +101,11 @@ Error amplifier and regulator
   56.4 degrees. The undershoot at ss, 85 C, 2.5 V fell from 153 to 83 mV.
 - The overshoot comparator now only drives the rail pull-down. Its integrator reset and gate lift
   were removed, because the PMOS second stage lifts the gate at full strength.
+- With the mirror OTA the rail came up about 0.6 us later, and at ss_cold (2.5 V, 0.2 mA) rst_n
+  was released only after the step at 14 us, so the step testbench read 1.18 V before the step
+  and rst_n low after it. The soft start's time constant is now 0.9 us (was 1.3 us). The rail is
+  at 1.195 V before the step there and rst_n stays at 1.13 V or more, and at ff, -20 C, 4.0 V, no
+  load the rail still rises without a dip (0.7 mV) and peaks at 1.202 V.
 
 Bias
 ----
