@@ -107,6 +107,29 @@ Error amplifier and regulator
   at 1.195 V before the step there and rst_n stays at 1.13 V or more, and at ff, -20 C, 4.0 V, no
   load the rail still rises without a dip (0.7 mV) and peaks at 1.202 V.
 
+Regulator at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop, line and step testbenches were run once at each crossing corner of the ranges, on the
+schematic of the mirror-OTA amplifier with the 0.9 us soft start. The phase margin is the worse of
+vrect at 1.70 and 3.3 V, the line figures are the worse of 0 and 2 mA, and the step runs at 2.5 V
+peak with the release to 0.2 mA. Every figure meets its row.
+
+================== ========== ========== ========== ========== ========== ========== ==========
+Corner             PM 0 mA    PM 2 mA    Line dev   Line rst_n Undershoot Release    Step rst_n
+                   (deg)      (deg)      (%)        (V)        (mV)       (V)        (V)
+================== ========== ========== ========== ========== ========== ========== ==========
+ss_hot             61.6       61.1       0.55       1.193      86.5       1.270      1.113
+ff_cold            69.6       51.6       0.66       1.192      66.7       1.257      1.133
+sf_cold            70.5       51.7       0.63       1.192      66.7       1.256      1.132
+sf_hot             61.9       59.6       0.56       1.193      81.7       1.269      1.118
+fs_cold            69.6       53.2       0.64       1.192      70.8       1.259      1.129
+fs_hot             61.4       60.9       0.58       1.193      86.4       1.272      1.113
+ff_hot_low         61.7       59.7       0.60       1.193      82.1       1.271      1.117
+ss_best_passives   67.7       55.9       0.63       1.192      75.1       1.264      1.124
+ff_worst_passives  63.6       57.6       0.57       1.193      77.5       1.263      1.121
+================== ========== ========== ========== ========== ========== ========== ==========
+
 Bias
 ----
 
