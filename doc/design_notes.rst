@@ -81,6 +81,54 @@ Error amplifier and regulator
 - A load release from 2 mA to zero peaked at 1.343 V at typical, because the integrator is slow and
   the proportional path needs about the same error as the step. An overshoot comparator (2:1 pair,
   about 25 mV on fb) now drives a rail pull-down of about 2 mA, and the peak is 1.298 V.
+- Fed from a DC source ramping from 1.7 to 3.3 V in 10 us at 2 mA (tt), the rail rose to 1.28 V
+  and then cycled at about 10 MHz between 1.22 and 1.32 V for the whole ramp, and it sat at 1.09 V
+  on the way down (line testbench, 9.9%). The pass gate must follow vrect, but out1 was referred to
+  vss, so the first stage had to carry every volt of vrect across the 36 pF Miller capacitor. That
+  takes an error at fb of about the slew rate over the zero frequency times gm1 Rz (30 mV at
+  0.16 V/us), and a 0.3 V step in 10 ns moved the rail by 90 mV. Whenever the rail rose, the
+  overshoot comparator reset the integrator and lifted the gate, and the loop restarted from the
+  pass device off. The soft start at 4.0 V (ff, -20 C) showed the same six pull pulses.
+- The first stage is now a mirror OTA. Each side of the pair has its own NMOS diode, the fb side
+  reaches out1 through a PMOS mirror on vrect and the reference side through an NMOS mirror, and
+  the second stage is a PMOS common source from vrect. out1 and the pass gate are then both
+  referred to vrect, and the Miller capacitor sees no change when vrect moves. The tail, Rz and Cc
+  are unchanged. The line deviation is 0.6% at 2 mA, and the rail rises from carrier on without a
+  dip (0.3 mV at ff, -20 C, 4.0 V, no load), so the first-stage clamp was dropped.
+- The second stage's load is a 2:1 copy of the fb side's diode, so a falling rail pulls the pass
+  gate down with up to 28 uA. This proportional path bypasses the Miller capacitor and raised the
+  crossover at 2 mA from 7.9 to 10.3 MHz (tt, vrect 3.3 V), with the phase margin down from 75.6 to
+  56.4 degrees. The undershoot at ss, 85 C, 2.5 V fell from 153 to 83 mV.
+- The overshoot comparator now only drives the rail pull-down. Its integrator reset and gate lift
+  were removed, because the PMOS second stage lifts the gate at full strength.
+- With the mirror OTA the rail came up about 0.6 us later, and at ss_cold (2.5 V, 0.2 mA) rst_n
+  was released only after the step at 14 us, so the step testbench read 1.18 V before the step
+  and rst_n low after it. The soft start's time constant is now 0.9 us (was 1.3 us). The rail is
+  at 1.195 V before the step there and rst_n stays at 1.13 V or more, and at ff, -20 C, 4.0 V, no
+  load the rail still rises without a dip (0.7 mV) and peaks at 1.202 V.
+
+Regulator at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop, line and step testbenches were run once at each crossing corner of the ranges, on the
+schematic of the mirror-OTA amplifier with the 0.9 us soft start. The phase margin is the worse of
+vrect at 1.70 and 3.3 V, the line figures are the worse of 0 and 2 mA, and the step runs at 2.5 V
+peak with the release to 0.2 mA. Every figure meets its row.
+
+================== ========== ========== ========== ========== ========== ========== ==========
+Corner             PM 0 mA    PM 2 mA    Line dev   Line rst_n Undershoot Release    Step rst_n
+                   (deg)      (deg)      (%)        (V)        (mV)       (V)        (V)
+================== ========== ========== ========== ========== ========== ========== ==========
+ss_hot             61.6       61.1       0.55       1.193      86.5       1.270      1.113
+ff_cold            69.6       51.6       0.66       1.192      66.7       1.257      1.133
+sf_cold            70.5       51.7       0.63       1.192      66.7       1.256      1.132
+sf_hot             61.9       59.6       0.56       1.193      81.7       1.269      1.118
+fs_cold            69.6       53.2       0.64       1.192      70.8       1.259      1.129
+fs_hot             61.4       60.9       0.58       1.193      86.4       1.272      1.113
+ff_hot_low         61.7       59.7       0.60       1.193      82.1       1.271      1.117
+ss_best_passives   67.7       55.9       0.63       1.192      75.1       1.264      1.124
+ff_worst_passives  63.6       57.6       0.57       1.193      77.5       1.263      1.121
+================== ========== ========== ========== ========== ========== ========== ==========
 
 Bias
 ----
