@@ -55,7 +55,7 @@ bridge-sweep:
 
 # Every block's shortest testbench at the crossings of the ranges, recorded in doc/crossings.rst.
 # A missed row is part of the record, so only a run that cannot finish stops the target.
-crossings: cells
+crossings: cells extracted
 	status=0; $(SIGNOFF) run crossings/babrect_crossings.toml --only spec -j $(JOBS) --out build/crossings || status=$$?; \
 	test $$status -le 1 && test -f build/crossings/spec/table.md
 	$(PYTHON) scripts/results_table.py build/crossings/spec/table.md

@@ -54,6 +54,5 @@ echo "line_vout_min_v = $&vout_min"
 echo "line_dev_pct = $&line_dev_pct"
 echo "line_rst_min_v = $&rst_min"
 echo "pull_settled_max_v = $&pull_settled"
-wrdata line.txt v(vrect) v(vout) v(rst_n) v(pull) v(gate)
 .endc
 .end
