@@ -21,7 +21,9 @@ Bload load 0 I=(0.2m + 1.8m*min(1, max(0, (time-{t_step})/10n)) - (2m-v(release_
 
 .save v(xcoil.env) v(vout) v(vrect) v(rst_n) i(Vload_meter)
 .control
-tran 0.5n 22u 0 0.5n
+* 0.25 ns steps at most: with 0.5 ns the extracted bridge at ff, -20 C stopped on a time step too
+* small at the coil node during start-up
+tran 0.5n 22u 0 0.25n
 wrdata step.txt v(xcoil.env) v(vout) v(vrect) v(rst_n) i(Vload_meter)
 .endc
 .end

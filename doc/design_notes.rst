@@ -1,11 +1,13 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first cut was built, with its cause and the fix
+These notes keep each design failure met while the design was built, with its cause and the fix
 we took. Figures are from the schematic with estimated wire loads, from ``signoff sim`` runs of the
-testbench named (frontend, step, rect, ldo_loop, limiter_loop) at the corner named, or from the
-block-level ngspice decks where a note says so, each made on the circuit of that moment. The final
-figures are in the README's results table, from the CI run.
+testbench named (frontend, step, line, rect, clamp, ldo_loop, limiter_loop) at the corner named,
+or from the block-level ngspice decks where a note says so, each made on the circuit of that
+moment. Figures marked extracted come from the folded extraction of the drawn core
+(``make extracted``). The final figures are in the README's results table, from the CI run, and
+in the crossings record.
 
 Rectifier
 ---------
@@ -48,6 +50,28 @@ Limiter
 - During a 1 us gap the bridge discharges the reservoir from 3.07 V to about 1.57 V within 0.6 us,
   so each return of the carrier is a second start-up with a 20 ns edge. The third cut clamps that
   return at 3.16 to 3.33 V in the limiter testbench, still 33 mV over the limit at ss_cold.
+- At ff, -20 C, 4.0 V and no load the front end reached 3.344 V at the first clamp after carrier
+  on, about 1.05 us in. The 4.5 pF feedforward was switched by alive, which is not up that early.
+  The feedforward is now 9 pF, its switch gate is on vrect, so it joins the Miller capacitor once
+  vrect passes one threshold, and the sense tap is lower (4 of 18 units of 232 um, 2.70 V at the
+  pair). The first peak at 4.0 V and no load is 3.088 V at tt, -20 C, and at most 3.106 V at the
+  three corners (frontend testbench, the rows vrect_max and vrect_max_cold).
+- The larger feedforward coupled the start-up ramp onto the gate before the hold was released, and
+  the shunt drew milliamps during the ramp. The gate hold is 40 um and the plate reset 20 um
+  (were 10 and 4 um).
+- At sf, 85 C, 4.0 V behind 36 Ohm the limiter margin was 39.6 degrees. The feedforward switch,
+  driven from alive, was barely on at a high shunt gate, and its resistance, which follows the NMOS
+  threshold, sat in series with the capacitor near the loop crossover. Driven from vrect it is
+  fully on, and the margin is about 89 degrees at every corner and mismatch sample
+  (limiter_loop testbench).
+- The clamp level had a sigma of 22 mV under mismatch at tt (30 samples of limiter_loop). The OTA's
+  loads and mirrors were 1 um by 2 um, so their threshold mismatch moved the mirror ratios. They are
+  now 8 um long (4 um for the PMOS mirror) and wider, the input pair is 40 um a side, and the sigma
+  is 9.5 mV over 20 samples.
+- After a 1 us carrier gap at 4.0 V the limiter testbench reached 3.333 V at ss_cold. With the
+  switch on vrect, the 9 pF feedforward stays on the gate through the gap, so the return of the
+  carrier is clamped like the first peak: 3.076 V at tt and at most 3.106 V at the three corners
+  (frontend testbench, row vrect_after_gap).
 
 Error amplifier and regulator
 -----------------------------
@@ -107,29 +131,6 @@ Error amplifier and regulator
   at 1.195 V before the step there and rst_n stays at 1.13 V or more, and at ff, -20 C, 4.0 V, no
   load the rail still rises without a dip (0.7 mV) and peaks at 1.202 V.
 
-Regulator at the crossings
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The loop, line and step testbenches were run once at each crossing corner of the ranges, on the
-schematic of the mirror-OTA amplifier with the 0.9 us soft start. The phase margin is the worse of
-vrect at 1.70 and 3.3 V, the line figures are the worse of 0 and 2 mA, and the step runs at 2.5 V
-peak with the release to 0.2 mA. Every figure meets its row.
-
-================== ========== ========== ========== ========== ========== ========== ==========
-Corner             PM 0 mA    PM 2 mA    Line dev   Line rst_n Undershoot Release    Step rst_n
-                   (deg)      (deg)      (%)        (V)        (mV)       (V)        (V)
-================== ========== ========== ========== ========== ========== ========== ==========
-ss_hot             61.6       61.1       0.55       1.193      86.5       1.270      1.113
-ff_cold            69.6       51.6       0.66       1.192      66.7       1.257      1.133
-sf_cold            70.5       51.7       0.63       1.192      66.7       1.256      1.132
-sf_hot             61.9       59.6       0.56       1.193      81.7       1.269      1.118
-fs_cold            69.6       53.2       0.64       1.192      70.8       1.259      1.129
-fs_hot             61.4       60.9       0.58       1.193      86.4       1.272      1.113
-ff_hot_low         61.7       59.7       0.60       1.193      82.1       1.271      1.117
-ss_best_passives   67.7       55.9       0.63       1.192      75.1       1.264      1.124
-ff_worst_passives  63.6       57.6       0.57       1.193      77.5       1.263      1.121
-================== ========== ========== ========== ========== ========== ========== ==========
-
 Bias
 ----
 
@@ -164,6 +165,33 @@ Testbenches
 
 - An ideal 2 mA current sink present from the start pulled vrect below ground at the operating
   point. The loads are constant-current above 0.6 V and resistive below.
+- On the extracted core at ff, -20 C (2.5 V), the step testbench stopped at 2.42 us with a time
+  step too small at the coil node, in ``make crossings``. It is a numerical failure of the
+  integration with at most 0.5 ns steps: with 0.4 or 0.25 ns steps, or with 1 pF pads in place of
+  the source model's 0.2 pF, the run finishes and the undershoot is 67.31 to 67.36 mV. The step
+  testbench now takes at most 0.25 ns steps, as the rect testbench does, which costs it about half
+  again in run time.
 - A front-end run took 2 min 15 s of CPU at tt, over the 2-minute aim. About 70 poly resistors in
   series chains were merged into single devices, and the quiescent-current copy of the front end is
   only placed at the quiescent point.
+
+Drawn core
+----------
+
+- Magic extracts one device per gate stripe, so the rectifier came out as 156 devices and the
+  limiter's MOS as 92. A whole front end on that netlist took about twice the CPU time of the
+  folded one at tt, and the clamp testbench at ff_hot and the front end at -20 C stopped with a time
+  step too small at 6.95 and 5.8 us. ``scripts/fold_stripes.py`` folds the stripes of each device
+  back into one device with its ng and keeps every extracted capacitor; the check of the folded
+  netlist against the raw one is in the drawn core's notes.
+- The first limiter floorplan ran its capacitor risers in one column. 200 um of parallel risers
+  coupled about 50 fF into alive and 60 fF between gate and vrect. The capacitors now stand in a
+  row beside the resistors with risers of a few um, and the extracted couplings are 4.7 fF from
+  vrect to alive and 30 fF from vrect to gate (folded extraction, ``make extracted``).
+- Resistors split into equal segments gave segment lengths off the 5 nm grid. The script picks an
+  even number of segments that each lie on the grid.
+- Segments of unequal length at the common 0.8 um pitch broke the salicide-block spacing rules
+  (Sal.d, Sal.e), because the blocks no longer merge at the shorter end. The gap between unequal
+  neighbours is 1.4 um.
+- The 9 pF feedforward capacitor as one cap_cmim of 77.8 um by 77.8 um is over the kit's largest
+  MIM area (MIM.g, 5625 um2). It is two halves of 55 um by 55 um, in the netlist and the layout.

@@ -75,9 +75,11 @@ Rows marked "own row" are rows of our own in ``signoff/babrect.toml``, beside th
      - The efficiency row is required on extracted transistors, but only the schematic is judged,
        and no configuration of kind analog exists for the drawn core.
      - major
-     - Not built yet. The drawn rectifier and limiter core needs a configuration of kind analog
-       with DRC, LVS and the 60% efficiency row on the extracted netlist at every corner.
-     - listed in ``signoff/pending`` until the core is drawn
+     - The rectifier and the limiter are drawn by script. ``signoff/core.toml`` (kind analog)
+       judges DRC, LVS and the efficiency, the clamp level and the limiter margin on their
+       extraction at every corner, and ``signoff/babrect.toml`` simulates the extracted core in
+       every testbench.
+     - ``signoff/core.toml``; every row of ``signoff/babrect.toml``
    * - S2
      - A load release from 2 mA to 0.2 mA or to zero drives the rail above 1.32 V, because the
        integrator is too slow to help the proportional path.
@@ -98,3 +100,103 @@ Rows marked "own row" are rows of our own in ``signoff/babrect.toml``, beside th
        taken at the last unity crossing. The frontend testbench prints the peak-to-peak of the
        carrier-cycle mean of vrect.
      - limiter_phase_margin; own row vrect_wobble at 4.0 V and no load
+
+Second round
+------------
+
+The first cut was run at the crossings of the ranges, under mismatch of the limiter, on a line
+ramp and during start-up with its inner nodes probed (C1 to C7). The plan's sections on the model,
+the layout, the sign-off configurations, the faults and the time budget were then read against the
+specification and the circuit (P1 to P3). No limit was eased. The figures after the fix come from
+the CI run named in the README and from the crossings record, unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ff, -20 C, 4.0 V, no load: vrect reached 3.344 V at the first clamp after carrier on (about
+       1.05 us), before the limiter's bias and switched feedforward were up.
+     - blocker
+     - The switched feedforward is 9 pF, its switch gate is on vrect so it is on from the first
+       threshold, and the sense tap is lower (4 of 18 equal units). The gate hold is larger, so the
+       bigger capacitor does not turn the shunt on during the ramp.
+     - own row vrect_max_cold (frontend at -20 C, 4.0 V, no load, every corner); clamp row of
+       ``signoff/core.toml`` on the extraction; clamp testbench in ``make crossings``
+   * - C2
+     - ss, 85 C, 2.5 V: undershoot 153 mV for the 0.2 to 2 mA step.
+     - major
+     - The error amplifier is a mirror OTA with a PMOS second stage whose sink copies the fb side
+       at 2:1, a proportional path past the Miller capacitor.
+     - own row undershoot_hot (step testbench at 85 C, every corner); undershoot in
+       ``make crossings``
+   * - C3
+     - sf, 85 C, 4.0 V behind 36 Ohm: limiter margin 39.6 deg; lowest of 30 mismatch samples at tt
+       45.2 deg.
+     - major
+     - The feedforward switch was driven from alive and barely on at a high shunt gate, so its
+       resistance sat in series with the capacitor near the crossover. Its gate is on vrect.
+     - limiter_phase_margin (every corner, on the extraction); own row
+       limiter_phase_margin_mismatch (20 samples); ``make crossings``
+   * - C4
+     - A line ramp 1.7 to 3.3 V in 10 us at 2 mA: the rail oscillated at about 10 MHz between 1.22
+       and 1.32 V; the overshoot comparator's integrator reset and gate lift took the loop over.
+       The soft start at 4.0 V, ff, -20 C showed six pull pulses.
+     - blocker
+     - out1 and the pass gate are both referred to vrect (mirror OTA, PMOS second stage), so the
+       Miller capacitor sees no change when vrect moves. The comparator only drives the rail
+       pull-down.
+     - own rows line_rail and line_reset (line testbench: ramps at 0.16 V/us up and down and
+       0.3 V steps with 10 ns edges, 0 and 2 mA, every corner); own row startup_monotonic
+       (largest fall of vout below its running peak, carrier on to release); circuit fault
+       (Miller capacitor returned to vss) caught by line_rail
+   * - C5
+     - Limiter clamp sigma 22 mV under mismatch (30 samples at tt); three sigma over the 3.275 V
+       peak at ff_hot crossed 3.3 V.
+     - major
+     - Longer, larger OTA loads and mirrors and a larger input pair, and a lower tap. Sigma 9.5 mV
+       over 20 samples (limiter_loop testbench at tt, during design).
+     - own row clamp_mismatch (at most 3.13 V, 20 samples); own row comparator_settled_mismatch
+       (overshoot comparator under mismatch on the settled rail, 20 samples)
+   * - C6
+     - A 1 us carrier gap at 4.0 V: vrect 3.333 V at ss_cold in the limiter testbench.
+     - major
+     - With its switch on vrect, the feedforward stays on the gate through the gap, so the
+       return of the carrier is clamped like the first peak.
+     - own row vrect_after_gap (frontend with a gap at 16 us, 4.0 V, no load, every corner)
+   * - C7
+     - Thin margins that extraction would take: limiter 47.5 deg, vrect 3.275 V, release
+       1.314 V, undershoot 139.7 mV.
+     - minor
+     - Design targets on the schematic before drawing: 55 deg, 3.25 V, 1.305 V, 135 mV. Met by
+       the fixes above; the figures on the extraction are in the README.
+     - the rows above, on the extraction
+   * - P1
+     - Table II closed with the coil at the carrier gives VRECT -5.0% at 2.5 V into 1 kOhm and
+       -11.5% at 4.0 V open against the transistors, and 19% efficiency against 83%; the bridge is
+       current-fed, not voltage-fed.
+     - blocker
+     - Not built yet: the model comes in a later step, with both closures (Table II for the
+       published stiff-source case, the current-fed closure with the envelope inductance for the
+       coil).
+     - listed in ``signoff/pending`` (model, model_agreement, published_case)
+   * - P2
+     - The extracted core has one device per gate stripe, so a front-end run grows several times
+       and CI with it.
+     - major
+     - The first extracted front end at tt took about twice the folded one's CPU time and some runs
+       stopped on a time step too small. The stripes are folded back into devices with every
+       extracted capacitor kept, checked once against the raw extraction (drawn core notes).
+     - ``make extracted``; the README records the CI wall time
+   * - P3
+     - A bridge slip (0.4 times the width) still gives 70% and the model follows its own sweep, so
+       no short testbench catches it.
+     - major
+     - The model-moving fault goes in the limiter's sense divider and comes with the model. The
+       circuit fault of this step is in the error amplifier and is caught by the line testbench.
+     - ``[[fault]]`` in ``signoff/babrect.toml``; the model fault is listed in ``signoff/pending``

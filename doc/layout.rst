@@ -128,6 +128,49 @@ ss_cold. At ff_hot the raw run stopped at 6.95 us, and the folded one gave 3.021
 margin was 89.6 against 89.4 deg at tt. All these runs were made on a machine shared with other
 simulations, so the times compare the two netlists and not the budget.
 
+Extracted against schematic
+---------------------------
+
+The three testbenches of ``signoff/core.toml`` were run once on the schematic
+(``signoff sim signoff/core.toml rect clamp limiter_loop --schematic --samples 0``) and once on the
+folded extraction (the same without ``--schematic``), on the design with the mirror-OTA error
+amplifier and the 9 pF limiter feedforward. The schematic cells carry no wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt schematic / extracted
+     - ss_cold schematic / extracted
+     - ff_hot schematic / extracted
+   * - Efficiency at 2.5 V into 1 kOhm (%)
+     - at least 60
+     - 83.29 / 83.19
+     - 84.31 / 84.23
+     - 81.95 / 81.85
+   * - vrect peak from carrier on, 4.0 V, no load, clamp testbench (V)
+     - at most 3.3
+     - 3.025 / 2.954
+     - 3.085 / 2.901
+     - 2.924 / 3.013
+   * - Limiter loop margin while clamping (deg)
+     - at least 45
+     - 89.46 / 89.45
+     - 89.19 / 89.18
+     - 89.57 / 89.57
+   * - Clamp level, 4.0 V behind 36 Ohm (V)
+     - own row under mismatch, at most 3.13
+     - 2.781 / 2.781
+     - 2.775 / 2.776
+     - 2.785 / 2.786
+
+The extraction costs the rectifier 0.1 point of efficiency, and the steady clamp and the margin
+do not move. The first peak after carrier on moves by up to 0.18 V either way. It depends on how
+much of the carrier's first edges reaches the shunt gate before the local bias runs, which the
+extracted capacitances around the gate, alive and hold can change (30 fF from vrect to the gate);
+which of them moves it was not traced. The peak stays 0.29 V or more under its limit.
+
 Rule measures
 -------------
 
