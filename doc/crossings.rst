@@ -1,0 +1,280 @@
+Crossings of the ranges
+=======================
+
+The locked corners are tt (3.0 V, 27 C), ss_cold (ss, 2.5 V, -20 C, worst-case passives) and ff_hot
+(ff, 4.0 V, 85 C, best-case passives). ``make crossings`` runs each block's shortest testbench once
+where the specification's ranges cross in other ways, through ``crossings/babrect_crossings.toml``
+(``signoff run ... --only spec``). That configuration lives outside ``signoff/``, so CI does not run
+it. It carries the specification's limits for the rows that these testbenches print and our own
+line rows. The rectifier and the limiter are simulated from their extracted layout (stripes
+folded, as in sign-off), the other blocks from their schematics with estimated wire loads. No
+mismatch runs here; the mismatch rows are in ``signoff/babrect.toml``.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Temperature (C)
+     - Passives
+     - Corner amplitude (V)
+   * - ss_hot
+     - ss
+     - 85
+     - worst case
+     - 2.5
+   * - ff_cold
+     - ff
+     - -20
+     - best case
+     - 4.0
+   * - sf_cold, sf_hot
+     - sf
+     - -20, 85
+     - typical
+     - 3.0
+   * - fs_cold, fs_hot
+     - fs
+     - -20, 85
+     - typical
+     - 3.0
+   * - ff_hot_low
+     - ff
+     - 85
+     - best case
+     - 2.5
+   * - ss_best_passives
+     - ss
+     - -20
+     - best case
+     - 2.5
+   * - ff_worst_passives
+     - ff
+     - 85
+     - worst case
+     - 4.0
+
+The rows fix their own amplitude where it matters (efficiency, undershoot, release and the whole
+front end at 2.5 V, the clamp at 4.0 V). The loop, line and bias testbenches drive their blocks
+from their own sources, so the amplitude is no condition for them.
+
+Testbenches and figures
+-----------------------
+
+- rect: efficiency at 2.5 V into 1 kOhm and the reservoir.
+- clamp: highest vrect from carrier on at 4.0 V, no load (bridge, reservoir, limiter, bias).
+- limiter_loop: limiter margin while clamping, the worse of the 36 Ohm and the 40 Ohm source.
+- bias_start: bias current after a slow and a fast supply ramp over its forced value.
+- ldo_loop: regulator margin, the worst of vrect at 1.70 and 3.3 V, at no load and 2 mA.
+- line: rail deviation and lowest rst_n over the vrect ramps and steps, the worse of 0 and 2 mA.
+- step: undershoot for the 0.2 to 2 mA step and the peak after the release to 0.2 mA, 2.5 V.
+- frontend: the whole front end at 2.5 V and 2 mA: rail deviation, start-up times, release
+  margin and rail peak.
+
+Record after the mends
+----------------------
+
+Run: ``make crossings JOBS=6`` on 2026-12-25 at commit 5d9e25e (mirror-OTA error amplifier,
+9 pF limiter feedforward, drawn core extracted and folded). Its last lines were PASS spec, 14 of 14
+items, 717 s of wall time, and SIGNOFF PARTIAL, since ``--only spec`` leaves the other checks out.
+Every figure meets its row. Each cell is the worst figure at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Row
+     - Limit
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - ff_hot_low
+     - ss_best_passives
+     - ff_worst_passives
+   * - Efficiency (%)
+     - at least 60
+     - 82.26
+     - 81.03
+     - 83.38
+     - 82.96
+     - 83.01
+     - 82.34
+     - 81.85
+     - 84.27
+     - 81.67
+   * - vrect peak, clamp testbench (V)
+     - at most 3.3
+     - 2.93
+     - 2.998
+     - 2.95
+     - 2.971
+     - 2.94
+     - 2.962
+     - 3.013
+     - 2.957
+     - 2.953
+   * - Limiter margin (deg)
+     - at least 45
+     - 88.89
+     - 89.72
+     - 89.36
+     - 89.1
+     - 89.67
+     - 89.51
+     - 89.57
+     - 89.01
+     - 89.69
+   * - Bias start ratio
+     - at least 0.95
+     - 0.99999
+     - 0.99999
+     - 0.99999
+     - 0.99997
+     - 0.99998
+     - 0.99999
+     - 0.99998
+     - 0.99999
+     - 0.99999
+   * - Regulator margin (deg)
+     - at least 45
+     - 61.07
+     - 51.58
+     - 51.65
+     - 59.63
+     - 53.2
+     - 60.91
+     - 59.67
+     - 55.87
+     - 57.57
+   * - Line deviation (%)
+     - at most 3
+     - 0.5498
+     - 0.6587
+     - 0.6334
+     - 0.5614
+     - 0.6425
+     - 0.5795
+     - 0.6005
+     - 0.6329
+     - 0.5675
+   * - Line, lowest rst_n (V)
+     - at least 0.6
+     - 1.193
+     - 1.192
+     - 1.192
+     - 1.193
+     - 1.192
+     - 1.193
+     - 1.193
+     - 1.192
+     - 1.193
+   * - Undershoot (mV)
+     - at most 150
+     - 86.93
+     - 67.31
+     - 67.27
+     - 82.22
+     - 71.37
+     - 86.83
+     - 82.63
+     - 75.56
+     - 77.99
+   * - Release peak (V)
+     - at most 1.32
+     - 1.27
+     - 1.257
+     - 1.256
+     - 1.269
+     - 1.259
+     - 1.272
+     - 1.271
+     - 1.264
+     - 1.263
+   * - Rail deviation (%)
+     - at most 3
+     - 0.06823
+     - 0.125
+     - 0.09453
+     - 0.08845
+     - 0.08378
+     - 0.07816
+     - 0.1022
+     - 0.08966
+     - 0.08847
+   * - Rail within 2% (us)
+     - at most 20
+     - 8.096
+     - 5.469
+     - 7.544
+     - 6.403
+     - 7.317
+     - 6.366
+     - 4.853
+     - 5.742
+     - 8.434
+   * - Reset released (us)
+     - at most 20
+     - 11.14
+     - 7.531
+     - 10.28
+     - 8.978
+     - 9.795
+     - 8.724
+     - 6.811
+     - 8.071
+     - 11.21
+   * - Release after rail (us)
+     - at least 0
+     - 3.044
+     - 2.062
+     - 2.736
+     - 2.575
+     - 2.479
+     - 2.359
+     - 1.958
+     - 2.329
+     - 2.776
+   * - Rail peak (V)
+     - at most 1.32
+     - 1.1999
+     - 1.2000
+     - 1.1998
+     - 1.1998
+     - 1.1999
+     - 1.1999
+     - 1.1998
+     - 1.2001
+     - 1.1996
+
+The thinnest figure is the regulator margin, 51.6 deg at ff_cold with 2 mA (51.7 deg at sf_cold).
+
+A first run of the same target on the same circuit stopped the step testbench at ff_cold with a
+time step too small at the coil node (2.42 us, during start-up), so the undershoot and release
+rows had no value there, and the run ended SIGNOFF FAIL with those two rows in error. The step
+testbench now takes at most 0.25 ns steps (design notes, Testbenches), and the record above is the
+run after that change.
+
+Record before the mends
+-----------------------
+
+The same target ran once, on the first cut as it had landed and on its schematic throughout, before
+the mends of the review cases. Only the worst figures of that run were kept:
+
+- clamp: 3.348 V at ff_cold, over the 3.3 V limit; 3.18 to 3.29 V at the other corners.
+- undershoot: 153.1 mV at ss_hot and 151.1 mV at fs_hot, over the 150 mV limit; 113 to 140 mV
+  elsewhere.
+- release peak: at most 1.309 V (fs_hot).
+- limiter margin: 45.95 deg at sf_hot, the lowest; 47.5 deg at ss_best_passives.
+- regulator margin: 56.1 deg at ff_hot_low, the lowest.
+- efficiency 81.1% or more, bias start ratio 0.99997 or more, and the front-end rows at 2.5 V and
+  2 mA met (reset released by 11.98 us at the latest).
+
+The line testbench did not exist then. The mends of the limiter (9 pF feedforward switched on by
+vrect, lower tap, longer OTA loads) and of the error amplifier (mirror OTA with a PMOS second stage)
+are in the design notes, and the review cases in the design review.
