@@ -26,33 +26,11 @@ Bload vout 0 I={iload}*min(1, max(0, v(vout))/0.6)
 XCW1 vrect 0 cparasitic c=200f
 XCW2 vout 0 cparasitic c=200f
 
-.save v(vrect) v(vout) v(rst_n) v(pull) v(gate)
+.save v(supply) v(vrect) v(vout) v(rst_n) v(pull)
 .control
 tran 2n 60u 0 5n
-
-* The window opens 0.2 us after the first release of rst_n, past its edge, and the settled
-* stretch for the comparator is the last 3 us before the ramp.
-meas tran t_release when v(rst_n)=0.6 rise=1
-let t_settled = t_release + 0.2u
-meas tran vout_max max v(vout) from=$&t_settled to=60u
-meas tran vout_min min v(vout) from=$&t_settled to=60u
-meas tran rst_min min v(rst_n) from=$&t_settled to=60u
-meas tran pull_settled max v(pull) from=21u to=24u
-if t_settled > 21u
-  echo "Error: rail not settled before the ramp (t_settled = $&t_settled)"
-  quit 1
-end
-
-let line_dev_pct = 100*(vout_max - 1.2)/1.2
-if 1.2 - vout_min > vout_max - 1.2
-  let line_dev_pct = 100*(1.2 - vout_min)/1.2
-end
-let settled_us = 1e6*t_settled
-echo "line_settled_us = $&settled_us"
-echo "line_vout_max_v = $&vout_max"
-echo "line_vout_min_v = $&vout_min"
-echo "line_dev_pct = $&line_dev_pct"
-echo "line_rst_min_v = $&rst_min"
-echo "pull_settled_max_v = $&pull_settled"
+* scripts/rail_figures.py line judges the rail from 0.2 us after the first release of rst_n, and
+* the comparator over the 3 us before the source leaves 1.70 V.
+wrdata line.txt v(supply) v(vrect) v(vout) v(rst_n) v(pull)
 .endc
 .end

@@ -80,7 +80,10 @@ Record after the mends
 Run: ``make crossings JOBS=6`` on 2026-12-25 at commit 5d9e25e (mirror-OTA error amplifier,
 9 pF limiter feedforward, drawn core extracted and folded). Its last lines were PASS spec, 14 of 14
 items, 717 s of wall time, and SIGNOFF PARTIAL, since ``--only spec`` leaves the other checks out.
-Every figure meets its row. Each cell is the worst figure at that corner.
+Every figure meets its row. Each cell is the worst figure at that corner. In this run the line
+testbench still measured its figures in the deck; the same measure now lives in
+``scripts/rail_figures.py`` with its tests, and gives the same line deviation at tt with 2 mA
+(0.6029%, ``signoff sim signoff/babrect.toml line --corner tt``).
 
 .. list-table::
    :header-rows: 1

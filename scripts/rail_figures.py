@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Rail, reset and current figures from the frontend and step benches' wrdata records."""
+"""Rail, reset and current figures from the frontend, step and line benches' wrdata records."""
 
 import math
 import os
@@ -11,6 +11,11 @@ BAND = 0.02
 RESET_HIGH_V = 0.6          # half the rail
 TRIP_RISE_V = 1.13
 WINDOW_CYCLES = 40
+LINE_LOW_V = 1.70           # the line testbench holds its source here before the ramp
+LINE_HIGH_V = 3.20          # a ramp that never gets near 3.3 V is no line sequence
+RAMP_START_V = 0.02         # above LINE_LOW_V: the ramp has begun
+SETTLE_S = 0.2e-6           # past the release edge before the rail is judged
+QUIET_S = 3e-6              # settled stretch before the ramp, for the comparator
 
 
 class FigureError(Exception):
@@ -225,15 +230,45 @@ def step(record):
     }
 
 
+# LINE
+def line(record):
+    """Rail and reset while the source of the rectified node ramps and steps.
+
+    The rail is judged from SETTLE_S after the first release of rst_n to the end, and the
+    comparator output over the QUIET_S before the source leaves its hold level."""
+    time, vout, reset, pull, source = (record[name] for name in ("time", "vout", "rst_n", "pull", "source"))
+    releases = crossings(time, reset, RESET_HIGH_V, rising=True)
+    if not releases:
+        raise FigureError("reset not released in the record")
+    starts = crossings(time, source, LINE_LOW_V + RAMP_START_V, rising=True)
+    if not starts or max(source) < LINE_HIGH_V:
+        raise FigureError(f"no line ramp from {LINE_LOW_V} V to above {LINE_HIGH_V} V in the record")
+    settled, ramp = releases[0] + SETTLE_S, starts[0]
+    if settled > ramp - QUIET_S:
+        raise FigureError(f"rail not settled {QUIET_S * 1e6:.3g} us before the ramp "
+                          f"(released at {releases[0] * 1e6:.3g} us, ramp at {ramp * 1e6:.3g} us)")
+    highest = extreme(time, vout, settled, time[-1], max)
+    lowest = extreme(time, vout, settled, time[-1], min)
+    return {
+        "line_settled_us": 1e6 * settled,
+        "line_vout_max_v": highest,
+        "line_vout_min_v": lowest,
+        "line_dev_pct": 100 * max(highest - RAIL_V, RAIL_V - lowest) / RAIL_V,
+        "line_rst_min_v": extreme(time, reset, settled, time[-1], min),
+        "pull_settled_max_v": extreme(time, pull, ramp - QUIET_S, ramp, max),
+    }
+
+
 BENCHES = {
     "frontend": (["env", "vout", "vrect", "rst_n", "i_copy", "i_load"], frontend),
     "step": (["env", "vout", "vrect", "rst_n", "i_load"], step),
+    "line": (["source", "vrect", "vout", "rst_n", "pull"], line),
 }
 
 
 def main(arguments):
     if len(arguments) != 2 or arguments[0] not in BENCHES:
-        print("usage: rail_figures.py frontend|step FILE (relative to $SIGNOFF_DIR when set)", file=sys.stderr)
+        print("usage: rail_figures.py frontend|step|line FILE (relative to $SIGNOFF_DIR when set)", file=sys.stderr)
         return 2
     names, measure = BENCHES[arguments[0]]
     folder = os.environ.get("SIGNOFF_DIR", "")

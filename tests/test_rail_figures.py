@@ -13,6 +13,7 @@ import rail_figures  # noqa: E402
 
 FRONTEND = rail_figures.BENCHES["frontend"][0]
 STEP = rail_figures.BENCHES["step"][0]
+LINE = rail_figures.BENCHES["line"][0]
 US = 1e-6
 TIME_STEP = 5e-9
 RIPPLE_PERIOD = 40e-9       # eight time steps, so every ripple vertex is a sample
@@ -95,6 +96,28 @@ def step_signals(settled=1.20, **changes):
         "vrect": line((0.2, 0), (0.6, 2.6), (1.0, 1.6), (6.0, 1.6), (6.3, 2.4), (7.0, 1.6)),
         "rst_n": line((1.0, 0), (1.1, 1.2), (4.1, 1.2), (4.2, 0.9), (4.4, 1.2)),
         "i_load": line((4.0, 0.2e-3), (4.01, 2e-3), (6.0, 2e-3), (6.01, 0.2e-3)),
+    }
+    signals.update(changes)
+    return signals
+
+
+def bump(at_us, height, width_us=0.2):
+    """A triangle of the given height centred on at_us."""
+    return line((at_us - width_us / 2, 0), (at_us, height), (at_us + width_us / 2, 0))
+
+
+def line_signals(**changes):
+    source = line((0, 0), (1, 1.7), (24, 1.7), (34, 3.3), (36, 3.3), (36.01, 3.0), (39, 3.0), (39.01, 3.3),
+                  (42, 3.3), (52, 1.7), (60, 1.7))
+    signals = {
+        "source": source,
+        "vrect": total(source, constant(-0.01)),
+        # an overshoot before the release, then the rail 12 mV high at 30 us and 24 mV low at 45 us
+        "vout": total(line((1, 0), (7, 1.30), (8, 1.20)), bump(30, 0.012), bump(45, -0.024)),
+        # released at 9.55 us, a dip to 1.0 V at 40 us
+        "rst_n": total(line((9.5, 0), (9.6, 1.2)), bump(40, -0.2)),
+        # 0.3 V inside the quiet stretch before the ramp, larger pulses outside it
+        "pull": total(constant(0.05), bump(15, 0.85), bump(22, 0.25), bump(30, 0.75)),
     }
     signals.update(changes)
     return signals
@@ -329,6 +352,53 @@ class Step(unittest.TestCase):
             rail_figures.step(sample(step_signals(i_load=line((4.0, 0.2e-3), (4.01, 2e-3))), 8))
 
 
+# LINE
+class Line(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.figures = rail_figures.line(sample(line_signals(), 60))
+
+    def test_settled_after_release(self):
+        self.assertAlmostEqual(self.figures["line_settled_us"], 9.55 + 0.2, delta=1e-3)
+
+    def test_rail_extremes_after_release_only(self):
+        self.assertAlmostEqual(self.figures["line_vout_max_v"], 1.212, delta=1e-4)
+        self.assertAlmostEqual(self.figures["line_vout_min_v"], 1.176, delta=1e-4)
+
+    def test_deviation_takes_larger_side_in_either_order(self):
+        for high, low, answer in ((0.012, -0.024, 2.0), (0.030, -0.006, 2.5)):
+            for first, second in ((30, 45), (45, 30)):
+                with self.subTest(high=high, low=low, first=first):
+                    vout = total(line((1, 0), (8, 1.20)), bump(first, high), bump(second, low))
+                    figures = rail_figures.line(sample(line_signals(vout=vout), 60))
+                    self.assertAlmostEqual(figures["line_dev_pct"], answer, delta=0.01)
+
+    def test_reset_minimum_after_release(self):
+        self.assertAlmostEqual(self.figures["line_rst_min_v"], 1.0, delta=1e-3)
+
+    def test_comparator_only_before_ramp(self):
+        # the ramp passes 1.72 V at 24.125 us, so the stretch is 21.125 to 24.125 us
+        self.assertAlmostEqual(self.figures["pull_settled_max_v"], 0.30, delta=1e-3)
+
+    def test_late_release_fails(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "not settled"):
+            rail_figures.line(sample(line_signals(rst_n=line((21.0, 0), (21.1, 1.2))), 60))
+
+    def test_reset_never_released_fails(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "not released"):
+            rail_figures.line(sample(line_signals(rst_n=constant(0.0)), 60))
+
+    def test_no_ramp_fails(self):
+        flat = line((0, 0), (1, 1.7), (60, 1.7))
+        with self.assertRaisesRegex(rail_figures.FigureError, "no line ramp"):
+            rail_figures.line(sample(line_signals(source=flat), 60))
+
+    def test_low_ramp_fails(self):
+        low = line((0, 0), (1, 1.7), (24, 1.7), (34, 2.5), (60, 2.5))
+        with self.assertRaisesRegex(rail_figures.FigureError, "no line ramp"):
+            rail_figures.line(sample(line_signals(source=low), 60))
+
+
 # BAD RECORDS
 class BadRecord(unittest.TestCase):
     def setUp(self):
@@ -436,6 +506,23 @@ class Command(unittest.TestCase):
             result = run("step", "step.txt", environment=dict(os.environ, SIGNOFF_DIR=folder))
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertAlmostEqual(printed(result)["undershoot_mv"], 120, delta=1.2)
+
+    def test_line_record_under_signoff_dir(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(sample(line_signals(), 60), LINE, os.path.join(folder, "line.txt"))
+            result = run("line", "line.txt", environment=dict(os.environ, SIGNOFF_DIR=folder))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = printed(result)
+        self.assertAlmostEqual(figures["line_dev_pct"], 2.0, delta=0.01)
+        self.assertAlmostEqual(figures["pull_settled_max_v"], 0.30, delta=1e-3)
+
+    def test_step_record_in_line_mode_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "step.txt")
+            write(sample(step_signals(), 8), STEP, path)
+            result = run("line", path)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("=", result.stdout)
 
     def test_missing_file(self):
         with tempfile.TemporaryDirectory() as folder:
