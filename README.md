@@ -27,44 +27,72 @@ vref   o---------------+---------+----[soft start]--------- fb -------+------+
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (kit cparasitic), simulated
-in ngspice 45 with the kit's models, in the CI run of `.ci/run` on a clean clone on 2026-12-25
-(`signoff run signoff/babrect.toml`, last line SIGNOFF OPEN). The worst value over the corners
-(tt, ss_cold, ff_hot), the conditions and the 20 mismatch samples is given with where it occurred.
-The table is printed from that run's `build/signoff/babrect/spec/table.md` by
-`scripts/results_table.py`. Rows after the quiescent current are our own, and the two model rows
-are not built yet.
+The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-25, at commit
+7080597, simulated in ngspice 45 with the kit's models. In it `signoff run signoff/core.toml`
+ended SIGNOFF PASS and `signoff run signoff/babrect.toml` ended SIGNOFF OPEN (the two model rows
+are not built yet). In both configurations the rectifier and the limiter are simulated from their
+extracted layout (Magic, capacitance only, gate stripes folded back into devices); the bias, error
+amplifier, regulator and reset blocks, the reservoir and the output capacitor are schematic, with
+estimated wire loads (kit cparasitic). The Status column is signoff's own: "met" where every cell of
+the testbench is extracted (the rectifier rows), "met on the schematic" where schematic blocks take
+part as well. Each table is printed from that run's `build/signoff/NAME/spec/table.md` by
+`scripts/results_table.py`, with the worst value over the corners (tt, ss_cold, ff_hot), the
+conditions and the 20 mismatch samples, and where it occurred.
+
+Drawn core alone (`signoff/core.toml`; DRC, LVS and extraction passed on both cells):
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Whole front end at typical: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1993 | V | tt iload=1m | met on the schematic |
-| Whole front end: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1989 | V | ss_cold iload=1m | met on the schematic |
-| Rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 81.89 | % | ff_hot vdd=2.5 | met on the schematic |
-| Rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 83.24 | % | tt vdd=2.5 | met on the schematic (stretch) |
-| Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak | at most 3 | 0.93658 | % | ff_hot iload=2m vdd=4.0 | met on the schematic |
-| Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA | at most 3 | 0.69302 | % | tt iload=2m vdd=2.5 sample 17 | met on the schematic |
-| Rail undershoot for a 0.2 to 2 mA step with 10 ns edges | at most 150 | 139.69 | mV | ff_hot vdd=2.5 | met on the schematic |
-| Regulator loop phase margin at no load and 2 mA | at least 45 | 56.12 | deg | ff_hot iload=0 | met on the schematic |
-| Highest rectified node from carrier on, 4.0 V peak, no load | at most 3.3 | 3.2749 | V | ff_hot iload=0 vdd=4.0 | met on the schematic |
-| Limiter loop phase margin while clamping | at least 45 | 47.54 | deg | tt | met on the schematic |
-| Carrier on to rail within 2% for good | at most 20 | 10.856 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
-| Carrier on to reset released | at most 20 | 13.222 | us | ss_cold iload=2m vdd=2.5 | met on the schematic |
-| First reset release after the rail is within 2% for good | at least 0 | 1.3026 | us | tt iload=2m vdd=4.0 | met on the schematic |
-| Carrier on to reset released under mismatch, 2.5 V peak, 2 mA | at most 20 | 9.9214 | us | tt iload=2m vdd=2.5 sample 11 | met on the schematic |
-| No early release under mismatch, 2.5 V peak, 2 mA | at least 0 | 1.5871 | us | tt iload=2m vdd=2.5 sample 17 | met on the schematic |
+| Extracted rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 81.85 | % | ff_hot vdd=2.5 | met |
+| Extracted rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 83.19 | % | tt vdd=2.5 | met (stretch) |
+| Highest rectified node from carrier on, 4.0 V peak, no load, extracted bridge and limiter | at most 3.3 | 3.0125 | V | ff_hot vdd=4.0 | met |
+| Extracted limiter loop phase margin while clamping | at least 45 | 89.18 | deg | ss_cold | met |
+
+Whole front end (`signoff/babrect.toml`). Rows after the quiescent current are our own, and the
+two model rows are not built yet:
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Whole front end at typical: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1994 | V | tt iload=1m | met on the schematic |
+| Whole front end: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1992 | V | ff_hot iload=1m | met on the schematic |
+| Rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 81.85 | % | ff_hot vdd=2.5 | met |
+| Rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 83.19 | % | tt vdd=2.5 | met (stretch) |
+| Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak | at most 3 | 0.20894 | % | ff_hot iload=2m vdd=4.0 | met on the schematic |
+| Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA | at most 3 | 0.99348 | % | tt iload=2m vdd=2.5 sample 7 | met on the schematic |
+| Rail undershoot for a 0.2 to 2 mA step with 10 ns edges | at most 150 | 82.63 | mV | ff_hot vdd=2.5 | met on the schematic |
+| Regulator loop phase margin at no load and 2 mA | at least 45 | 53.5 | deg | ss_cold iload=2m | met on the schematic |
+| Highest rectified node from carrier on, 4.0 V peak, no load | at most 3.3 | 2.9854 | V | ff_hot iload=0 vdd=4.0 | met on the schematic |
+| Limiter loop phase margin while clamping | at least 45 | 89.18 | deg | ss_cold | met on the schematic |
+| Carrier on to rail within 2% for good | at most 20 | 9.72 | us | ss_cold iload=2m vdd=2.5 | met on the schematic |
+| Carrier on to reset released | at most 20 | 12.929 | us | ss_cold iload=2m vdd=2.5 | met on the schematic |
+| First reset release after the rail is within 2% for good | at least 0 | 1.9307 | us | ff_hot iload=2m vdd=4.0 | met on the schematic |
+| Carrier on to reset released under mismatch, 2.5 V peak, 2 mA | at most 20 | 9.9668 | us | tt iload=2m vdd=2.5 sample 18 | met on the schematic |
+| No early release under mismatch, 2.5 V peak, 2 mA | at least 0 | 1.9694 | us | tt iload=2m vdd=2.5 sample 7 | met on the schematic |
 | Bias current after a slow and a fast supply ramp, over its forced operating value | at least 0.95 | 0.99998 |  | tt | met on the schematic |
-| Quiescent current at 2.5 V peak, no load, limiter off | at most 80 | 55.689 | uA | tt iload=0 vdd=2.5 | met on the schematic |
+| Quiescent current at 2.5 V peak, no load, limiter off | at most 80 | 72.83 | uA | tt iload=0 vdd=2.5 | met on the schematic |
 | Real-number model against transistors on the rectified voltage | at most 5 |  | % |  | not measured |
 | Model against the published cross-coupled case: power, efficiency and both optimum loads | at most 5 |  | % |  | not measured |
-| Highest rail from carrier on; it feeds thin-oxide logic | at most 1.32 | 1.2219 | V | ff_hot iload=0 vdd=4.0 | met on the schematic |
-| Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation) | at most 20 | 0.8807 | mV | tt iload=0 vdd=4.0 | met on the schematic |
-| Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA | at most 0.3 | 2.7767e-05 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
-| Reset release after the gap, counted from the rail's return through 1.13 V | at least 2 | 2.9695 | us | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
-| Lowest rst_n after the 0.2 to 2 mA step and the release; it must stay released | at least 0.6 | 1.0594 | V | ff_hot vdd=2.5 | met on the schematic |
-| Highest rail after the load falls from 2 to 0.2 mA | at most 1.32 | 1.3083 | V | ff_hot vdd=2.5 | met on the schematic |
-| Highest rail after the load falls from 2 mA to zero | at most 1.32 | 1.3141 | V | ff_hot irelease=0 vdd=2.5 | met on the schematic |
-| Highest vrect after the load falls from 2 mA to zero | at most 3.3 | 3.1854 | V | ff_hot irelease=0 vdd=4.0 | met on the schematic |
-| Highest rail after the carrier returns from the gap | at most 1.32 | 1.2025 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Highest rail from carrier on; it feeds thin-oxide logic | at most 1.32 | 1.2078 | V | ff_hot iload=0 vdd=2.5 | met on the schematic |
+| Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation) | at most 20 | 1.476 | mV | ss_cold iload=0 vdd=4.0 | met on the schematic |
+| Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA | at most 0.3 | 0.0014608 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Reset release after the gap, counted from the rail's return through 1.13 V | at least 2 | 2.8984 | us | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Lowest rst_n after the 0.2 to 2 mA step and the release; it must stay released | at least 0.6 | 1.1167 | V | ff_hot vdd=2.5 | met on the schematic |
+| Highest rail after the load falls from 2 to 0.2 mA | at most 1.32 | 1.2706 | V | ff_hot vdd=2.5 | met on the schematic |
+| Highest rail after the load falls from 2 mA to zero | at most 1.32 | 1.2996 | V | ff_hot irelease=0 vdd=2.5 | met on the schematic |
+| Highest vrect after the load falls from 2 mA to zero | at most 3.3 | 2.9043 | V | ff_hot irelease=0 vdd=4.0 | met on the schematic |
+| Highest rail after the carrier returns from the gap | at most 1.32 | 1.201 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Highest rectified node from carrier on at -20 C, 4.0 V peak, no load (first clamp before the limiter's own bias is up) | at most 3.3 | 2.9833 | V | ff_hot iload=0 temp=-20 vdd=4.0 | met on the schematic |
+| Highest rectified node from carrier on through the return from a 1 us carrier gap at 16 us, 4.0 V peak, no load | at most 3.3 | 3.0613 | V | tt gap_start=16u iload=0 vdd=4.0 | met on the schematic |
+| Clamp level under mismatch, 4.0 V behind 36 Ohm; 3.3 V less the 0.16 V by which the front end's vrect peak exceeds this level at ff_hot | at most 3.13 | 2.8011 | V | tt sample 3 | met on the schematic |
+| Limiter loop phase margin while clamping, under mismatch | at least 45 | 89.37 | deg | tt sample 1 | met on the schematic |
+| Rail undershoot for the 0.2 to 2 mA step at 85 C, 2.5 V peak | at most 150 | 86.928 | mV | ss_cold temp=85 vdd=2.5 | met on the schematic |
+| Largest fall of the rail below its running peak from carrier on to the first release of rst_n | at most 10 | 3.3262 | mV | ff_hot iload=0 vdd=2.5 | met on the schematic |
+| Rail deviation from 1.20 V while vrect ramps over 1.7 to 3.3 V at 0.16 V/us and steps by 0.3 V in 10 ns | at most 3 | 0.61725 | % | ss_cold iload=2m | met on the schematic |
+| Lowest rst_n over the same line sequence; it must stay released | at least 0.6 | 1.1926 | V | ss_cold iload=2m | met on the schematic |
+| Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot | at most 0.2 | 0.05615 | V | tt iload=2m sample 12 | met on the schematic |
+
+The crossings of the ranges (ss and ff at both temperature ends, sf and fs, the passives against
+the transistors) are not in CI; their record is in `doc/crossings.rst`.
 
 What is not met yet, and what is not built yet, is listed with its reason in `signoff/pending`,
 which CI prints.
@@ -113,7 +141,15 @@ that everything that failed is on the pending list, which is not a sign-off.
 
 `.ci/run` calls `make test`, which runs `python3 -m unittest discover -s tests`, the rule measure
 and then `signoff run` on each configuration in `signoff/` (`signoff/core.toml` for the drawn core
-alone, `signoff/babrect.toml` for every row). CI_WALL_TIME
+alone, `signoff/babrect.toml` for every row). The CI run that made the results tables took
+1724 s of wall time (214 CPU minutes) on 8 cores.
+
+Each configuration plants its faults in a copy of the project, and each must fail its check:
+`tests/faults/rectifier_gate_via.patch` leaves out the via that joins a bridge gate strap to
+coil_p in the layout script (LVS, `signoff/core.toml`), and
+`tests/faults/erramp_miller_to_ground.patch` returns the error amplifier's Miller capacitor to vss
+(line_rail, `signoff/babrect.toml`). Both were caught in the CI run above. The fault that must move
+a figure of the model comes with the model.
 
 Longer runs are make targets whose results are recorded in `doc/`:
 
