@@ -123,8 +123,9 @@ Error amplifier and regulator
   gate down with up to 28 uA. This proportional path bypasses the Miller capacitor and raised the
   crossover at 2 mA from 7.9 to 10.3 MHz (tt, vrect 3.3 V), with the phase margin down from 75.6 to
   56.4 degrees. The undershoot at ss, 85 C, 2.5 V fell from 153 to 83 mV.
-- The mirror OTA's extra branches and the 2:1 sink raise the quiescent current from 55.7 to
-  72.8 uA at tt, 2.5 V, no load (limit 80 uA; the CI run named in the README).
+- With the mirror OTA the quiescent current rose from 55.7 to 72.8 uA at tt, 2.5 V, no load
+  (limit 80 uA; the CI run named in the README). The two mirror branches (7 uA each) and the 2:1
+  sink (14 uA against the old load's 14 uA) account for about 14 uA of the rise by hand.
 - The overshoot comparator now only drives the rail pull-down. Its integrator reset and gate lift
   were removed, because the PMOS second stage lifts the gate at full strength.
 - With the mirror OTA the rail came up about 0.6 us later, and at ss_cold (2.5 V, 0.2 mA) rst_n
