@@ -159,8 +159,9 @@ the CI run named in the README and from the crossings record, unless the entry s
      - Limiter clamp sigma 22 mV under mismatch (30 samples at tt); three sigma over the 3.275 V
        peak at ff_hot crossed 3.3 V.
      - major
-     - Longer, larger OTA loads and mirrors and a larger input pair, and a lower tap. Sigma 9.5 mV
-       over 20 samples (limiter_loop testbench at tt, during design).
+     - Longer, larger OTA loads and mirrors and a larger input pair, and a lower tap. In the CI
+       run the clamp level spans 2.758 to 2.801 V over 20 samples at tt, a sigma of 12 mV, on the
+       extracted limiter.
      - own row clamp_mismatch (at most 3.13 V, 20 samples); own row comparator_settled_mismatch
        (overshoot comparator under mismatch on the settled rail, 20 samples)
    * - C6
