@@ -33,9 +33,10 @@ ended SIGNOFF PASS and `signoff run signoff/babrect.toml` ended SIGNOFF OPEN (th
 are not built yet). In both configurations the rectifier and the limiter are simulated from their
 extracted layout (Magic, capacitance only, gate stripes folded back into devices); the bias, error
 amplifier, regulator and reset blocks, the reservoir and the output capacitor are schematic, with
-estimated wire loads (kit cparasitic). The Status column is signoff's own: "met" where every cell of
-the testbench is extracted (the rectifier rows), "met on the schematic" where schematic blocks take
-part as well. Each table is printed from that run's `build/signoff/NAME/spec/table.md` by
+estimated wire loads (kit cparasitic). The Status column is signoff's own: "met" where every listed cell
+in the testbench is extracted, "met on the schematic" where listed schematic blocks take part as
+well. The core configuration lists only the rectifier and the limiter, and its clamp and limiter
+testbenches include the bias block's schematic as part of the deck. Each table is printed from that run's `build/signoff/NAME/spec/table.md` by
 `scripts/results_table.py`, with the worst value over the corners (tt, ss_cold, ff_hot), the
 conditions and the 20 mismatch samples, and where it occurred.
 
