@@ -20,6 +20,8 @@ XMDP fb_side fb_side vss vss sg13_hv_nmos w=50u l=1u ng=5
 * OUTPUT MIRRORS
 * out1 sits between a PMOS copy of the fb side and an NMOS copy of the reference side, so it is
 * referred to vrect like the pass gate, and the Miller capacitor sees no change when vrect moves.
+* The NMOS copies have the diodes' size, so each side's 7 uA is copied 1:1; the PMOS pair is a
+* 1:1 mirror of its own.
 XMON out1 ref_side vss vss sg13_hv_nmos w=50u l=1u ng=5
 XMFP up_side fb_side vss vss sg13_hv_nmos w=50u l=1u ng=5
 XMUD up_side up_side vrect vrect sg13_hv_pmos w=40u l=1u ng=4
