@@ -2,8 +2,11 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MODEL_SOURCES := model/bridge_equations.sv model/model_parameters.sv model/rectifier_model.sv \
+	model/limiter_model.sv model/regulator_model.sv model/babrect_model.sv
 
-.PHONY: all cells layout extracted layout-pictures frontend test unit rules signoff bridge-sweep crossings clean
+.PHONY: all cells layout extracted layout-pictures frontend test unit rules model signoff bridge-sweep crossings \
+	efficiency-map optimum-load clean
 
 all: cells
 
@@ -35,7 +38,7 @@ frontend: cells extracted
 	$(SIGNOFF) sim signoff/babrect.toml frontend --corner tt --samples 0 --at vdd=3.0 --at iload=1m
 
 # TESTS
-test: unit rules signoff
+test: unit rules model signoff
 
 unit: cells
 	$(PYTHON) -m unittest discover -s tests -v
@@ -43,6 +46,17 @@ unit: cells
 # LU.b and the wide-metal spacing, measured on the drawn cells by a script of our own
 rules: layout
 	$(PYTHON) scripts/layout_rules.py build/gds/rectifier.gds build/gds/limiter.gds
+
+# the model's own testbench in Icarus, and built and run under Verilator
+model:
+	mkdir -p build/model
+	iverilog -g2012 -s model_tb -o build/model/model_tb.vvp $(MODEL_SOURCES) tests/model_tb.sv
+	vvp -n build/model/model_tb.vvp +model_params=tests/cases/model_params.txt > build/model/icarus.log
+	grep -q "^model_tb: PASS" build/model/icarus.log
+	verilator --binary --timing -Wall -j 2 --Mdir build/model/verilator --top-module model_tb \
+		$(MODEL_SOURCES) tests/model_tb.sv > build/model/verilator_build.log
+	build/model/verilator/Vmodel_tb +model_params=tests/cases/model_params.txt > build/model/verilator.log
+	grep -q "^model_tb: PASS" build/model/verilator.log
 
 signoff: cells extracted
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
@@ -59,6 +73,24 @@ crossings: cells extracted
 	status=0; $(SIGNOFF) run crossings/babrect_crossings.toml --only spec -j $(JOBS) --out build/crossings || status=$$?; \
 	test $$status -le 1 && test -f build/crossings/spec/table.md
 	$(PYTHON) scripts/results_table.py build/crossings/spec/table.md
+
+# Model sweeps at typical, recorded in doc/efficiency_map.rst and doc/optimum_load.rst
+efficiency-map: cells extracted
+	test -x build/plot-venv/bin/python || $(PYTHON) -m venv build/plot-venv
+	build/plot-venv/bin/python -m pip install --quiet --disable-pip-version-check matplotlib==3.10.8
+	build/plot-venv/bin/python scripts/model_sweeps.py map
+
+optimum-load: cells extracted
+	$(PYTHON) scripts/model_sweeps.py optimum
+
+# DATASHEET PLOTS
+# Not part of make test. matplotlib is installed from PyPI into an environment of its own under
+# build/, so the unit tests and CI need no plotting library.
+.PHONY: datasheet-plots
+datasheet-plots: cells extracted
+	test -x build/plot-venv/bin/python || $(PYTHON) -m venv build/plot-venv
+	build/plot-venv/bin/python -m pip install --quiet --disable-pip-version-check matplotlib==3.10.8
+	build/plot-venv/bin/python scripts/datasheet_plots.py
 
 clean:
 	rm -rf build

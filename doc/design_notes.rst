@@ -198,3 +198,22 @@ Drawn core
   neighbours is 1.4 um.
 - The 9 pF feedforward capacitor as one cap_cmim of 77.8 um by 77.8 um is over the kit's largest
   MIM area (MIM.g, 5625 um2). It is two halves of 55 um by 55 um, in the netlist and the layout.
+
+Real-number model
+-----------------
+
+Figures are from the model testbench (``signoff sim signoff/babrect.toml model --corner tt``), which
+compares the model with the rect and clamp testbenches on the extracted rectifier and limiter.
+
+- With the ON resistances taken at a gate drive of VRECT, the model gave 1.598 V at 2.5 V into
+  330 Ohm against 1.651 V on the transistors (-3.2%, the worst of the four points). At that load the
+  conducting devices see more than VRECT. The model then added the other device's drop (I_OUT times
+  its r_on), which gave 1.627 V (-1.4%).
+- A conducting device also works from its drain, which stands beyond the opposite rail by its own
+  drop, so its gate drive is VRECT plus I_OUT times r'ON. With that, the model gives 1.651 V at
+  330 Ohm and 1.174 V at 100 Ohm, where the transistors give 1.651 V and 1.174 V; the worst of the
+  four points is now the clamp at 4.0 V (-1.1%).
+- ``case`` on a string compiled in Icarus, but matched no item and printed a runtime error with
+  exit code 0. The point runner compares strings with ``if``, and every caller of Icarus treats any
+  error line in its output as a failure. A character compared with a one-character string literal
+  did not match either, so the parameter reader compares ASCII codes.

@@ -182,10 +182,11 @@ the CI run named in the README and from the crossings record, unless the entry s
        -11.5% at 4.0 V open against the transistors, and 19% efficiency against 83%; the bridge is
        current-fed, not voltage-fed.
      - blocker
-     - Not built yet: the model comes in a later step, with both closures (Table II for the
-       published stiff-source case, the current-fed closure with the envelope inductance for the
-       coil).
-     - listed in ``signoff/pending`` (model, model_agreement, published_case)
+     - The model has both closures: Table II through the coil's resistance (stiff source, checked
+       on the published case) and the current-fed closure with the envelope inductance, its
+       default. The current-fed closure with the gate drive of the conducting devices meets the
+       transistors within 1.2% at four points (model record).
+     - model_agreement (model testbench) and published_case (published testbench)
    * - P2
      - The extracted core has one device per gate stripe, so a front-end run grows several times
        and CI with it.
@@ -198,6 +199,7 @@ the CI run named in the README and from the crossings record, unless the entry s
      - A bridge slip (0.4 times the width) still gives 70% and the model follows its own sweep, so
        no short testbench catches it.
      - major
-     - The model-moving fault goes in the limiter's sense divider and comes with the model. The
-       circuit fault of this step is in the error amplifier and is caught by the line testbench.
-     - ``[[fault]]`` in ``signoff/babrect.toml``; the model fault is listed in ``signoff/pending``
+     - The model-moving fault is the bottom resistor of the limiter's sense divider drawn about
+       10% long. It lowers the clamp by about 0.19 V, and with it the model's clamp figure and its
+       4.0 V point; the limiter loop testbench sees it through the own row clamp_level.
+     - ``[[fault]]`` ``limiter_divider_bottom_long.patch`` in ``signoff/babrect.toml``

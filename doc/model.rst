@@ -1,0 +1,208 @@
+Real-number model
+=================
+
+The real-number model stands in for babrect in the chip's simulations. It works on the carrier's
+envelope, so the carrier itself never appears: its input is the coil's open-circuit amplitude, and
+its outputs are VRECT and VOUT as reals. It is written in SystemVerilog, one module per block,
+and runs in Icarus (``iverilog -g2012``) and under Verilator.
+
+==========================  ===========================================================
+File                        Contents
+==========================  ===========================================================
+model/bridge_equations.sv   Table II, the Y parameters and the current-fed closure
+model/model_parameters.sv   reads the block figures from the parameter file
+model/rectifier_model.sv    the bridge as a source behind the envelope inductance
+model/limiter_model.sv      the shunt limiter as a clamp line
+model/regulator_model.sv    rail, dropout and quiescent draw
+model/babrect_model.sv      top: reservoir, envelope inductance and the three blocks
+==========================  ===========================================================
+
+Ports of babrect_model
+----------------------
+
+==========  =========  ========================================================================
+Port        Direction  Description
+==========  =========  ========================================================================
+v_oc        input      coil open-circuit amplitude (V)
+r_load      input      resistor on vrect (Ohm), a test load; 0 leaves it out
+i_load      input      load on vout (A); constant above 0.6 V, resistive below
+reset       input      empties the coil and the reservoir
+v_rect      output     rectified node (V)
+v_out       output     rail (V)
+i_rect      output     envelope current out of the bridge (A)
+power_in    output     power into the bridge's terminals (W)
+power_out   output     power out of vrect, the bridge's own leakage excluded (W)
+==========  =========  ========================================================================
+
+Parameters select the closure (``CURRENT_FED``, 1 for the series-tuned coil), the blocks present
+(``WITH_LIMITER``, ``WITH_REGULATOR``) and the time step (``STEP``, 1 ns). The block figures come
+from a parameter file named by the plusarg ``+model_params=FILE``. A missing file, figure or
+number stops the simulation with ``$fatal``.
+
+Bridge
+------
+
+The bridge follows the analytical load model of the cross-coupled rectifier (Analytical Study of
+Rectifier Circuit for Wireless Power Transfer Systems, Section 2). With the switching angle
+wt1 = asin(V_TH / V_IN) of the cross-coupled row of Table I, Table II gives
+
+- r'ON = r_p,ON || r_p,OFF + r_n,ON || r_n,OFF and r'OFF = (r_p,OFF + r_n,OFF) / 2
+- alpha = (r_p,OFF r_n,OFF - r_p,ON r_n,ON) / ((r_p,ON + r_p,OFF)(r_n,ON + r_n,OFF))
+- phi = pi - (1 - r'ON / r'OFF) 2 wt1
+- beta = (r_p,ON + r_n,OFF)(r_n,ON + r_p,OFF) / ((r_p,ON + r_p,OFF)(r_n,ON + r_n,OFF))
+  (pi - 2 wt1 + sin 2 wt1) + r'ON / (r_p,OFF || r_n,OFF) (2 wt1 - sin 2 wt1)
+- V_OUT = 2 alpha V_IN cos wt1 / (phi + pi r'ON / R_L), P_IN = V_IN^2 / (2 pi r'ON)
+  (beta - 8 alpha^2 cos^2 wt1 / (phi + pi r'ON / R_L)) and P_OUT = V_OUT^2 / R_L
+- the maximum output power alpha^2 V_IN^2 cos^2 wt1 / (pi phi r'ON) at R_OUT = pi r'ON / phi,
+  and the maximum efficiency with its load as printed in Table II
+
+The printed beta has lost its factors. The form above is the one that reproduces the published
+case, which the model's testbench checks (59.9 uW at 3.07 kOhm and 74.2% at 20.7 kOhm). In the
+Y-parameter form, I_IN = (beta V_IN - 4 alpha cos wt1 V_OUT) / (2 pi r'ON), so that
+P_IN = V_IN I_IN, and the output port is a source of 2 alpha cos wt1 V_IN / phi behind R_OUT.
+
+Table II assumes a stiff sine at the terminals. Our bridge is fed through a series-tuned coil,
+which passes only the carrier, so the model has two closures.
+
+- Stiff source. The coil's resistance carries the carrier current 2 I_IN, so
+  V_IN = Voc - 2 R_coil I_IN, solved by iteration, and the reservoir sees the Y form's output
+  source. This closure is the published model. It is checked on the published case and drawn
+  beside the transistors in the efficiency map.
+- Series-tuned coil. The coil current I1 is sinusoidal and the terminals are square, so
+  Voc = I1 (R_coil + r'ON) + (4/pi) VRECT and I_OUT = (2/pi) I1, which gives
+  VRECT = (pi/4) Voc - (pi^2/8) (R_coil + r'ON) I_OUT. The off devices add a conductance
+  1 / (r_p,OFF || r_n,OFF) across VRECT, and the terminal power is
+  VRECT I_OUT + (pi^2/8) r'ON I_OUT^2. This closure is the model's default.
+
+In both closures the reservoir sees the source through the envelope inductance (pi^2/4) L
+(2.47 uH for the 1.0 uH coil), which rings with the 0.5 nF reservoir near 4.5 MHz and gives the
+start-up peak. The top integrates the inductance and the reservoir by backward Euler, with each
+load linearised at the last step, so the clamp's fraction of an ohm stays stable at 1 ns. At this
+step the first peak of a carrier step is about 1.5% below the exact one (numerical damping).
+
+The ON resistances depend on the gate drive. Each conducting device's gate is the other terminal,
+which stands beyond one rail by the other device's drop, and the device conducts from its drain,
+which stands beyond the other rail by its own drop. The model therefore takes the gate drive as
+VRECT plus I_OUT times r'ON, solved by iteration. The OFF resistances are taken at a drain voltage
+of VRECT. The threshold sets the switching angle of the stiff closure only.
+
+Limiter and regulator
+---------------------
+
+The limiter draws nothing below its clamp level and (V - v_clamp) / r_clamp above it. The
+regulator holds the rail v_rail while VRECT allows, and otherwise follows VRECT less a pass
+resistance of v_dropout / 2 mA times the load. It draws its quiescent current i_quiescent from
+VRECT, together with the load. The reset is not modelled.
+
+Parameters
+----------
+
+The model testbench (bench ``model`` of ``signoff/babrect.toml``, ``scripts/model_bench.py``) takes
+every figure from simulations that it runs itself at the corner that signoff sets, through the
+header and netlist that signoff hands it. Its cell list holds the rectifier, the limiter and the
+blocks of the regulator testbench, so the rectifier and the limiter are simulated from their
+extracted layout.
+
+===============  ============================================================  ====================
+Figure           Measured as                                                   Testbench
+===============  ============================================================  ====================
+r_n_on, r_p_on   50 mV over the device current, gate drive 1.0 to 3.5 V        model_bridge.sp
+r_n_off, r_p_off drain voltage over the off current, 0.5 to 3.5 V              model_bridge.sp
+v_th             the higher of the two thresholds, linear extrapolation at     model_bridge.sp
+                 the peak transconductance at 50 mV
+v_clamp, r_clamp straight line through the clamp at 2 and 20 mA of shunt       model_limiter.sp
+                 current, the source swept behind 36 Ohm
+v_rail           mean rail at 2.5 V, no load                                   model_regulator.sp
+i_quiescent      mean current from vrect at 2.5 V, no load (bias block,        model_regulator.sp
+                 amplifier, regulator, reset and the limiter's bias sink)
+v_dropout        vrect less vout where the rail at 2 mA has fallen by 1%,      model_regulator.sp
+                 vrect falling at 25 mV/us
+r_coil, l_coil   the source model's coil (1.0 uH, Q of 20 at 13.56 MHz)        benches/coil.inc
+c_reservoir      0.5 nF                                                        reservoir
+===============  ============================================================  ====================
+
+The bridge testbench holds four copies of the rectifier, each biased so that one device carries
+the current of one ammeter while every other device has no voltage across it or a return of its
+own. No figure is typed in from a run, and none is fitted at a point where the model is compared.
+
+Agreement with the transistors
+------------------------------
+
+The model testbench compares VRECT at four points with the transistors at the same corner. The
+resistive points come from the rect testbench (coil, bridge, reservoir and resistor), the open
+point at 4.0 V from the clamp testbench (coil, bridge, reservoir, limiter and bias block), each
+against a model with the same blocks. It prints vrect_err_pct, the largest magnitude of the four
+errors, which the specification holds to 5% at typical.
+
+Before the model was built, the points were worked by hand with the current-fed closure, r'ON read
+off the bridge sweep at a gate drive of VRECT, and R_coil of 4.26 Ohm:
+
+==============  ============  ==============  ====================  ===========  ===============
+Point           r'ON (Ohm)    R source (Ohm)  VRECT by hand (V)     transistors  error by hand
+==============  ============  ==============  ====================  ===========  ===============
+2.5 V, 1 kOhm   48.1          64.6            1.844                 1.841        +0.2%
+2.5 V, 330 Ohm  56.8          75.4            1.598                 1.651        -3.2%
+3.0 V, 1 kOhm   39.1          53.5            2.237                 2.217        +0.9%
+4.0 V, open     32.5          45.3            2.777 (clamp line)    2.809        -1.1%
+==============  ============  ==============  ====================  ===========  ===============
+
+The heavy load came out low because the conducting devices see more gate drive than VRECT. With
+the gate drive taken as VRECT plus I_OUT times r'ON (see Bridge), the model gives the figures below
+(``signoff sim signoff/babrect.toml model --corner tt``, extracted rectifier and limiter, schematic
+regulator blocks, on the tree that became the commit with this record). The row's figure from the
+CI run is in the datasheet.
+
+==============  ==========  ===========  ========
+Point           model (V)   transistors  error
+==============  ==========  ===========  ========
+2.5 V, 1 kOhm   1.8509      1.8413       +0.52%
+2.5 V, 330 Ohm  1.6509      1.6506       +0.02%
+3.0 V, 1 kOhm   2.2406      2.2173       +1.05%
+4.0 V, open     2.7775      2.8094       -1.14%
+==============  ==========  ===========  ========
+
+At 4.0 V the transistors sit 32 mV above the limiter's DC clamp line, because the limiter holds the
+mean of a node that ripples at twice the carrier. The same run gave v_th 0.672 V (NMOS) and
+0.633 V (PMOS), v_clamp 2.776 V with r_clamp 0.20 Ohm, v_rail 1.1995 V, v_dropout 0.155 V and
+i_quiescent 81.7 uA. The quiescent draw of the regulator testbench is not the quiescent row of
+the specification, which the front-end testbench measures from the carrier with the limiter's
+own bias sink in place.
+
+Efficiency
+----------
+
+The model's efficiency is far from the transistors' away from the heavy loads. The record of
+``make efficiency-map`` gives the figures; at 2.5 V into 1 kOhm the series-tuned closure gives
+about 95% against 83% on the transistors. The closure counts only the conduction loss of the
+carrier current in r'ON and the off devices' leakage. The transistors also lose a share that does
+not depend on the load (about 0.6 mW at 2.5 V, the terminal power left at 100 kOhm). During each
+commutation the coil current is near zero and the terminals cross slowly between the two
+thresholds, so the NMOS and the PMOS of one side conduct at once from vrect to vss, and the
+terminal and gate capacitances of the 390 um of bridge devices are charged each half cycle. That
+loss is why the transistors' efficiency peaks near 1 kOhm and falls to a few percent at 100 kOhm,
+where the model gives nearly 100%. The stiff closure goes the other way: a voltage-fed bridge
+conducts backwards whenever the input lies between V_TH and VRECT, which the coil's 230 Ohm at the
+third harmonic prevents, so it gives 10 to 40% where the transistors give 60 to 83%.
+
+The optimum loads follow from the same closures. The series-tuned closure puts the power optimum
+at its source resistance, (pi^2/8) (R_coil + r'ON), about 60 Ohm, and the efficiency optimum near
+the geometric mean of that and the off resistance, far above the map. The record of
+``make optimum-load`` checks each optimum once on the transistors.
+
+Tests
+-----
+
+``make model`` runs the model's testbench (tests/model_tb.sv) in Icarus, then builds it under
+Verilator with -Wall and runs it again. The testbench checks the published case and its optimum
+loads, both closures at the points worked by hand, the envelope runs of the bridge alone, with
+the limiter and with the regulator, and the first peak of a carrier step. It fails on a wrong
+figure and on a non-finite output. The unit tests (tests/test_model.py) run it on two planted bugs
+(the current-fed closure at (pi/2) Voc, and a rail of 0/0), on a missing parameter file and on a
+missing, garbled or unordered figure, and lint every module under Verilator with -Wall.
+tests/test_model_bench.py checks the testbench's measurements on records with known answers.
+
+The published case is a bench of its own (``published``). It runs the model's load search on the
+case of Table III (1 V, 0.59 V threshold, 980 and 860 Ohm ON, 3.1 and 3.0 MOhm OFF) and prints
+err_pct, the largest error against Table IV's calculated figures (60 uW at 3.1 kOhm and 74% at
+21 kOhm). The model gives 59.93 uW at 3.073 kOhm and 74.18% at 20.73 kOhm, 1.26% at worst, and
+the difference is the paper's rounding.

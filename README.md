@@ -92,6 +92,11 @@ two model rows are not built yet:
 | Lowest rst_n over the same line sequence; it must stay released | at least 0.6 | 1.1926 | V | ss_cold iload=2m | met on the schematic |
 | Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot | at most 0.2 | 0.05615 | V | tt iload=2m sample 12 | met on the schematic |
 
+The own row clamp_level (clamp level in the limiter_loop testbench at every corner, 4.0 V behind
+36 Ohm, at least 2.70 V and at most 3.13 V) came after that run, so it is not in the table. Its
+lower bound is the sense divider's own level, 4.5 times vref, which the bias sink's offset only
+raises.
+
 The crossings of the ranges (ss and ff at both temperature ends, sf and fs, the passives against
 the transistors) are not in CI; their record is in `doc/crossings.rst`.
 
@@ -126,10 +131,24 @@ The pictures beside the script come from `make layout-pictures`.
 
 ![rectifier](layout/rectifier.png) ![limiter](layout/limiter.png)
 
+## Model
+
+A real-number SystemVerilog model of the rectifier, the limiter and the regulator (`model/`, one
+module per block and the top `babrect_model`) serves the chip's simulations on the carrier's
+envelope: the coil's open-circuit amplitude in, VRECT and VOUT out. The bridge follows Table II
+and the Y-parameter form of the analytical rectifier study, with two source closures (the stiff
+source of the paper and the series-tuned coil, which feeds the bridge with a sinusoidal current).
+The model testbench (`scripts/model_bench.py`, bench `model`) takes every figure from DC sweeps of
+the bridge's own devices and from the limiter and regulator testbenches at the corner, runs the
+model, and compares VRECT with the rect and clamp testbenches at four points. The published
+testbench runs the model on the paper's case. Equations, parameters and results are in
+`doc/model.rst`; `make model` runs the model's own testbench in Icarus and under Verilator.
+
 ## Running
 
 The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `PDK_ROOT`, Python 3, make,
-KLayout's Python module (`$PYTHON_EXE`, or the `klayout` package from PyPI), Magic and Netgen, and
+KLayout's Python module (`$PYTHON_EXE`, or the `klayout` package from PyPI), Magic and Netgen,
+Icarus Verilog and Verilator (with a C++ compiler) for the model, and
 the sign-off command `signoff`, which judges every row of the specification, DRC, LVS and the
 extraction. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means
 that everything that failed is on the pending list, which is not a sign-off.
@@ -138,21 +157,32 @@ that everything that failed is on the pending list, which is not a sign-off.
     make extracted    # extract both and fold their stripes into build/folded/
     make frontend     # whole front end at typical (3.0 V peak, 1 mA) on the extracted core
     make rules        # our own measure of LU.b and the wide-metal spacing on the drawn cells
+    make model        # the model's testbench in Icarus, then built and run under Verilator
     .ci/run           # the tests: own unit tests, the rule measure, then signoff run on every configuration
 
-`.ci/run` calls `make test`, which runs `python3 -m unittest discover -s tests`, the rule measure
-and then `signoff run` on each configuration in `signoff/` (`signoff/core.toml` for the drawn core
+`.ci/run` calls `make test`, which runs `python3 -m unittest discover -s tests`, the rule measure,
+the model's testbench and then `signoff run` on each configuration in `signoff/` (`signoff/core.toml` for the drawn core
 alone, `signoff/babrect.toml` for every row). The CI run that made the results tables took
 1724 s of wall time (214 CPU minutes) on 8 cores.
 
 Each configuration plants its faults in a copy of the project, and each must fail its check:
-`tests/faults/rectifier_gate_via.patch` leaves out the via that joins a bridge gate strap to
-coil_p in the layout script (LVS, `signoff/core.toml`), and
-`tests/faults/erramp_miller_to_ground.patch` returns the error amplifier's Miller capacitor to vss
-(line_rail, `signoff/babrect.toml`). Both were caught in the CI run above. The fault that must move
-a figure of the model comes with the model.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/rectifier_gate_via.patch` | the via that joins a bridge gate strap to coil_p is left out of the layout script | LVS, `signoff/core.toml` |
+| `tests/faults/erramp_miller_to_ground.patch` | the error amplifier's Miller capacitor returns to vss | line_rail, `signoff/babrect.toml` |
+| `tests/faults/limiter_divider_bottom_long.patch` | the bottom resistor of the limiter's sense divider is 1020 um long in the layout script and the netlist, where 928 um is meant; it is rebuilt by `make extracted` | clamp_level, `signoff/babrect.toml` |
+
+The divider slip lowers the clamp by about 0.19 V, and with it a figure of the model: on a copy
+with the patch applied and rebuilt, `signoff sim signoff/babrect.toml model --corner tt` gave
+v_clamp 2.586 V and a model VRECT of 2.588 V at 4.0 V open, against 2.776 V and 2.778 V without
+it (extracted rectifier and limiter). babrect has no logic, so it has no logic fault, no
+synthesis and no OpenROAD flow.
 
 Longer runs are make targets whose results are recorded in `doc/`:
 
-    make bridge-sweep # rect testbench over bridge width at typical (doc/bridge_sweep.rst)
-    make crossings    # each block's shortest testbench at the crossings of the ranges (doc/crossings.rst)
+    make bridge-sweep    # rect testbench over bridge width at typical (doc/bridge_sweep.rst)
+    make efficiency-map  # model over load and amplitude, with transistor points (doc/efficiency_map.rst)
+    make optimum-load    # model's optimum loads, each checked on the transistors (doc/optimum_load.rst)
+    make datasheet-plots # the datasheet's plots from runs at typical (doc/plots/)
+    make crossings       # each block's shortest testbench at the crossings of the ranges (doc/crossings.rst)
