@@ -147,10 +147,10 @@ Point           r'ON (Ohm)    R source (Ohm)  VRECT by hand (V)     transistors 
 ==============  ============  ==============  ====================  ===========  ===============
 
 The heavy load came out low because the conducting devices see more gate drive than VRECT. With
-the gate drive taken as VRECT plus I_OUT times r'ON (see Bridge), the model gives the figures below
-(``signoff sim signoff/babrect.toml model --corner tt``, extracted rectifier and limiter, schematic
-regulator blocks, on the tree that became the commit with this record). The row's figure from the
-CI run is in the datasheet.
+the gate drive taken as VRECT plus I_OUT times r'ON (see Bridge), the model gives the figures below.
+They come from the model testbench at tt in the CI run of ``.ci/run`` on a clean clone at commit
+60dafcf (extracted rectifier and limiter, schematic regulator blocks); a ``signoff sim`` of the same
+testbench on the tree before that commit gave the same figures.
 
 ==============  ==========  ===========  ========
 Point           model (V)   transistors  error
@@ -161,12 +161,13 @@ Point           model (V)   transistors  error
 4.0 V, open     2.7775      2.8094       -1.14%
 ==============  ==========  ===========  ========
 
-At 4.0 V the transistors sit 32 mV above the limiter's DC clamp line, because the limiter holds the
-mean of a node that ripples at twice the carrier. The same run gave v_th 0.672 V (NMOS) and
+At 4.0 V the transistors sit 32 mV above the limiter's DC clamp line. In the clamp testbench vrect
+carries a ripple at twice the carrier, which the DC sweep does not, and we have not separated its
+share. The same CI run gave v_th 0.672 V (NMOS) and
 0.633 V (PMOS), v_clamp 2.776 V with r_clamp 0.20 Ohm, v_rail 1.1995 V, v_dropout 0.155 V and
-i_quiescent 81.7 uA. The quiescent draw of the regulator testbench is not the quiescent row of
-the specification, which the front-end testbench measures from the carrier with the limiter's
-own bias sink in place.
+i_quiescent 81.7 uA. That draw is taken at a DC vrect of 2.5 V. It is not the quiescent row of
+the specification, which the front-end testbench measures from the carrier at 2.5 V peak, where
+vrect settles near 1.95 V, and the model holds it constant at every vrect.
 
 Efficiency
 ----------
@@ -175,19 +176,22 @@ The model's efficiency is far from the transistors' away from the heavy loads. T
 ``make efficiency-map`` gives the figures; at 2.5 V into 1 kOhm the series-tuned closure gives
 about 95% against 83% on the transistors. The closure counts only the conduction loss of the
 carrier current in r'ON and the off devices' leakage. The transistors also lose a share that does
-not depend on the load (about 0.6 mW at 2.5 V, the terminal power left at 100 kOhm). During each
-commutation the coil current is near zero and the terminals cross slowly between the two
-thresholds, so the NMOS and the PMOS of one side conduct at once from vrect to vss, and the
-terminal and gate capacitances of the 390 um of bridge devices are charged each half cycle. That
-loss is why the transistors' efficiency peaks near 1 kOhm and falls to a few percent at 100 kOhm,
-where the model gives nearly 100%. The stiff closure goes the other way: a voltage-fed bridge
-conducts backwards whenever the input lies between V_TH and VRECT, which the coil's 230 Ohm at the
-third harmonic prevents, so it gives 10 to 40% where the transistors give 60 to 83%.
+not depend on the load (about 0.6 mW at 2.5 V, the terminal power left at 100 kOhm). At each
+commutation the coil's inductance rings with the terminal capacitance and flips the crossed pairs
+back for part of the cycle, so the reservoir discharges into the coil (design notes, Rectifier),
+and the terminal and gate capacitances of the bridge are charged each half cycle. The model has
+neither. That loss is why the transistors' efficiency peaks near 1 kOhm and falls to a few percent
+at 100 kOhm, where the model gives nearly 100%. The stiff closure errs the other way: a voltage-fed
+bridge conducts backwards whenever the input lies between V_TH and VRECT, which the coil's 230 Ohm
+at the third harmonic prevents, so at 2.5 V it gives 36 to 54% from 100 Ohm to 1 kOhm where the
+transistors give 61 to 83%.
 
 The optimum loads follow from the same closures. The series-tuned closure puts the power optimum
-at its source resistance, (pi^2/8) (R_coil + r'ON), about 60 Ohm, and the efficiency optimum near
-the geometric mean of that and the off resistance, far above the map. The record of
-``make optimum-load`` checks each optimum once on the transistors.
+at its source resistance, (pi^2/8) (R_coil + r'ON), which the search finds at 51 to 83 Ohm over
+2.5 to 4.0 V, and there the transistors deliver within 6% of the model's power. Its efficiency
+optimum lies near the geometric mean of (pi^2/8) r'ON and the off resistance, beyond the 1 MOhm
+end of the search, where the transistors convert less than 1%. The record of ``make optimum-load``
+checks each optimum once on the transistors.
 
 Tests
 -----
@@ -204,5 +208,5 @@ tests/test_model_bench.py checks the testbench's measurements on records with kn
 The published case is a bench of its own (``published``). It runs the model's load search on the
 case of Table III (1 V, 0.59 V threshold, 980 and 860 Ohm ON, 3.1 and 3.0 MOhm OFF) and prints
 err_pct, the largest error against Table IV's calculated figures (60 uW at 3.1 kOhm and 74% at
-21 kOhm). The model gives 59.93 uW at 3.073 kOhm and 74.18% at 20.73 kOhm, 1.26% at worst, and
-the difference is the paper's rounding.
+21 kOhm). In the CI run at commit 60dafcf the model gave 59.93 uW at 3.073 kOhm and 74.18% at
+20.73 kOhm, 1.26% at worst, and the difference is the paper's rounding.
