@@ -47,7 +47,81 @@ name it in the Where column.
 Electrical characteristics
 --------------------------
 
-@@RESULTS@@
+Every figure below comes from the CI run of ``.ci/run`` on a clean clone on 2026-12-25 at commit
+60dafcf, in which ``signoff run`` ended SIGNOFF PASS on both configurations. The tables are printed
+by ``scripts/datasheet_tables.py`` from that run's ``build/signoff/NAME/spec/table.md``. Worst is
+the worst value over the corners, the conditions and the mismatch samples, and Where tells where it
+occurred. Margin is the distance of the worst value from the nearer limit, in the row's unit. Source
+says what was simulated:
+
+- extracted: every block of the testbench comes from the extracted layout of the drawn core
+  (rectifier, limiter), with the testbench's own sources and loads;
+- mixed: the rectifier and the limiter are extracted, and the bias, error amplifier, regulator and
+  reset blocks are schematic, with estimated wire loads (the Status column says "met on the
+  schematic" for these);
+- model: a figure of the real-number model (agreement with the extracted bridge, or the published
+  case).
+
+Rows before the model rows are the specification's, rows after them are our own. The drawn core
+alone (``signoff/core.toml``; DRC, LVS and extraction passed on both cells):
+
+=========================================================================================  ====================  ===========  ======  ====  ==============  ======  =========  =============
+Row                                                                                        Name                  Limit        Worst   Unit  Where           Margin  Source     Status
+=========================================================================================  ====================  ===========  ======  ====  ==============  ======  =========  =============
+Extracted rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir                 efficiency            at least 60  81.85   %     ff_hot vdd=2.5  21.85   extracted  met
+Extracted rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch)                efficiency_stretch    at least 75  83.19   %     tt vdd=2.5      8.19    extracted  met (stretch)
+Highest rectified node from carrier on, 4.0 V peak, no load, extracted bridge and limiter  vrect_max             at most 3.3  3.0125  V     ff_hot vdd=4.0  0.2875  extracted  met
+Extracted limiter loop phase margin while clamping                                         limiter_phase_margin  at least 45  89.18   deg   ss_cold         44.18   extracted  met
+=========================================================================================  ====================  ===========  ======  ====  ==============  ======  =========  =============
+
+The whole front end (``signoff/babrect.toml``):
+
+=================================================================================================================================================  =============================  =============================  =========  ====  =====================================  =======  =========  ====================
+Row                                                                                                                                                Name                           Limit                          Worst      Unit  Where                                  Margin   Source     Status
+=================================================================================================================================================  =============================  =============================  =========  ====  =====================================  =======  =========  ====================
+Whole front end at typical: settled rail at the corner amplitude and 1 mA                                                                          function_typical               at least 1.164, at most 1.236  1.1994     V     tt iload=1m                            0.0354   mixed      met on the schematic
+Whole front end: settled rail at the corner amplitude and 1 mA                                                                                     function                       at least 1.164, at most 1.236  1.1992     V     ff_hot iload=1m                        0.0352   mixed      met on the schematic
+Rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir                                                                                   efficiency                     at least 60                    81.85      %     ff_hot vdd=2.5                         21.85    extracted  met
+Rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch)                                                                                  efficiency_stretch             at least 75                    83.19      %     tt vdd=2.5                             8.19     extracted  met (stretch)
+Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak                                                                        rail                           at most 3                      0.20894    %     ff_hot iload=2m vdd=4.0                2.791    mixed      met on the schematic
+Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA                                                                                        rail_mismatch                  at most 3                      0.99348    %     tt iload=2m vdd=2.5 sample 7           2.007    mixed      met on the schematic
+Rail undershoot for a 0.2 to 2 mA step with 10 ns edges                                                                                            undershoot                     at most 150                    82.63      mV    ff_hot vdd=2.5                         67.37    mixed      met on the schematic
+Regulator loop phase margin at no load and 2 mA                                                                                                    loop_phase_margin              at least 45                    53.5       deg   ss_cold iload=2m                       8.5      mixed      met on the schematic
+Highest rectified node from carrier on, 4.0 V peak, no load                                                                                        vrect_max                      at most 3.3                    2.9854     V     ff_hot iload=0 vdd=4.0                 0.3146   mixed      met on the schematic
+Limiter loop phase margin while clamping                                                                                                           limiter_phase_margin           at least 45                    89.18      deg   ss_cold                                44.18    mixed      met on the schematic
+Carrier on to rail within 2% for good                                                                                                              startup_rail                   at most 20                     9.72       us    ss_cold iload=2m vdd=2.5               10.28    mixed      met on the schematic
+Carrier on to reset released                                                                                                                       startup_reset                  at most 20                     12.929     us    ss_cold iload=2m vdd=2.5               7.071    mixed      met on the schematic
+First reset release after the rail is within 2% for good                                                                                           no_early_release               at least 0                     1.9307     us    ff_hot iload=2m vdd=4.0                1.931    mixed      met on the schematic
+Carrier on to reset released under mismatch, 2.5 V peak, 2 mA                                                                                      startup_reset_mismatch         at most 20                     9.9668     us    tt iload=2m vdd=2.5 sample 18          10.03    mixed      met on the schematic
+No early release under mismatch, 2.5 V peak, 2 mA                                                                                                  no_early_release_mismatch      at least 0                     1.9694     us    tt iload=2m vdd=2.5 sample 7           1.969    mixed      met on the schematic
+Bias current after a slow and a fast supply ramp, over its forced operating value                                                                  bias_startup                   at least 0.95                  0.99998          tt                                     0.04998  mixed      met on the schematic
+Quiescent current at 2.5 V peak, no load, limiter off                                                                                              quiescent                      at most 80                     72.83      uA    tt iload=0 vdd=2.5                     7.17     mixed      met on the schematic
+Real-number model against transistors on the rectified voltage                                                                                     model_agreement                at most 5                      1.135      %     tt                                     3.865    model      met on the schematic
+Model against the published cross-coupled case: power, efficiency and both optimum loads                                                           published_case                 at most 5                      1.264      %     tt                                     3.736    model      met
+Highest rail from carrier on; it feeds thin-oxide logic                                                                                            vout_peak                      at most 1.32                   1.2078     V     ff_hot iload=0 vdd=2.5                 0.1122   mixed      met on the schematic
+Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation)                        vrect_wobble                   at most 20                     1.476      mV    ss_cold iload=0 vdd=4.0                18.52    mixed      met on the schematic
+Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA                                                    carrier_gap_reset              at most 0.3                    0.0014608  V     ff_hot gap_start=16u iload=2m vdd=2.5  0.2985   mixed      met on the schematic
+Reset release after the gap, counted from the rail's return through 1.13 V                                                                         carrier_gap_delay              at least 2                     2.8984     us    ff_hot gap_start=16u iload=2m vdd=2.5  0.8984   mixed      met on the schematic
+Lowest rst_n after the 0.2 to 2 mA step and the release; it must stay released                                                                     reset_after_step               at least 0.6                   1.1167     V     ff_hot vdd=2.5                         0.5167   mixed      met on the schematic
+Highest rail after the load falls from 2 to 0.2 mA                                                                                                 release_overshoot              at most 1.32                   1.2706     V     ff_hot vdd=2.5                         0.0494   mixed      met on the schematic
+Highest rail after the load falls from 2 mA to zero                                                                                                release_overshoot_no_load      at most 1.32                   1.2996     V     ff_hot irelease=0 vdd=2.5              0.0204   mixed      met on the schematic
+Highest vrect after the load falls from 2 mA to zero                                                                                               release_vrect                  at most 3.3                    2.9043     V     ff_hot irelease=0 vdd=4.0              0.3957   mixed      met on the schematic
+Highest rail after the carrier returns from the gap                                                                                                carrier_gap_vout_peak          at most 1.32                   1.201      V     ff_hot gap_start=16u iload=2m vdd=2.5  0.119    mixed      met on the schematic
+Highest rectified node from carrier on at -20 C, 4.0 V peak, no load (first clamp before the limiter's own bias is up)                             vrect_max_cold                 at most 3.3                    2.9833     V     ff_hot iload=0 temp=-20 vdd=4.0        0.3167   mixed      met on the schematic
+Highest rectified node from carrier on through the return from a 1 us carrier gap at 16 us, 4.0 V peak, no load                                    vrect_after_gap                at most 3.3                    3.0613     V     tt gap_start=16u iload=0 vdd=4.0       0.2387   mixed      met on the schematic
+Clamp level under mismatch, 4.0 V behind 36 Ohm; 3.3 V less the 0.16 V by which the front end's vrect peak exceeds this level at ff_hot            clamp_mismatch                 at most 3.13                   2.8011     V     tt sample 3                            0.3289   mixed      met on the schematic
+Limiter loop phase margin while clamping, under mismatch                                                                                           limiter_phase_margin_mismatch  at least 45                    89.37      deg   tt sample 1                            44.37    mixed      met on the schematic
+Clamp level, 4.0 V behind 36 Ohm; at least the sense divider's own 2.70 V (4.5 times vref), at most 3.13 V as under mismatch                       clamp_level                    at least 2.7, at most 3.13     2.7759     V     ss_cold                                0.0759   mixed      met on the schematic
+Rail undershoot for the 0.2 to 2 mA step at 85 C, 2.5 V peak                                                                                       undershoot_hot                 at most 150                    86.928     mV    ss_cold temp=85 vdd=2.5                63.07    mixed      met on the schematic
+Largest fall of the rail below its running peak from carrier on to the first release of rst_n                                                      startup_monotonic              at most 10                     3.3262     mV    ff_hot iload=0 vdd=2.5                 6.674    mixed      met on the schematic
+Rail deviation from 1.20 V while vrect ramps over 1.7 to 3.3 V at 0.16 V/us and steps by 0.3 V in 10 ns                                            line_rail                      at most 3                      0.61725    %     ss_cold iload=2m                       2.383    mixed      met on the schematic
+Lowest rst_n over the same line sequence; it must stay released                                                                                    line_reset                     at least 0.6                   1.1926     V     ss_cold iload=2m                       0.5926   mixed      met on the schematic
+Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot  comparator_settled_mismatch    at most 0.2                    0.05615    V     tt iload=2m sample 12                  0.1439   mixed      met on the schematic
+=================================================================================================================================================  =============================  =============================  =========  ====  =====================================  =======  =========  ====================
+
+The crossings of the ranges (sf and fs, the temperature ends at ss and ff, and the passives
+against the transistors) are recorded in ``doc/crossings.rst``; they ran outside CI on the
+extracted core.
 
 Quiescent current and area
 --------------------------
@@ -78,7 +152,7 @@ transistor points from the rect testbench on the extracted rectifier. Their reco
 runs that made them, are ``doc/efficiency_map.rst`` and ``doc/optimum_load.rst``; the model and
 its differences from the transistors are described in ``doc/model.rst``.
 
-@@OPTIMUM@@
+The optimum loads at 2.5, 3.0 and 4.0 V, each checked once on the transistors, are in the optimum-load record.
 
 .. image:: plots/efficiency_load.png
 

@@ -25,7 +25,7 @@ CLOSURES = {"coil": "series-tuned coil (current-fed)", "stiff": "stiff source (T
 
 # RUNS
 def signoff(bench, out, *conditions):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "--out", out]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "--out", os.path.relpath(out, ROOT)]
     for condition in conditions:
         command += ["--at", condition]
     done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -80,8 +80,8 @@ def model_points(params_file, points, folder):
 def provenance():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, stdout=subprocess.PIPE, text=True)
     dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, stdout=subprocess.PIPE, text=True)
-    tree = "with uncommitted changes" if dirty.stdout.strip() else "clean"
-    return f"commit {commit.stdout.strip()} ({tree} tree), {datetime.date.today().isoformat()}"
+    tree = "with uncommitted changes" if dirty.stdout.strip() else "on a clean tree"
+    return f"commit {commit.stdout.strip()} {tree}, {datetime.date.today().isoformat()}"
 
 
 def rst_table(header, rows):

@@ -28,17 +28,19 @@ vref   o---------------+---------+----[soft start]--------- fb -------+------+
 ## Results
 
 The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-25, at commit
-7080597, simulated in ngspice 45 with the kit's models. In it `signoff run signoff/core.toml`
-ended SIGNOFF PASS and `signoff run signoff/babrect.toml` ended SIGNOFF OPEN (the two model rows
-are not built yet). In both configurations the rectifier and the limiter are simulated from their
-extracted layout (Magic, capacitance only, gate stripes folded back into devices); the bias, error
-amplifier, regulator and reset blocks, the reservoir and the output capacitor are schematic, with
-estimated wire loads (kit cparasitic). The Status column is signoff's own: "met" where every listed cell
-in the testbench is extracted, "met on the schematic" where listed schematic blocks take part as
-well. The core configuration lists only the rectifier and the limiter, and its clamp and limiter
-testbenches include the bias block's schematic as part of the deck. Each table is printed from that run's `build/signoff/NAME/spec/table.md` by
-`scripts/results_table.py`, with the worst value over the corners (tt, ss_cold, ff_hot), the
-conditions and the 20 mismatch samples, and where it occurred.
+60dafcf, simulated in ngspice 45 with the kit's models. In it `signoff run signoff/core.toml` and
+`signoff run signoff/babrect.toml` both ended SIGNOFF PASS. In both configurations the rectifier
+and the limiter are simulated from their extracted layout (Magic, capacitance only, gate stripes
+folded back into devices); the bias, error amplifier, regulator and reset blocks, the reservoir and
+the output capacitor are schematic, with estimated wire loads (kit cparasitic). The Status column
+is signoff's own: "met" where every listed cell in the testbench is extracted, "met on the
+schematic" where listed schematic blocks take part as well. The core configuration lists only the
+rectifier and the limiter, and its clamp and limiter testbenches include the bias block's schematic
+as part of the deck. The two model rows compare the real-number model with the extracted bridge
+(model testbench) and with the published case (published testbench). Each table is printed from
+that run's `build/signoff/NAME/spec/table.md` by `scripts/results_table.py`, with the worst value
+over the corners (tt, ss_cold, ff_hot), the conditions and the 20 mismatch samples, and where it
+occurred. The datasheet (`doc/datasheet.rst`) gives the same figures with their margins.
 
 Drawn core alone (`signoff/core.toml`; DRC, LVS and extraction passed on both cells):
 
@@ -49,8 +51,7 @@ Drawn core alone (`signoff/core.toml`; DRC, LVS and extraction passed on both ce
 | Highest rectified node from carrier on, 4.0 V peak, no load, extracted bridge and limiter | at most 3.3 | 3.0125 | V | ff_hot vdd=4.0 | met |
 | Extracted limiter loop phase margin while clamping | at least 45 | 89.18 | deg | ss_cold | met |
 
-Whole front end (`signoff/babrect.toml`). Rows after the quiescent current are our own, and the
-two model rows are not built yet:
+Whole front end (`signoff/babrect.toml`). Rows after the published case are our own:
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -71,8 +72,8 @@ two model rows are not built yet:
 | No early release under mismatch, 2.5 V peak, 2 mA | at least 0 | 1.9694 | us | tt iload=2m vdd=2.5 sample 7 | met on the schematic |
 | Bias current after a slow and a fast supply ramp, over its forced operating value | at least 0.95 | 0.99998 |  | tt | met on the schematic |
 | Quiescent current at 2.5 V peak, no load, limiter off | at most 80 | 72.83 | uA | tt iload=0 vdd=2.5 | met on the schematic |
-| Real-number model against transistors on the rectified voltage | at most 5 |  | % |  | not measured |
-| Model against the published cross-coupled case: power, efficiency and both optimum loads | at most 5 |  | % |  | not measured |
+| Real-number model against transistors on the rectified voltage | at most 5 | 1.135 | % | tt | met on the schematic |
+| Model against the published cross-coupled case: power, efficiency and both optimum loads | at most 5 | 1.264 | % | tt | met |
 | Highest rail from carrier on; it feeds thin-oxide logic | at most 1.32 | 1.2078 | V | ff_hot iload=0 vdd=2.5 | met on the schematic |
 | Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation) | at most 20 | 1.476 | mV | ss_cold iload=0 vdd=4.0 | met on the schematic |
 | Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA | at most 0.3 | 0.0014608 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
@@ -86,21 +87,18 @@ two model rows are not built yet:
 | Highest rectified node from carrier on through the return from a 1 us carrier gap at 16 us, 4.0 V peak, no load | at most 3.3 | 3.0613 | V | tt gap_start=16u iload=0 vdd=4.0 | met on the schematic |
 | Clamp level under mismatch, 4.0 V behind 36 Ohm; 3.3 V less the 0.16 V by which the front end's vrect peak exceeds this level at ff_hot | at most 3.13 | 2.8011 | V | tt sample 3 | met on the schematic |
 | Limiter loop phase margin while clamping, under mismatch | at least 45 | 89.37 | deg | tt sample 1 | met on the schematic |
+| Clamp level, 4.0 V behind 36 Ohm; at least the sense divider's own 2.70 V (4.5 times vref), at most 3.13 V as under mismatch | at least 2.7, at most 3.13 | 2.7759 | V | ss_cold | met on the schematic |
 | Rail undershoot for the 0.2 to 2 mA step at 85 C, 2.5 V peak | at most 150 | 86.928 | mV | ss_cold temp=85 vdd=2.5 | met on the schematic |
 | Largest fall of the rail below its running peak from carrier on to the first release of rst_n | at most 10 | 3.3262 | mV | ff_hot iload=0 vdd=2.5 | met on the schematic |
 | Rail deviation from 1.20 V while vrect ramps over 1.7 to 3.3 V at 0.16 V/us and steps by 0.3 V in 10 ns | at most 3 | 0.61725 | % | ss_cold iload=2m | met on the schematic |
 | Lowest rst_n over the same line sequence; it must stay released | at least 0.6 | 1.1926 | V | ss_cold iload=2m | met on the schematic |
 | Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot | at most 0.2 | 0.05615 | V | tt iload=2m sample 12 | met on the schematic |
 
-The own row clamp_level (clamp level in the limiter_loop testbench at every corner, 4.0 V behind
-36 Ohm, at least 2.70 V and at most 3.13 V) came after that run, so it is not in the table. Its
-lower bound is the sense divider's own level, 4.5 times vref, which the bias sink's offset only
-raises.
-
 The crossings of the ranges (ss and ff at both temperature ends, sf and fs, the passives against
 the transistors) are not in CI; their record is in `doc/crossings.rst`.
 
-What is not met yet, and what is not built yet, is listed with its reason in `signoff/pending`,
+Every row of the specification and every own row is met. What stays open, the CPU time of a
+whole-front-end run against the first cut's aim, is listed with its reason in `signoff/pending`,
 which CI prints.
 
 ## Blocks
@@ -163,7 +161,7 @@ that everything that failed is on the pending list, which is not a sign-off.
 `.ci/run` calls `make test`, which runs `python3 -m unittest discover -s tests`, the rule measure,
 the model's testbench and then `signoff run` on each configuration in `signoff/` (`signoff/core.toml` for the drawn core
 alone, `signoff/babrect.toml` for every row). The CI run that made the results tables took
-1724 s of wall time (214 CPU minutes) on 8 cores.
+1780 s of wall time on 8 cores; its simulations add up to about 215 minutes.
 
 Each configuration plants its faults in a copy of the project, and each must fail its check:
 
