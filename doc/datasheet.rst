@@ -131,15 +131,19 @@ at typical, in the front-end testbench, where vrect settles near 1.95 V. The mod
 testbench measures its draw at a DC vrect of 2.5 V and gives 81.7 uA (model record); the model
 takes that figure as a constant draw at every vrect.
 
-=======================  ==================================  ==========  ======================
-Part                     Size                                Area (mm2)  Source
-=======================  ==================================  ==========  ======================
-rectifier                97.0 um by 87.1 um                  0.0084      drawn (layout record)
-limiter                  342.9 um by 307.4 um                0.105       drawn (layout record)
-reservoir, 0.5 nF        63 cap_cmim units of 73 um by 73 um 0.336       schematic, plate area
-output capacitor, 1 nF   125 units of 73 um by 73 um         0.666       schematic, plate area
-bias, erramp, regulator, por  not drawn                      ..          schematic
-=======================  ==================================  ==========  ======================
+============================  ====================================  ==========  =====================
+Part                          Size                                  Area (mm2)  Source
+============================  ====================================  ==========  =====================
+rectifier                     97.0 um by 87.1 um                    0.0085      drawn
+limiter                       342.9 um by 317.2 um                  0.109       drawn
+reservoir, 0.5 nF             63 cap_cmim units of 73 um by 73 um   0.336       schematic, plates
+output capacitor, 1 nF        125 units of 73 um by 73 um           0.666       schematic, plates
+bias, erramp, regulator, por  not drawn                             not known   schematic
+============================  ====================================  ==========  =====================
+
+The drawn areas are the cells' own figures from the CI run at commit 60dafcf
+(rectifier.area_um2 8451 and limiter.area_um2 108780 in ``signoff run signoff/core.toml``), and
+the sizes are the bounding boxes of the GDS that ``make layout`` draws.
 
 The capacitor areas are the MIM plate areas of the schematic's units, without spacing or wiring.
 The bias, amplifier, regulator and reset blocks are not drawn, so their area is not known.

@@ -19,7 +19,7 @@ schematic. Every port is labelled on metal in the top cell.
      - one nmosHV (ng 60) and one pmosHV (ng 96) PCell, each holding both devices of its pair
      - 156 MOS stripes, 4 devices after folding
    * - limiter
-     - 342.9 x 307.4
+     - 342.9 x 317.2
      - 19 MOS PCells for 16 devices, 88 rhigh segments, 8 cmim
      - 92 MOS stripes, 16 devices after folding, 88 rhigh, 8 cap_cmim
 
