@@ -156,7 +156,27 @@ transistor points from the rect testbench on the extracted rectifier. Their reco
 runs that made them, are ``doc/efficiency_map.rst`` and ``doc/optimum_load.rst``; the model and
 its differences from the transistors are described in ``doc/model.rst``.
 
-The optimum loads at 2.5, 3.0 and 4.0 V, each checked once on the transistors, are in the optimum-load record.
+The optimum loads of the model (``make optimum-load`` at commit 1c1f0b4, model parameters from the
+model testbench at tt), each simulated once on the transistors (rect testbench, extracted
+rectifier, tt):
+
+=======  ==============  ====================  ========================  ======================
+Voc (V)  closure         load for power (Ohm)  output power, model (mW)  transistors (mW)
+=======  ==============  ====================  ========================  ======================
+2.5      series-tuned    82.86                 13.9                      14.0
+3.0      series-tuned    66.64                 24.1                      23.7
+4.0      series-tuned    51.25                 53.5                      50.6
+2.5      stiff           86.54                 11.9                      14.0
+3.0      stiff           65.67                 20.4                      23.7
+4.0      stiff           47.42                 44.4                      50.0
+=======  ==============  ====================  ========================  ======================
+
+The model's efficiency optimum does not serve as a design figure. The series-tuned closure puts it
+beyond 1 MOhm, where the transistors convert less than 1%, and the stiff closure at 112 to 215 Ohm
+with 50 to 56%, where the transistors convert 73 to 77%. On the transistors the efficiency peaks
+near 1 kOhm at 2.5 V (83.2%) and near 330 Ohm at 4.0 V (81.0%) among the loads of the efficiency
+map record, whose model and transistor figures stand side by side. The model's VRECT stays within
+2.2% of the transistors' over 100 Ohm to 100 kOhm at 2.5 and 4.0 V.
 
 .. image:: plots/efficiency_load.png
 
