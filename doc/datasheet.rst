@@ -127,7 +127,9 @@ Quiescent current and area
 --------------------------
 
 The quiescent current row above is the current drawn from the carrier at 2.5 V peak with no load
-at typical, in the front-end testbench, where vrect settles near 1.95 V. The model's regulator
+at typical, in the front-end testbench. There vrect is near 1.94 V (the rect testbench gives
+1.944 V at 2.5 V into 33 kOhm, about the quiescent load, extracted bridge, efficiency map record).
+The model's regulator
 testbench measures its draw at a DC vrect of 2.5 V and gives 81.7 uA (model record); the model
 takes that figure as a constant draw at every vrect.
 

@@ -201,5 +201,6 @@ the CI run named in the README and from the crossings record, unless the entry s
      - major
      - The model-moving fault is the bottom resistor of the limiter's sense divider drawn about
        10% long. It lowers the clamp by about 0.19 V, and with it the model's clamp figure and its
-       4.0 V point; the limiter loop testbench sees it through the own row clamp_level.
+       4.0 V point (hand run on a patched copy, extracted core, in the README); the limiter loop
+       testbench sees it through the own row clamp_level.
      - ``[[fault]]`` ``limiter_divider_bottom_long.patch`` in ``signoff/babrect.toml``

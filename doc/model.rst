@@ -135,7 +135,8 @@ against a model with the same blocks. It prints vrect_err_pct, the largest magni
 errors, which the specification holds to 5% at typical.
 
 Before the model was built, the points were worked by hand with the current-fed closure, r'ON read
-off the bridge sweep at a gate drive of VRECT, and R_coil of 4.26 Ohm:
+off the bridge sweep of the model testbench at tt (extracted bridge) at a gate drive of VRECT, and
+R_coil of 4.26 Ohm. The transistor column is the rect and clamp testbenches of the CI run below:
 
 ==============  ============  ==============  ====================  ===========  ===============
 Point           r'ON (Ohm)    R source (Ohm)  VRECT by hand (V)     transistors  error by hand
@@ -167,7 +168,8 @@ share. The same CI run gave v_th 0.672 V (NMOS) and
 0.633 V (PMOS), v_clamp 2.776 V with r_clamp 0.20 Ohm, v_rail 1.1995 V, v_dropout 0.155 V and
 i_quiescent 81.7 uA. That draw is taken at a DC vrect of 2.5 V. It is not the quiescent row of
 the specification, which the front-end testbench measures from the carrier at 2.5 V peak, where
-vrect settles near 1.95 V, and the model holds it constant at every vrect.
+vrect is near 1.94 V (rect testbench into 33 kOhm, efficiency map record), and the model holds it
+constant at every vrect.
 
 Efficiency
 ----------

@@ -172,7 +172,8 @@ Each configuration plants its faults in a copy of the project, and each must fai
 | `tests/faults/limiter_divider_bottom_long.patch` | the bottom resistor of the limiter's sense divider is 1020 um long in the layout script and the netlist, where 928 um is meant; it is rebuilt by `make extracted` | clamp_level, `signoff/babrect.toml` |
 
 The divider slip lowers the clamp by about 0.19 V, and with it a figure of the model: on a copy
-with the patch applied and rebuilt, `signoff sim signoff/babrect.toml model --corner tt` gave
+of the tree that became commit 60dafcf, with the patch applied and rebuilt by `make extracted`,
+`signoff sim signoff/babrect.toml model --corner tt` gave
 v_clamp 2.586 V and a model VRECT of 2.588 V at 4.0 V open, against 2.776 V and 2.778 V without
 it (extracted rectifier and limiter). babrect has no logic, so it has no logic fault, no
 synthesis and no OpenROAD flow.
