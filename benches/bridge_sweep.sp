@@ -1,5 +1,6 @@
 Rectifier efficiency into 1 kOhm, bridge width scaled
 .include benches/coil.inc
+.include cells/capacitor_arrays.spice
 .param bridge_scale=1 rload=1k iextra=0
 
 * SOURCE AND AMMETERS
@@ -10,11 +11,8 @@ Vn src_n coil_n 0
 * BRIDGE
 Xrect coil_p coil_n vrect 0 rectifier scale={bridge_scale}
 
-* RESERVOIR 0.5 NF
-XCr1 vrect 0 cap_cmim w=289u l=289u
-XCr2 vrect 0 cap_cmim w=289u l=289u
-XCr3 vrect 0 cap_cmim w=289u l=289u
-XCr4 vrect 0 cap_cmim w=289u l=289u
+* RESERVOIR
+Xreservoir vrect 0 reservoir
 
 * LOAD
 * iextra with a large rload gives the constant-current headroom case

@@ -50,7 +50,12 @@ XMKO pull cmp_diode vss vss sg13_hv_nmos w=2u l=2u ng=1
 * MILLER COMPENSATION
 * zero near 100 kHz, proportional gain gm1 Rz about 8
 XRZ out zmid vss rppd w=0.5u l=85u b=0
-XCC zmid out1 cap_cmim w=155u l=155u
+* 36 pF in five plates, each under the kit's largest MIM plate
+XCC1 zmid out1 cap_cmim w=69.32u l=69.32u
+XCC2 zmid out1 cap_cmim w=69.32u l=69.32u
+XCC3 zmid out1 cap_cmim w=69.32u l=69.32u
+XCC4 zmid out1 cap_cmim w=69.32u l=69.32u
+XCC5 zmid out1 cap_cmim w=69.32u l=69.32u
 
 * WIRE LOADS
 XCW1 out1 vss cparasitic c=5f

@@ -1,19 +1,20 @@
 #!/usr/bin/env python3
-"""Write cells/capacitor_arrays.spice: the reservoir and output capacitor as arrays of 8 pF cap_cmim units."""
+"""Write cells/capacitor_arrays.spice: the reservoir and output capacitor as arrays of equal cap_cmim plates."""
 
 import sys
 
-UNIT_SIDE_UM = 73.0   # about 8 pF of cap_cmim
+# Every plate stays under the kit's largest MIM plate, 75 x 75 um.
 ARRAYS = [
-    ("reservoir", 63, "0.5 nF on vrect"),
-    ("output_cap", 125, "1 nF on vout"),
+    # name, plates, side in um, label
+    ("reservoir", 8, 70.0, "60 pF on vrect"),
+    ("output_cap", 125, 73.0, "1 nF on vout"),
 ]
 
 
-def array(name, units, label):
-    lines = [f"* {label}, {units} units", f".subckt {name} plus minus"]
+def array(name, units, side, label):
+    lines = [f"* {label}, {units} plates of {side:g} x {side:g} um", f".subckt {name} plus minus"]
     for index in range(units):
-        lines.append(f"XC{index} plus minus cap_cmim w={UNIT_SIDE_UM}u l={UNIT_SIDE_UM}u")
+        lines.append(f"XC{index} plus minus cap_cmim w={side}u l={side}u")
     lines.append(f".ends {name}")
     return "\n".join(lines)
 
