@@ -5,7 +5,7 @@
 * POWER PATH
 Xrectifier coil_p coil_n vrect vss rectifier
 Xreservoir vrect vss reservoir
-Xlimiter vrect vref ib_lim vss limiter
+Xlimiter coil_p coil_n vrect vref ib_lim vss limiter
 Xregulator vrect vref vout gate fb vref_soft pull hold bias_ok vss regulator
 Xoutput_cap vout vss output_cap
 

@@ -1,4 +1,4 @@
-.subckt limiter vrect vref ibias vss
+.subckt limiter coil_p coil_n vrect vref ibias vss
 
 * LOCAL BIAS
 * The tail is set by a resistor from vrect, so the limiter works before the bias block runs.
@@ -86,8 +86,11 @@ XCK2 vrect kick cap_cmim w=55u l=55u
 XMKS kick vrect gate vss sg13_hv_nmos w=40u l=0.45u ng=4
 XMKR kick hold vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 
-* SHUNT
-* 19 mA at 1.1 V gate, tt
-XMS vrect gate vss vss sg13_hv_nmos w=480u l=0.45u ng=48
+* SHUNT PAIR
+* One device from each coil terminal to vss, so the excess coil current returns through the
+* bridge's low side and never passes the reservoir. Each device carries the whole clamp current
+* in its half cycle.
+XMS_p coil_p gate vss vss sg13_hv_nmos w=480u l=0.45u ng=48
+XMS_n coil_n gate vss vss sg13_hv_nmos w=480u l=0.45u ng=48
 
 .ends limiter
