@@ -1,0 +1,3 @@
+.subckt babrect a vss
+XC1 a vss cap_cmim w={20u l=20u
+.ends babrect

@@ -12,3 +12,12 @@
 | published_case_params.txt | written by hand: the published case of Table III of the rectifier study as model figures, with a coil of no resistance |
 | model_wrong_closure.patch | written by hand: deliberate test bug, the current-fed closure at (pi/2) Voc |
 | model_nan_rail.patch | written by hand: deliberate test bug, the model's rail multiplied by 0/0 |
+| mim_known.spice, mim_known_arrays.spice | written by hand: babrect over two parts, banks (one cell placed twice, with an m=2 plate one level down, 8,800 um2) and filter (1,000 um2), with a continuation line, trailing comments and upper-case dot commands |
+| mim_largest_first.spice, mim_largest_last.spice | written by hand: the same plates in two orders, the 60 x 60 um plate first in the netlist or last |
+| mim_over_plate.spice | written by hand: a 76 x 76 um plate in a cell placed twice, next to a plate of exactly 75 x 75 um |
+| mim_missing_include.spice | written by hand: includes tests/cases/mim_absent.spice, which does not exist |
+| mim_garbled_width.spice | written by hand: a cap_cmim with w=abc |
+| mim_expression_width.spice | written by hand: a cap_cmim whose w is a brace expression on a subcircuit parameter |
+| mim_unknown_cell.spice | written by hand: an instance of trim_bank, which is defined nowhere |
+| mim_no_top.spice | written by hand: a deck without a babrect subcircuit |
+| mim_unparsable.spice | written by hand: a cap_cmim line with an unclosed brace |
