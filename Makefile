@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL_SOURCES := model/bridge_equations.sv model/model_parameters.sv model/rectifier_model.sv \
 	model/limiter_model.sv model/regulator_model.sv model/babrect_model.sv
 
-.PHONY: all cells layout extracted layout-pictures frontend test unit rules model signoff bridge-sweep crossings \
+.PHONY: all cells layout extracted layout-pictures frontend test unit mim rules model signoff bridge-sweep crossings \
 	efficiency-map optimum-load clean
 
 all: cells
@@ -38,10 +38,14 @@ frontend: cells extracted
 	$(SIGNOFF) sim signoff/babrect.toml frontend --corner tt --samples 0 --at vdd=3.0 --at iload=1m
 
 # TESTS
-test: unit rules model signoff
+test: unit mim rules model signoff
 
 unit: cells
 	$(PYTHON) -m unittest discover -s tests -v
+
+# MIM plates, area and capacitance below babrect, from the netlists
+mim:
+	$(PYTHON) scripts/mim_count.py
 
 # LU.b and the wide-metal spacing, measured on the drawn cells by a script of our own
 rules: layout
