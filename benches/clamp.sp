@@ -11,7 +11,7 @@ Rref vref_src vref 10k
 * CORE
 Xrect coil_p coil_n vrect 0 rectifier
 Xreservoir vrect 0 reservoir
-Xlimiter vrect vref ib_lim 0 limiter
+Xlimiter coil_p coil_n vrect vref ib_lim 0 limiter
 Xbias vrect ib_lim ib_err ib_por bias_ok 0 bias
 
 * BIAS LOADS

@@ -34,7 +34,7 @@ Vcopy_meter vrect_copy 0 0
 
 .save v(xcoil.env) v(vout) v(vrect) v(rst_n) i(Vcopy_meter) i(Vload_meter)
 .control
-tran 0.5n 25u 0 0.5n
+tran 0.5n 25u 0 0.25n
 wrdata frontend.txt v(xcoil.env) v(vout) v(vrect) v(rst_n) i(Vcopy_meter) i(Vload_meter)
 .endc
 .end

@@ -14,6 +14,17 @@ Xrect coil_p coil_n vrect 0 rectifier
 * RESERVOIR
 Xreservoir vrect 0 reservoir
 
+* LIMITER
+* Its shunt pair loads the coil terminals, so it is part of the power path even when off.
+.include cells/bias.spice
+Vref vref_src 0 {vref}
+Rref vref_src vref 10k
+Xlimiter coil_p coil_n vrect vref ib_lim 0 limiter
+Xbias vrect ib_lim ib_err ib_por bias_ok 0 bias
+XMerr ib_err ib_err vrect vrect sg13_hv_pmos w=2u l=2u ng=1
+XMpor ib_por ib_por vrect vrect sg13_hv_pmos w=12u l=2u ng=4
+XCok bias_ok 0 cparasitic c=10f
+
 * LOAD
 * iextra with a large rload gives the constant-current headroom case
 Vload vrect load 0

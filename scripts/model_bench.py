@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import efficiency  # noqa: E402
+import mim_count  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL_SOURCES = ["model/bridge_equations.sv", "model/model_parameters.sv", "model/rectifier_model.sv",
@@ -29,11 +30,11 @@ CLAMP_CURRENTS = (2e-3, 20e-3)          # A; the clamp's straight line passes th
 DROPOUT_FRACTION = 0.01                 # rail fall that defines the dropout
 
 # ASSUMED SOURCE
-# the coil of the source model in benches/coil.inc and the reservoir of cells/capacitor_arrays.spice
+# the coil of the source model in benches/coil.inc; the reservoir is read from its array
 COIL_HENRY = 1.0e-6
 COIL_Q = 20.0
 CARRIER_HZ = 13.56e6
-RESERVOIR_FARAD = 0.5e-9
+RESERVOIR_CELLS = "cells/capacitor_arrays.spice"
 
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -42,6 +43,15 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep t
 
 class BenchError(Exception):
     pass
+
+
+def reservoir_farad():
+    """Typical capacitance of the reservoir array, from its plates and the kit's cap_cmim figures."""
+    try:
+        plates = mim_count.flatten(mim_count.read_netlists([os.path.join(ROOT, RESERVOIR_CELLS)]), "reservoir")
+    except mim_count.CountError as error:
+        raise BenchError(f"reservoir: {error}")
+    return sum(mim_count.plate_capacitance(plate) for plate in plates) * 1e-12
 
 
 # FILES
@@ -302,7 +312,7 @@ def block_figures(header, netlist, folder, vdd):
     # source model
     figures["l_coil"] = COIL_HENRY
     figures["r_coil"] = 2 * math.pi * CARRIER_HZ * COIL_HENRY / COIL_Q
-    figures["c_reservoir"] = RESERVOIR_FARAD
+    figures["c_reservoir"] = reservoir_farad()
     return figures
 
 
