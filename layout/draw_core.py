@@ -32,6 +32,9 @@ SHUNT_PEAK_MA = 34.8    # limiter_loop bench, worst corner: shunt current, 4.0 V
 METAL_MA_PER_UM = 2.0   # Metal2 to Metal5
 BUS_WIDTH = 12.5                                        # 11.6 um needed
 SHUNT_BUS_WIDTH = SHUNT_PEAK_MA / METAL_MA_PER_UM      # 17.4 um
+# The limiter's vrect feeds only the divider, the OTA and 10.7 pF of capacitors, which beside the
+# 60 pF reservoir take at most 15% of the bridge's current on an edge (5.3 mA of 34.8 mA).
+VRECT_BUS_WIDTH = 3.0                                   # 2.65 um needed
 
 
 def grid(value):
@@ -258,7 +261,6 @@ def draw_rectifier(layout):
 # netlist. Resistor lengths are totals; the script cuts them into an even number of segments.
 LIMITER_MOS = [
     # name, PCell, w, l, ng, drain, gate, source
-    ("XMS", "nmosHV", 480, 0.45, 48, "vrect", "gate", "vss"),
     ("XMD1", "nmosHV", 2, 8, 1, "d1", "d1", "vss"),
     ("XMD2", "nmosHV", 2, 8, 1, "d2", "d2", "vss"),
     ("XMPD", "nmosHV", 20, 8, 2, "gate", "d2", "vss"),
@@ -275,7 +277,10 @@ LIMITER_MOS = [
     ("XM1", "pmosHV", 40, 1, 8, "d1", "vref", "tail"),
     ("XM2", "pmosHV", 40, 1, 8, "d2", "sense", "tail"),
 ]
-SHUNT = "XMS"
+SHUNT_PAIR = (
+    # A, B, PCell, w, l, ng of each device, drain of A, drain of B, gate, source
+    "XMS_p", "XMS_n", "nmosHV", 480, 0.45, 48, "coil_p", "coil_n", "gate", "vss",
+)
 INPUT_PAIR = ("XM1", "XM2")     # bodies on tail, in their own well
 LIMITER_RES = [
     # name, l (w 0.5 um), first terminal, second terminal
@@ -385,35 +390,54 @@ def draw_group(canvas, pins, x0, devices, tie, tie_net):
     return box[2] + TAP_WIDTH, box[3] + TAP_WIDTH
 
 
-def draw_shunt(canvas, pins, x0, name, pcell, w, l, ng, drain, gate, source):
-    """The shunt in its own substrate-tie ring, drains up to the vrect track, sources down to the vss bus."""
-    metal1, gates, height = fingers(canvas, pcell, x0 + 3.0, w, l, ng)
+def draw_shunt_pair(layout, a, b, pcell, w, l, ng, drain_a, drain_b, gate, source):
+    """The shunt pair in one PCell, two-finger units A B B A, in one substrate-tie ring.
+
+    Drains go up, A to the first bus and B under it to the second, sources down to the source
+    bus. Returns the canvas, its pins, its right edge and each bus as (metal, bottom, top)."""
+    canvas = Canvas(layout, "limiter_shunt")
+    pins = Pins()
+    assert ng % 2 == 0, f"{a} and {b} are drawn in two-finger units, so ng must be even"
+    order = centroid_order(ng)
+    metal1, gates, height = fingers(canvas, pcell, 3.0, 2 * w, l, 2 * ng)
     right = max(box.right for box in metal1) + 0.1
     gate_bar(canvas, pins, gates, height, right, gate)
-    box = (x0, -1.6, right + 2.0, height + 1.6)
+    # The drains swing a diode drop below vss at every transition, so the tie ring stays within
+    # 3 um of the fingers on every side.
+    box = (0, -1.6, right + 2.0, height + 1.6)
     canvas.box(THICK_OXIDE, box[0] + 0.35, box[1] + 0.35, box[2] - 0.35, box[3] - 0.35)
     ring(canvas, "ptap1", *box)
-    bus_top = box[1] - TAP_WIDTH - 0.5
-    drains = []
+    source_bus = (box[1] - TAP_WIDTH - 0.5 - SHUNT_BUS_WIDTH, box[1] - TAP_WIDTH - 0.5)
+    first_bus = (box[3] + TAP_WIDTH + 0.6, box[3] + TAP_WIDTH + 0.6 + SHUNT_BUS_WIDTH)
+    second_bus = (first_bus[1] + 1.0, first_bus[1] + 1.0 + SHUNT_BUS_WIDTH)
+
+    # SOURCES AND DRAINS
+    # Two fingers per stripe, 1.45 mA in the 36 Ohm case, 0.54 mA at the bridge's own 13 mA clamp
+    # current: 0.5 um Metal2 over 0.29 um Metal1 in the finger (1.29 mA), 1.0 um outside it
     for index, stripe in enumerate(metal1):
         centre = stripe.center().x
         canvas.vias(1, centre - STRIPE_M1 / 2, 0, centre + STRIPE_M1 / 2, height)
         if index % 2 == 0:
-            # Two fingers, 1.45 mA in the 36 Ohm case, 0.54 mA at the bridge's own 13 mA clamp current:
-            # 0.5 um Metal2 over 0.29 um Metal1 in the finger (1.29 mA), 1.0 um below it
             canvas.metal(2, centre - STRIPE_M2 / 2, -0.25, centre + STRIPE_M2 / 2, height)
-            canvas.metal(2, centre - DRAIN_M2 / 2, bus_top, centre + DRAIN_M2 / 2, -0.25)
+            canvas.metal(2, centre - DRAIN_M2 / 2, source_bus[1], centre + DRAIN_M2 / 2, -0.25)
             canvas.vias(1, centre - DRAIN_M2 / 2, box[1] - TAP_WIDTH + 0.1,
                         centre + DRAIN_M2 / 2, box[1] - 0.1)
-        else:
-            canvas.metal(2, centre - STRIPE_M2 / 2, 0, centre + STRIPE_M2 / 2, height + 0.25)
-            drains.append(centre)
-    # shunt current, 34.8 mA: 17.4 um of Metal2
-    canvas.metal(2, box[0] - TAP_WIDTH, bus_top - SHUNT_BUS_WIDTH, box[2] + TAP_WIDTH, bus_top)
-    canvas.label(2, "vss", (box[0] + box[2]) / 2, bus_top - SHUNT_BUS_WIDTH / 2)
-    canvas.metal(2, x0 + 1.0, bus_top, x0 + 1.0 + RISER, box[3] + TAP_WIDTH + 0.5)
-    pins.up(source, x0 + 1.0 + RISER / 2, bus_top)
-    return box[2] + TAP_WIDTH, box[3] + TAP_WIDTH, drains
+            continue
+        bus = first_bus if order[index // 2] == "A" else second_bus
+        canvas.metal(2, centre - STRIPE_M2 / 2, 0, centre + STRIPE_M2 / 2, height + 0.25)
+        canvas.metal(2, centre - DRAIN_M2 / 2, height + 0.25, centre + DRAIN_M2 / 2, bus[0] + 2.2)
+        # 8 Via2, 3.2 mA
+        canvas.vias(2, centre - DRAIN_M2 / 2, bus[0] + 0.2, centre + DRAIN_M2 / 2, bus[0] + 2.2)
+
+    # BUSES
+    # Each device takes the whole clamp current in its half cycle, 34.8 mA: 17.4 um of Metal2
+    # for the sources, of Metal3 for each drain bus
+    canvas.metal(2, box[0] - TAP_WIDTH, source_bus[0], box[2] + TAP_WIDTH, source_bus[1])
+    for bus in (first_bus, second_bus):
+        canvas.metal(3, box[0] - TAP_WIDTH, bus[0], box[2] + TAP_WIDTH, bus[1])
+    pins.up(source, box[0] + 1.0 + RISER / 2, source_bus[1])
+    buses = {source: (2, *source_bus), drain_a: (3, *first_bus), drain_b: (3, *second_bus)}
+    return canvas, pins, box[2] + TAP_WIDTH, buses
 
 
 def segment_count(length):
@@ -519,17 +543,16 @@ def draw_limiter(layout):
     devices = {entry[0]: entry[1:] for entry in LIMITER_MOS}
 
     # DEVICE ROW
-    right, top, shunt_drains = draw_shunt(canvas, pins, 0, SHUNT, *devices[SHUNT])
-    nmos = [devices[name] for name in devices if name != SHUNT and devices[name][0] == "nmosHV"]
+    shunt, shunt_pins, shunt_right, shunt_buses = draw_shunt_pair(layout, *SHUNT_PAIR)
+    nmos = [devices[name] for name in devices if devices[name][0] == "nmosHV"]
     pmos = [devices[name] for name in devices if name not in INPUT_PAIR and devices[name][0] == "pmosHV"]
     # two-finger units, A B B A, so each side of the pair has ng / 2 units
     units = []
     for letter in centroid_order(devices[INPUT_PAIR[0]][3]):
         pcell, w, l, ng, *nets = devices[INPUT_PAIR[0 if letter == "A" else 1]]
         units.append((pcell, w * 2 / ng, l, 2, *nets))
+    right, top = draw_group(canvas, pins, shunt_right + 3.0, nmos, "ptap1", "vss")
     tops = [top]
-    right, top = draw_group(canvas, pins, right + 3.0, nmos, "ptap1", "vss")
-    tops.append(top)
     right, top = draw_group(canvas, pins, right + 4.0, pmos, "ntap1", "vrect")
     tops.append(top)
     right, top = draw_group(canvas, pins, right + 4.0, units, "ntap1", "tail")
@@ -537,8 +560,7 @@ def draw_limiter(layout):
     row_right = right
 
     # CHANNEL
-    # vrect carries the shunt current, 34.8 mA: 17.4 um of Metal3
-    vrect = (max(tops) + 1.0, max(tops) + 1.0 + SHUNT_BUS_WIDTH)
+    vrect = (max(tops) + 1.0, max(tops) + 1.0 + VRECT_BUS_WIDTH)
     track_y = {net: vrect[1] + 1.0 + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
     channel_top = track_y[TRACKS[-1]] + RISER
 
@@ -549,10 +571,16 @@ def draw_limiter(layout):
 
     canvas.metal(3, -TAP_WIDTH, vrect[0], width, vrect[1])
     canvas.label(3, "vrect", width / 2, (vrect[0] + vrect[1]) / 2)
-    # shunt drains, two fingers, 1.45 mA each: 1.0 um of Metal2 and 8 Via2
-    for x in shunt_drains:
-        canvas.metal(2, x - DRAIN_M2 / 2, tops[0] - TAP_WIDTH - 1.35, x + DRAIN_M2 / 2, vrect[0] + 2.0)
-        canvas.vias(2, x - DRAIN_M2 / 2, vrect[0], x + DRAIN_M2 / 2, vrect[0] + 2.0)
+
+    # SHUNT PAIR
+    # The pair and its buses hang below the row, the last bus 1 um under vrect, so the risers
+    # of the other devices stay as short as the row allows.
+    drop = min(0.0, vrect[0] - 1.0 - max(top for _, _, top in shunt_buses.values()))
+    canvas.place(shunt.cell, 0, drop)
+    for net, x, y in shunt_pins.below:
+        pins.up(net, x, y + drop)
+    for net, (level, bottom, top) in shunt_buses.items():
+        canvas.label(level, net, shunt_right / 2, (bottom + top) / 2 + drop)
     spans = {}
     if missing := {net for net, _, _ in pins.below + pins.above} - set(TRACKS) - {"vrect"}:
         raise ValueError(f"nets without a track in TRACKS: {sorted(missing)}")
