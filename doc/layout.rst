@@ -19,9 +19,10 @@ schematic. Every port is labelled on metal in the top cell.
      - one nmosHV (ng 60) and one pmosHV (ng 96) PCell, each holding both devices of its pair
      - 156 MOS stripes, 4 devices after folding
    * - limiter
-     - 342.9 x 317.2
-     - 19 MOS PCells for 16 devices, 88 rhigh segments, 8 cmim
-     - 92 MOS stripes, 16 devices after folding, 88 rhigh, 8 cap_cmim
+     - 342.9 x 338.5
+     - 22 MOS PCells for 17 devices (one nmosHV, ng 96, holds the shunt pair), 86 rhigh segments,
+       8 cmim
+     - 140 MOS stripes, 17 devices after folding, 86 rhigh, 8 cap_cmim
 
 Floorplan
 ---------
@@ -30,9 +31,12 @@ Floorplan
   ring of substrate ties below it. The NMOS ring goes on up to a row of substrate ties under the
   coil_n bus, so both coil terminals have a tie beside them when they swing below vss at each
   transition. The vrect bus is above the PMOS pair and the vss bus below the NMOS pair.
-- Limiter. The shunt sits at the left in its own substrate-tie ring, followed by the NMOS group,
-  the PMOS group and the input pair in its own well tied to tail. The vrect bus and a channel of
-  tracks run above the device row. The resistor segments stand above the channel at the left and
+- Limiter. The shunt pair sits at the left in one substrate-tie ring, followed by the NMOS group,
+  the PMOS group and the input pair in its own well tied to tail. The pair's vss bus is below its
+  ring, and its coil_p and coil_n buses are above it. The pair hangs below the rest of the row,
+  with the coil_n bus 1 um under the vrect bus, so the other devices keep short risers. The
+  drains swing a diode drop below vss at each transition, and the ring stays within 3 um of the
+  fingers on every side. The vrect bus and a channel of tracks run above the device row. The resistor segments stand above the channel at the left and
   the capacitors in a row beside them, with short risers to the tracks. The area above the
   capacitors is empty in this cut.
 
@@ -41,6 +45,8 @@ Matching
 
 - Each cross-coupled pair of the bridge is split into two-finger units in the order A B B A, so
   both devices of a pair share one centroid.
+- The limiter's shunt pair is one row of 48 two-finger units, A B B A repeated, with XMS_p as A
+  and XMS_n as B, so both devices share one centroid.
 - The limiter's input pair is eight two-finger units per side, A B B A repeated.
 - The sense divider is 14 and 4 units of 232 um of rhigh, interleaved about one centre, so the
   ratio holds under a gradient.
@@ -73,10 +79,15 @@ for the peak current, so the mean current has a margin of about three.
    * - bridge drain stripes in the 5 um finger (Metal2 over Metal1)
      - 0.5 um and 0.29 um
      - 1.54 mA peak, 0.49 mA mean, rated 1.29 mA
-   * - shunt vss bus (Metal2) and the limiter's vrect bus (Metal3)
+   * - shunt pair's vss bus (Metal2), coil_p and coil_n buses (Metal3)
      - 17.4 um
-     - 34.8 mA, the clamp current with 4.0 V behind 36 Ohm (limiter_loop testbench)
-   * - shunt drain stripes (Metal2, 8 Via2 each)
+     - 34.8 mA, the clamp current with 4.0 V behind 36 Ohm (limiter_loop testbench, on the former
+       single shunt from vrect), which each device carries in its half cycle
+   * - limiter's vrect bus (Metal3)
+     - 3.0 um
+     - 5.3 mA, the share of 34.8 mA that the limiter's 10.7 pF from vrect takes beside the 60 pF
+       reservoir on an edge
+   * - shunt drain and source stripes outside the fingers (Metal2, 8 Via2 on each drain)
      - 1.0 um
      - 1.45 mA in the 36 Ohm case
 

@@ -106,7 +106,7 @@ which CI prints.
 | Block | File | Contents |
 |---|---|---|
 | rectifier | cells/rectifier.spice | cross-coupled bridge, 150 um sg13_hv_nmos and 240 um sg13_hv_pmos per side |
-| limiter | cells/limiter.spice | rhigh sense divider (14 and 4 units of 232 um), OTA against vref with its own bias, 9 pF feedforward switched on by vrect, 480 um sg13_hv_nmos shunt |
+| limiter | cells/limiter.spice | rhigh sense divider (14 and 4 units of 232 um), OTA against vref with its own bias, 9 pF feedforward switched on by vrect, a 480 um sg13_hv_nmos shunt from each coil terminal to vss, drawn as one common-centroid pair |
 | bias | cells/bias.spice | constant-gm reference with start-up and a bias-good flag, 2 uA sinks |
 | erramp | cells/erramp.spice | mirror OTA with a PMOS second stage (both referred to vrect), Miller capacitor with nulling resistor, first-stage hold, overshoot comparator |
 | regulator | cells/regulator.spice | 600 um pass PMOS, gate hold, ready delay, soft start, 2:1 divider with Cff, bleed, rail pull-down |
