@@ -19,7 +19,7 @@ schematic. Every port is labelled on metal in the top cell.
      - one nmosHV (ng 60) and one pmosHV (ng 96) PCell, each holding both devices of its pair
      - 156 MOS stripes, 4 devices after folding
    * - limiter
-     - 342.9 x 338.5
+     - 342.9 x 353.6
      - 22 MOS PCells for 17 devices (one nmosHV, ng 96, holds the shunt pair), 86 rhigh segments,
        8 cmim
      - 140 MOS stripes, 17 devices after folding, 86 rhigh, 8 cap_cmim
@@ -80,19 +80,17 @@ for the peak current, so the mean current has a margin of about three.
      - 0.5 um and 0.29 um
      - 1.54 mA peak, 0.49 mA mean, rated 1.29 mA
    * - shunt pair's vss bus (Metal2), coil_p and coil_n buses (Metal3)
-     - 17.4 um
-     - 34.8 mA, the clamp current with 4.0 V behind 36 Ohm (limiter_loop testbench, on the former
-       single shunt from vrect), which each device carries in its half cycle
+     - 22.25 um
+     - 44.5 mA peak and 5.6 mA mean in one device at the first clamp from carrier on (clamp
+       testbench with ammeters on the limiter's coil pins, ss_cold, 4.0 V, extracted core at commit
+       e04bd19); each device carries the clamp current in its half cycle
    * - limiter's vrect bus (Metal3)
-     - 3.0 um
-     - 5.3 mA, the share of 34.8 mA that the limiter's 10.7 pF from vrect takes beside the 60 pF
+     - 3.5 um
+     - 6.7 mA, the share of 44.5 mA that the limiter's 10.7 pF from vrect takes beside the 60 pF
        reservoir on an edge
    * - shunt drain and source stripes outside the fingers (Metal2, 8 Via2 on each drain)
      - 1.0 um
-     - 1.45 mA in the 36 Ohm case
-
-The 36 Ohm case is a stress case. The bridge's own source at 4.0 V (3.3 V behind 40 Ohm) clamps at
-13 mA, which puts 0.54 mA in each shunt finger.
+     - 1.85 mA peak, 0.23 mA mean
 
 Extraction and folding
 ----------------------

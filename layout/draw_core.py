@@ -28,13 +28,13 @@ TAP_WIDTH = 1.0         # NBL.a
 # Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, Via1 to Via4 0.4 mA each. Widths below are
 # set for the peak current at 4.0 V, so the mean (about 1/pi of it) has a margin of three.
 BRIDGE_PEAK_MA = 23.1   # rect bench, ff_hot, vdd=4.0, 1 kOhm: peak coil terminal current
-SHUNT_PEAK_MA = 34.8    # limiter_loop bench, worst corner: shunt current, 4.0 V behind 36 Ohm
+SHUNT_PEAK_MA = 44.5    # clamp bench, ss_cold, 4.0 V: one shunt device at the first clamp; 5.6 mA mean
 METAL_MA_PER_UM = 2.0   # Metal2 to Metal5
 BUS_WIDTH = 12.5                                        # 11.6 um needed
-SHUNT_BUS_WIDTH = SHUNT_PEAK_MA / METAL_MA_PER_UM      # 17.4 um
+SHUNT_BUS_WIDTH = SHUNT_PEAK_MA / METAL_MA_PER_UM      # 22.25 um
 # The limiter's vrect feeds only the divider, the OTA and 10.7 pF of capacitors, which beside the
-# 60 pF reservoir take at most 15% of the bridge's current on an edge (5.3 mA of 34.8 mA).
-VRECT_BUS_WIDTH = 3.0                                   # 2.65 um needed
+# 60 pF reservoir take at most 15% of the current on an edge (6.7 mA of the shunt's 44.5 mA).
+VRECT_BUS_WIDTH = 3.5                                   # 3.35 um needed
 
 
 def grid(value):
@@ -412,8 +412,8 @@ def draw_shunt_pair(layout, a, b, pcell, w, l, ng, drain_a, drain_b, gate, sourc
     second_bus = (first_bus[1] + 1.0, first_bus[1] + 1.0 + SHUNT_BUS_WIDTH)
 
     # SOURCES AND DRAINS
-    # Two fingers per stripe, 1.45 mA in the 36 Ohm case, 0.54 mA at the bridge's own 13 mA clamp
-    # current: 0.5 um Metal2 over 0.29 um Metal1 in the finger (1.29 mA), 1.0 um outside it
+    # Two fingers per stripe, 1.85 mA peak and 0.23 mA mean at the first clamp: 0.5 um Metal2 over
+    # 0.29 um Metal1 in the finger (1.29 mA), 1.0 um outside it
     for index, stripe in enumerate(metal1):
         centre = stripe.center().x
         canvas.vias(1, centre - STRIPE_M1 / 2, 0, centre + STRIPE_M1 / 2, height)
@@ -430,8 +430,8 @@ def draw_shunt_pair(layout, a, b, pcell, w, l, ng, drain_a, drain_b, gate, sourc
         canvas.vias(2, centre - DRAIN_M2 / 2, bus[0] + 0.2, centre + DRAIN_M2 / 2, bus[0] + 2.2)
 
     # BUSES
-    # Each device takes the whole clamp current in its half cycle, 34.8 mA: 17.4 um of Metal2
-    # for the sources, of Metal3 for each drain bus
+    # Each device takes the whole clamp current in its half cycle, 44.5 mA peak: 22.25 um of
+    # Metal2 for the sources, of Metal3 for each drain bus
     canvas.metal(2, box[0] - TAP_WIDTH, source_bus[0], box[2] + TAP_WIDTH, source_bus[1])
     for bus in (first_bus, second_bus):
         canvas.metal(3, box[0] - TAP_WIDTH, bus[0], box[2] + TAP_WIDTH, bus[1])
