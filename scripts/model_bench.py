@@ -29,6 +29,13 @@ DRAIN_GRID = [0.5 + 0.25 * k for k in range(13)]
 CLAMP_CURRENTS = (2e-3, 20e-3)          # A; the clamp's straight line passes through both
 DROPOUT_FRACTION = 0.01                 # rail fall that defines the dropout
 
+# NO-LOAD RUN
+# The rect testbench at an amplitude that none of the compare points uses. The resistor of 1 GOhm
+# stands for an open vrect (2 nA), so the closure's load term vanishes and VRECT / Voc is k_open.
+NO_LOAD_VOLTS = 2.5
+NO_LOAD_OHMS = 1e9
+K_OPEN_RANGE = (0.6, 0.8)               # pi/4 (0.785) is the ideal bridge's ratio
+
 # ASSUMED SOURCE
 # the coil of the source model in benches/coil.inc; the reservoir is read from its array
 COIL_HENRY = 1.0e-6
@@ -159,6 +166,19 @@ def clamp_line(vrect, shunt, currents=CLAMP_CURRENTS):
     return low - slope * currents[0], slope
 
 
+def no_load_ratio(path, amplitude, sane=K_OPEN_RANGE):
+    """Settled VRECT of a no-load rect record over the coil's open-circuit amplitude."""
+    try:
+        vrect = efficiency.efficiency(efficiency.read_wave(path))["vrect_late"]
+    except efficiency.MeasurementError as error:
+        raise BenchError(f"no-load rect run: {error}")
+    ratio = vrect / amplitude
+    if not sane[0] <= ratio <= sane[1]:
+        raise BenchError(f"no-load ratio {ratio:.4f} ({vrect:.4f} V at {amplitude:g} V) lies outside "
+                         f"{sane[0]:g} to {sane[1]:g}")
+    return ratio
+
+
 def dropout(time, vrect, vout, rail, start, fraction=DROPOUT_FRACTION):
     """vrect less vout where the rail, after start, first falls by fraction of its value."""
     first = next(k for k, moment in enumerate(time) if moment >= start)
@@ -273,7 +293,7 @@ def write_parameters(path, figures, corner):
         lines += [f"{name} {volts:.3f} {ohms:.6g}" for volts, ohms in figures[name]]
     for name in ("r_n_off", "r_p_off"):
         lines += [f"{name} {volts:.3f} {ohms:.6g}" for volts, ohms in figures[name]]
-    for name in ("v_th", "r_coil", "l_coil", "c_reservoir", "v_clamp", "r_clamp", "v_rail", "v_dropout",
+    for name in ("v_th", "r_coil", "l_coil", "k_open", "c_reservoir", "v_clamp", "r_clamp", "v_rail", "v_dropout",
                  "i_quiescent"):
         lines.append(f"{name} {figures[name]:.6g}")
     with open(path, "w") as stream:
@@ -308,6 +328,13 @@ def block_figures(header, netlist, folder, vdd):
     figures["i_quiescent"] = printed(log, "i_quiescent")
     rail = read_table(os.path.join(folder, "model_regulator.txt"), ["time", "v(vrect)", "v(vout)"])
     figures["v_dropout"] = dropout(rail["time"], rail["v(vrect)"], rail["v(vout)"], printed(log, "v_loaded"), 40e-6)
+
+    # no-load conversion
+    ngspice("rect_no_load", assemble("benches/rect.sp", header, netlist, NO_LOAD_VOLTS, {"rload": NO_LOAD_OHMS}),
+            folder)
+    wave = os.path.join(folder, "rect_wave_no_load.txt")
+    os.replace(os.path.join(folder, "rect_wave.txt"), wave)
+    figures["k_open"] = no_load_ratio(wave, NO_LOAD_VOLTS)
 
     # source model
     figures["l_coil"] = COIL_HENRY
@@ -356,6 +383,7 @@ def main():
     for name in ("v_th_n", "v_th_p", "v_clamp", "v_rail", "v_dropout"):
         print(f"{name}_v = {figures[name]:.4f}")
     print(f"r_clamp_ohm = {figures['r_clamp']:.4f}")
+    print(f"k_open = {figures['k_open']:.4f}")
     print(f"i_quiescent_ua = {1e6 * figures['i_quiescent']:.2f}")
     for label, volts in (("1v8", 1.8), ("2v8", 2.8)):
         r_on = sum(interpolate(*zip(*figures[name]), volts) for name in ("r_n_on", "r_p_on"))

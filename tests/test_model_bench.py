@@ -90,6 +90,35 @@ class Dropout(unittest.TestCase):
             model_bench.dropout(time, [2.5] * len(time), [1.2] * len(time), 1.2, 40e-6)
 
 
+class NoLoadRatio(unittest.TestCase):
+    # efficiency_known.txt: vrect 1.8 V with ripple at twice the carrier over 20 whole cycles
+    CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+    def case(self, name):
+        return os.path.join(self.CASES, name)
+
+    def test_known(self):
+        self.assertAlmostEqual(model_bench.no_load_ratio(self.case("efficiency_known.txt"), 2.4), 0.75, delta=1e-4)
+
+    def test_garbled_record_fails(self):
+        with self.assertRaisesRegex(BenchError, "cannot parse"):
+            model_bench.no_load_ratio(self.case("efficiency_garbled.txt"), 2.4)
+
+    def test_missing_record_fails(self):
+        with self.assertRaisesRegex(BenchError, "cannot read"):
+            model_bench.no_load_ratio(self.case("efficiency_absent.txt"), 2.4)
+
+    def test_unsettled_record_fails(self):
+        with self.assertRaisesRegex(BenchError, "not settled"):
+            model_bench.no_load_ratio(self.case("efficiency_rising.txt"), 2.4)
+
+    def test_ratio_out_of_range_fails(self):
+        # 1.8 V from 1.8 V is a peak detector, 1.8 V from 4.0 V a broken bridge
+        for amplitude in (1.8, 4.0):
+            with self.assertRaisesRegex(BenchError, "lies outside"):
+                model_bench.no_load_ratio(self.case("efficiency_known.txt"), amplitude)
+
+
 class Agreement(unittest.TestCase):
     def test_worst_in_both_orders(self):
         transistors = {"a": {"vrect_v": 2.0}, "b": {"vrect_v": 1.0}}
