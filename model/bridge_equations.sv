@@ -85,8 +85,10 @@ package bridge_equations;
   // CURRENT-FED CLOSURE
   // The tuned coil passes only the carrier, so its current I1 is sinusoidal and the terminals
   // are square: Voc = I1 (R_coil + r'ON) + (4/pi) VRECT, I_OUT = (2/pi) I1.
-  function automatic real coil_v_open(input real v_oc);
-    return PI / 4.0 * v_oc;
+  // The open-circuit VRECT is k_open Voc, measured on the transistors with no load. The ideal
+  // bridge gives pi/4, and the bridge's losses at no load take a few percent off.
+  function automatic real coil_v_open(input real k_open, input real v_oc);
+    return k_open * v_oc;
   endfunction
 
   function automatic real coil_r_source(input real r_coil, input real r_on_p);

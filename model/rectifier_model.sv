@@ -29,6 +29,7 @@ module rectifier_model
   real r_p_off_table [TABLE_ROWS];
   int on_rows, off_rows;
   real v_th, r_coil, l_coil;
+  real k_open;                          // no-load VRECT over Voc of the current-fed closure
   bit ready = 1'b0;
 
   initial begin
@@ -52,6 +53,12 @@ module rectifier_model
     v_th = model_parameters::scalar("v_th");
     r_coil = model_parameters::scalar("r_coil");
     l_coil = model_parameters::scalar("l_coil");
+
+    // The stiff closure has no use for k_open, and the published case's file holds none.
+    if (CURRENT_FED) begin
+      k_open = model_parameters::scalar("k_open");
+      if (k_open <= 0.0 || k_open > 1.0) $fatal(1, "rectifier: no-load ratio k_open %g lies outside 0 to 1", k_open);
+    end
     ready = 1'b1;
   end
 
@@ -116,7 +123,7 @@ module rectifier_model
     devices(v_o, i_o, r_n_on, r_p_on, r_n_off, r_p_off);
     r_on_p = r_on_prime(r_p_on, r_p_off, r_n_on, r_n_off);
     if (current_fed) begin
-      v_open = coil_v_open(voc);
+      v_open = coil_v_open(k_open, voc);
       r_open = coil_r_source(r_coil, r_on_p);
       g_off = 1.0 / parallel(r_p_off, r_n_off);
     end else begin
@@ -152,7 +159,7 @@ module rectifier_model
   task automatic steady_state(input bit current_fed, input real voc, input real r_load,
                               output real v_o, output real terminal, output real delivered);
     real v_open, r_open, g_off, i_o, last;
-    v_o = coil_v_open(voc);
+    v_o = PI / 4.0 * voc;                 // ideal bridge, open
     for (int step = 0; step < 60; step++) begin
       last = v_o;
       source(current_fed, voc, v_o, v_o / r_load, v_open, r_open, g_off);

@@ -76,15 +76,16 @@ module model_tb;
   endtask
 
   // STEADY STATES BY HAND
-  // r'ON 20 Ohm, threshold 0.6 V, R_coil 4.26 Ohm. Current-fed: VRECT = (pi/4) Voc / (1 + (pi^2/8)
-  // (R_coil + r'ON) / R_L). Stiff: Table II with V_IN = Voc R_IN / (R_IN + R_coil), R_IN = V_IN^2 / (2 P_IN).
+  // r'ON 20 Ohm, threshold 0.6 V, R_coil 4.26 Ohm, k_open 0.75. Current-fed: VRECT = k_open Voc /
+  // (1 + (pi^2/8) (R_coil + r'ON) / R_L). Stiff: Table II with V_IN = Voc R_IN / (R_IN + R_coil),
+  // R_IN = V_IN^2 / (2 P_IN).
   task automatic closures();
     real v_o, terminal, delivered;
     bridge.rectifier.steady_state(1'b1, 2.5, 1.0e3, v_o, terminal, delivered);
-    check("current-fed VRECT at 2.5 V into 1 kOhm", v_o, 1.9064, 0.05);
+    check("current-fed VRECT at 2.5 V into 1 kOhm", v_o, 1.8205, 0.05);
     check("current-fed efficiency at 2.5 V into 1 kOhm", delivered / terminal, 0.97592, 0.05);
     bridge.rectifier.steady_state(1'b1, 4.0, 1.0e12, v_o, terminal, delivered);
-    check("current-fed VRECT at 4.0 V open", v_o, 3.14159, 0.05);
+    check("current-fed VRECT at 4.0 V open, k_open Voc", v_o, 3.0, 0.05);
     bridge.rectifier.steady_state(1'b0, 2.5, 1.0e3, v_o, terminal, delivered);
     check("stiff VRECT at 2.5 V into 1 kOhm", v_o, 1.7488, 0.1);
     check("stiff efficiency at 2.5 V into 1 kOhm", delivered / terminal, 0.1864, 0.5);
@@ -111,13 +112,13 @@ module model_tb;
     repeat (15000) begin
       #1ns;
     end
-    check("envelope VRECT at 2.5 V into 1 kOhm", v_rect[0], 1.9064, 0.2);
-    check("envelope current at 2.5 V into 1 kOhm, A", i_rect[0], 1.9064e-3, 0.2);
+    check("envelope VRECT at 2.5 V into 1 kOhm", v_rect[0], 1.8205, 0.2);
+    check("envelope current at 2.5 V into 1 kOhm, A", i_rect[0], 1.8205e-3, 0.2);
     check("envelope efficiency at 2.5 V into 1 kOhm", power_out[0] / power_in[0], 0.97592, 0.2);
     check("envelope stiff VRECT at 2.5 V into 1 kOhm", v_rect[3], 1.7488, 0.2);
 
-    // clamp meets the source line: 2.78 + 0.1 (3.1416 - 2.78) / (29.93 + 0.1)
-    check("clamped VRECT at 4.0 V open", v_rect[1], 2.7812, 0.1);
+    // clamp meets the source line: 2.78 + 0.1 (3.0 - 2.78) / (29.93 + 0.1)
+    check("clamped VRECT at 4.0 V open", v_rect[1], 2.7807, 0.1);
     check("rail at 2.5 V and 2 mA", v_rail[2], 1.2, 0.01);
     for (int k = 0; k < 4; k++)
       if (!model_parameters::finite(v_rect[k]) || !model_parameters::finite(v_rail[k]) || !model_parameters::finite(power_in[k])) begin
@@ -126,7 +127,7 @@ module model_tb;
       end
 
     // Carrier step on the open bridge: the envelope inductance rings with the reservoir at
-    // zeta = (R_s / 2) sqrt(C / L) = 0.213, so the first peak is 1.504 times (pi/4) 4.0 V.
+    // zeta = (R_s / 2) sqrt(C / L) = 0.213, so the first peak is 1.504 times k_open 4.0 V.
     reset = 1'b1;
     v_oc = '{0.0, 0.0, 0.0, 0.0};
     r_load = '{0.0, 0.0, 0.0, 0.0};
@@ -137,7 +138,7 @@ module model_tb;
       #1ns;
       if (v_rect[0] > peak) peak = v_rect[0];
     end
-    check("first peak of a carrier step to 4.0 V, open", peak, 4.725, 2.0);
+    check("first peak of a carrier step to 4.0 V, open", peak, 4.512, 2.0);
   endtask
 
   initial begin

@@ -87,6 +87,32 @@ class ModelTestbench(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("is not a number", done.stdout)
 
+    def test_no_load_ratio_is_used(self):
+        # the ideal bridge's pi/4 in place of the file's 0.75 moves every current-fed VRECT by 4.7%
+        text = self.committed_parameters().replace("k_open 0.75", "k_open 0.785398")
+        done = self.simulate(self.write_parameters(text))
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("FAIL current-fed VRECT at 4.0 V open", done.stdout)
+        self.assertNotIn("FAIL stiff", done.stdout)
+
+    def test_missing_no_load_ratio_fails(self):
+        text = "".join(line for line in self.committed_parameters().splitlines(True) if not line.startswith("k_open"))
+        done = self.simulate(self.write_parameters(text))
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("k_open missing", done.stdout)
+
+    def test_garbled_no_load_ratio_fails(self):
+        text = self.committed_parameters().replace("k_open 0.75", "k_open 0,75")
+        done = self.simulate(self.write_parameters(text))
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("is not a number", done.stdout)
+
+    def test_no_load_ratio_out_of_range_fails(self):
+        text = self.committed_parameters().replace("k_open 0.75", "k_open 1.5")
+        done = self.simulate(self.write_parameters(text))
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("lies outside 0 to 1", done.stdout)
+
     def test_falling_table_fails(self):
         text = self.committed_parameters().replace("r_n_on 3.5 8", "r_n_on 0.5 8")
         done = self.simulate(self.write_parameters(text))

@@ -8,9 +8,9 @@
 | plots_step_garbled.txt | plots_step_known.txt with a letter after the number in its fifth row |
 | plots_loop_known.txt | written by hand: wrdata loop gain, 10 Hz to 50 kHz on the 1-2-5 series, row k (from 1) holds 1000/k - jk |
 | plots_empty.txt | an empty file |
-| model_params.txt | written by hand: model figures for the model's testbench, r'ON of 20 Ohm (8 and 12 Ohm), off devices out of reach, 0.6 V threshold and the source model's coil |
+| model_params.txt | written by hand: model figures for the model's testbench, r'ON of 20 Ohm (8 and 12 Ohm), off devices out of reach, 0.6 V threshold, the source model's coil and a no-load ratio of 0.75 |
 | published_case_params.txt | written by hand: the published case of Table III of the rectifier study as model figures, with a coil of no resistance |
-| model_wrong_closure.patch | written by hand: deliberate test bug, the current-fed closure at (pi/2) Voc |
+| model_wrong_closure.patch | written by hand: deliberate test bug, the current-fed closure at (pi/2) Voc in place of k_open Voc |
 | model_nan_rail.patch | written by hand: deliberate test bug, the model's rail multiplied by 0/0 |
 | mim_known.spice, mim_known_arrays.spice | written by hand: babrect over two parts, banks (one cell placed twice, with an m=2 plate one level down, 8,800 um2) and filter (1,000 um2), with a continuation line, trailing comments and upper-case dot commands |
 | mim_largest_first.spice, mim_largest_last.spice | written by hand: the same plates in two orders, the 60 x 60 um plate first in the netlist or last |
