@@ -3,7 +3,7 @@ module babrect_model #(
   parameter bit CURRENT_FED = 1'b1,
   parameter bit WITH_LIMITER = 1'b1,
   parameter bit WITH_REGULATOR = 1'b1,
-  parameter real STEP = 1.0e-9          // s; the envelope rings near 4.5 MHz
+  parameter real STEP = 1.0e-9          // s; the envelope rings near 13 MHz
 ) (
   input  real v_oc,                     // coil open-circuit amplitude, V
   input  real r_load,                   // resistor on vrect, Ohm (test loads; 0 leaves it out)
