@@ -217,3 +217,13 @@ compares the model with the rect and clamp testbenches on the extracted rectifie
   exit code 0. The point runner compares strings with ``if``, and every caller of Icarus treats any
   error line in its output as a failure. A character compared with a one-character string literal
   did not match either, so the parameter reader compares ASCII codes.
+- After the reservoir shrank from 0.5 nF to the 58.9 pF array, the row model_agreement was missed
+  with 8.39% at tt, at 2.5 V into 330 Ohm (1.6509 V on the model against 1.5231 V on the extracted
+  bridge, commit e04bd19), and every resistive point was 5.8 to 8.4% high. The series-tuned closure
+  took its open-circuit VRECT as (pi/4) Voc, which assumes a flat vrect. With 58.9 pF the bridge
+  reaches only 0.762 Voc even with no load (rect testbench, 2.5 V, 1 GOhm). The devices conduct
+  both ways, so the coil's current flows into the reservoir and back out within each half cycle,
+  vrect swings by 0.90 V peak to peak and the terminals take 0.76 mW. The model now takes this
+  no-load ratio, k_open, from a rect run at the same corner at 2.5 V, which is none of the compared
+  points. The worst point is then +4.65% at tt, +5.32% at ss_cold and +2.82% at ff_hot, each at
+  330 Ohm (commit 3273b4f).

@@ -137,8 +137,9 @@ envelope: the coil's open-circuit amplitude in, VRECT and VOUT out. The bridge f
 and the Y-parameter form of the analytical rectifier study, with two source closures (the stiff
 source of the paper and the series-tuned coil, which feeds the bridge with a sinusoidal current).
 The model testbench (`scripts/model_bench.py`, bench `model`) takes every figure from DC sweeps of
-the bridge's own devices and from the limiter and regulator testbenches at the corner, runs the
-model, and compares VRECT with the rect and clamp testbenches at four points. The published
+the bridge's own devices, from the limiter and regulator testbenches and from a no-load rect run
+at 2.5 V (the series-tuned closure's ratio k_open) at the corner, runs the model, and compares
+VRECT with the rect and clamp testbenches at four points. The published
 testbench runs the model on the paper's case. Equations, parameters and results are in
 `doc/model.rst`; `make model` runs the model's own testbench in Icarus and under Verilator.
 
