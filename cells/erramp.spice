@@ -48,8 +48,9 @@ XMKD cmp_diode cmp_diode vss vss sg13_hv_nmos w=2u l=2u ng=1
 XMKO pull cmp_diode vss vss sg13_hv_nmos w=2u l=2u ng=1
 
 * MILLER COMPENSATION
-* zero near 100 kHz, proportional gain gm1 Rz about 8
-XRZ out zmid vss rppd w=0.5u l=85u b=0
+* zero near 140 kHz, proportional gain gm1 Rz about 6; lower than the gain the step alone would
+* take, because the pass gate's tracking capacitor lowers the second pole
+XRZ out zmid vss rppd w=0.5u l=60u b=0
 * 36 pF in five plates, each under the kit's largest MIM plate
 XCC1 zmid out1 cap_cmim w=69.32u l=69.32u
 XCC2 zmid out1 cap_cmim w=69.32u l=69.32u
