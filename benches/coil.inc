@@ -1,14 +1,16 @@
 * Series-tuned receive coil, balanced, outside the core
 * amp: open-circuit peak differential amplitude; the carrier starts at 0.5 us and ramps for 0.5 us.
 * A gap (carrier off) starts at tgap and lasts gapw, with 20 ns envelope edges.
-.subckt coil_source coil_p coil_n amp=2.5 ctune=138p tgap=1 gapw=1u
+* The amplitude steps to amp2 at tup and back to amp at tdown, with 20 ns edges.
+.subckt coil_source coil_p coil_n amp=2.5 ctune=138p tgap=1 gapw=1u amp2=2.5 tup=1 tdown=1
 .param fc=13.56e6 lcoil=1.0u qcoil=20
 .param rcoil={2*3.14159265*fc*lcoil/qcoil}
 
-* envelope and carrier
+* envelope, amplitude and carrier
 Benv env 0 V={min(1, max(0, (time-0.5u)/0.5u)) * (1 - min(1, max(0, (time-tgap)/20n)) + min(1, max(0, (time-tgap-gapw)/20n)))}
-Bsrc_p src_p 0 V={amp/2} * v(env) * sin(2*3.14159265*fc*(time-0.5u))
-Bsrc_n src_n 0 V={-amp/2} * v(env) * sin(2*3.14159265*fc*(time-0.5u))
+Blevel level 0 V={amp + (amp2-amp) * (min(1, max(0, (time-tup)/20n)) - min(1, max(0, (time-tdown)/20n)))}
+Bsrc_p src_p 0 V=v(level)/2 * v(env) * sin(2*3.14159265*fc*(time-0.5u))
+Bsrc_n src_n 0 V=-v(level)/2 * v(env) * sin(2*3.14159265*fc*(time-0.5u))
 
 * coil and tuning, split between the legs
 Rleg_p src_p lp {rcoil/2}
