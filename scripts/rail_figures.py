@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Rail, reset and current figures from the frontend, step and line benches' wrdata records."""
+"""Rail, reset and current figures from the frontend, step, line and amplitude benches' wrdata records."""
 
 import math
 import os
@@ -16,6 +16,7 @@ LINE_HIGH_V = 3.20          # a ramp that never gets near 3.3 V is no line seque
 RAMP_START_V = 0.02         # above LINE_LOW_V: the ramp has begun
 SETTLE_S = 0.2e-6           # past the release edge before the rail is judged
 QUIET_S = 3e-6              # settled stretch before the ramp, for the comparator
+AMPLITUDE_STEP_V = 0.5      # least rise of the coil amplitude that counts as a step
 
 
 class FigureError(Exception):
@@ -151,6 +152,7 @@ def frontend(record):
     figures["vout_peak_v"] = extreme(time, vout, start_on, window_stop, max)
     figures["vrect_max_v"] = extreme(time, vrect, start_on, time[-1], max)
     figures["vrect_trough_v"] = extreme(time, vrect, start, stop, min)
+    figures["vrect_ripple_mv"] = 1e3 * (extreme(time, vrect, start, stop, max) - figures["vrect_trough_v"])
     figures["vrect_wobble_mv"] = 1e3 * cycle_wobble(time, vrect, start, stop)
 
     # rail within 2% for good
@@ -259,16 +261,51 @@ def line(record):
     }
 
 
+# AMPLITUDE
+def amplitude(record):
+    """Rail and reset while the coil amplitude steps up and back.
+
+    The rail and rst_n are judged from SETTLE_S after the first release of rst_n to the end, and
+    vrect from the step up to the end."""
+    time, level, vrect, vout, reset = (record[name] for name in ("time", "level", "vrect", "vout", "rst_n"))
+    releases = crossings(time, reset, RESET_HIGH_V, rising=True)
+    if not releases:
+        raise FigureError("reset not released in the record")
+    base, top = level[0], max(level)
+    if top - base < AMPLITUDE_STEP_V:
+        raise FigureError(f"no amplitude step of {AMPLITUDE_STEP_V} V or more above the first level in the record")
+    middle = (base + top) / 2
+    step_up = crossings(time, level, middle, rising=True)[0]
+    steps_back = [moment for moment in crossings(time, level, middle, rising=False) if moment > step_up]
+    if not steps_back:
+        raise FigureError("the amplitude does not step back in the record")
+    settled = releases[0] + SETTLE_S
+    if settled > step_up:
+        raise FigureError(f"rail not settled before the amplitude step "
+                          f"(released at {releases[0] * 1e6:.3g} us, step at {step_up * 1e6:.3g} us)")
+    highest = extreme(time, vout, settled, time[-1], max)
+    lowest = extreme(time, vout, settled, time[-1], min)
+    return {
+        "amplitude_settled_us": 1e6 * settled,
+        "amplitude_vout_max_v": highest,
+        "amplitude_vout_min_v": lowest,
+        "amplitude_rail_dev_pct": 100 * max(highest - RAIL_V, RAIL_V - lowest) / RAIL_V,
+        "amplitude_rst_min_v": extreme(time, reset, settled, time[-1], min),
+        "amplitude_vrect_max_v": extreme(time, vrect, step_up, time[-1], max),
+    }
+
+
 BENCHES = {
     "frontend": (["env", "vout", "vrect", "rst_n", "i_copy", "i_load"], frontend),
     "step": (["env", "vout", "vrect", "rst_n", "i_load"], step),
     "line": (["source", "vrect", "vout", "rst_n", "pull"], line),
+    "amplitude": (["level", "vrect", "vout", "rst_n"], amplitude),
 }
 
 
 def main(arguments):
     if len(arguments) != 2 or arguments[0] not in BENCHES:
-        print("usage: rail_figures.py frontend|step|line FILE (relative to $SIGNOFF_DIR when set)", file=sys.stderr)
+        print("usage: rail_figures.py frontend|step|line|amplitude FILE (relative to $SIGNOFF_DIR when set)", file=sys.stderr)
         return 2
     names, measure = BENCHES[arguments[0]]
     folder = os.environ.get("SIGNOFF_DIR", "")

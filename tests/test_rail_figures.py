@@ -14,6 +14,7 @@ import rail_figures  # noqa: E402
 FRONTEND = rail_figures.BENCHES["frontend"][0]
 STEP = rail_figures.BENCHES["step"][0]
 LINE = rail_figures.BENCHES["line"][0]
+AMPLITUDE = rail_figures.BENCHES["amplitude"][0]
 US = 1e-6
 TIME_STEP = 5e-9
 RIPPLE_PERIOD = 40e-9       # eight time steps, so every ripple vertex is a sample
@@ -123,6 +124,21 @@ def line_signals(**changes):
     return signals
 
 
+def amplitude_signals(**changes):
+    signals = {
+        "level": line((15.0, 2.5), (15.02, 4.0), (20.0, 4.0), (20.02, 2.5)),
+        # a start-up peak of 3.2 V, then 3.05 V after the step up
+        "vrect": line((0.5, 0), (2.0, 3.2), (3.0, 2.2), (15.0, 2.2), (15.6, 3.05), (16.5, 2.9), (20.0, 2.9),
+                      (21.0, 2.2)),
+        # an overshoot before the release, then the rail 30 mV low at 15.5 us and 12 mV high at 20.5 us
+        "vout": total(line((1, 0), (7, 1.30), (8, 1.20)), bump(15.5, -0.030), bump(20.5, 0.012)),
+        # released at 10.05 us, a dip to 0.8 V at 17 us
+        "rst_n": total(line((10.0, 0), (10.1, 1.2)), bump(17, -0.4)),
+    }
+    signals.update(changes)
+    return signals
+
+
 def sample(signals, stop_us):
     time = [index * TIME_STEP for index in range(round(stop_us * US / TIME_STEP) + 1)]
     record = {"time": time}
@@ -161,6 +177,13 @@ class Frontend(unittest.TestCase):
         self.assertAlmostEqual(self.figures["vout_peak_v"], 1.26, delta=1e-6)
         self.assertAlmostEqual(self.figures["vrect_max_v"], 2.10, delta=1e-6)
         self.assertAlmostEqual(self.figures["vrect_trough_v"], 1.55, delta=1e-6)
+
+    def test_vrect_ripple_in_steady_window_only(self):
+        self.assertAlmostEqual(self.figures["vrect_ripple_mv"], 100, delta=0.01)
+        # a spike at 10 us lies before the last 40 cycles, and the ripple is uneven about 1.60 V
+        vrect = total(line((0.5, 0), (2.5, 2.10), (5.0, 1.60)), triangle(-0.02, 0.07, (5, 25)), bump(10, 0.5))
+        figures = rail_figures.frontend(sample(frontend_signals(vrect=vrect), 25))
+        self.assertAlmostEqual(figures["vrect_ripple_mv"], 90, delta=0.01)
 
     def test_rail_time_is_last_exit_from_band(self):
         self.assertAlmostEqual(self.figures["t_rail_us"], RAIL_SETTLED_US - CARRIER_ON_US, delta=1e-3)
@@ -297,6 +320,7 @@ class CarrierGap(unittest.TestCase):
 
     def test_steady_figures_end_at_gap(self):
         self.assertAlmostEqual(self.figures["rail_v"], 1.200, delta=1e-4)
+        self.assertAlmostEqual(self.figures["vrect_ripple_mv"], 0.0, delta=2)
         self.assertAlmostEqual(self.figures["vout_peak_v"], 1.26, delta=1e-6)
         self.assertAlmostEqual(self.figures["vrect_max_v"], 2.30, delta=1e-6)
         self.assertAlmostEqual(self.figures["t_rail_us"], RAIL_SETTLED_US - CARRIER_ON_US, delta=1e-3)
@@ -399,6 +423,71 @@ class Line(unittest.TestCase):
             rail_figures.line(sample(line_signals(source=low), 60))
 
 
+# AMPLITUDE
+class Amplitude(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.figures = rail_figures.amplitude(sample(amplitude_signals(), 25))
+
+    def test_settled_after_release(self):
+        self.assertAlmostEqual(self.figures["amplitude_settled_us"], 10.05 + 0.2, delta=1e-3)
+
+    def test_rail_extremes_after_release_only(self):
+        self.assertAlmostEqual(self.figures["amplitude_vout_max_v"], 1.212, delta=1e-4)
+        self.assertAlmostEqual(self.figures["amplitude_vout_min_v"], 1.170, delta=1e-4)
+        self.assertAlmostEqual(self.figures["amplitude_rail_dev_pct"], 2.5, delta=0.01)
+
+    def test_deviation_takes_larger_side_in_either_order(self):
+        for high, low, answer in ((0.012, -0.030, 2.5), (0.036, -0.006, 3.0)):
+            for first, second in ((15.5, 20.5), (20.5, 15.5)):
+                with self.subTest(high=high, low=low, first=first):
+                    vout = total(line((1, 0), (8, 1.20)), bump(first, high), bump(second, low))
+                    figures = rail_figures.amplitude(sample(amplitude_signals(vout=vout), 25))
+                    self.assertAlmostEqual(figures["amplitude_rail_dev_pct"], answer, delta=0.01)
+
+    def test_reset_minimum_in_either_order(self):
+        for first, second in ((12.0, 22.0), (22.0, 12.0)):
+            with self.subTest(first=first):
+                rst_n = total(line((10.0, 0), (10.1, 1.2)), bump(first, -0.5), bump(second, -0.1))
+                figures = rail_figures.amplitude(sample(amplitude_signals(rst_n=rst_n), 25))
+                self.assertAlmostEqual(figures["amplitude_rst_min_v"], 0.7, delta=1e-3)
+
+    def test_vrect_peak_after_step_up_only(self):
+        self.assertAlmostEqual(self.figures["amplitude_vrect_max_v"], 3.05, delta=1e-6)
+
+    def test_vrect_peak_after_step_back(self):
+        vrect = line((0.5, 0), (3.0, 2.2), (15.0, 2.2), (16.0, 2.9), (20.0, 2.9), (20.3, 3.1), (21.0, 2.2))
+        figures = rail_figures.amplitude(sample(amplitude_signals(vrect=vrect), 25))
+        self.assertAlmostEqual(figures["amplitude_vrect_max_v"], 3.1, delta=1e-6)
+
+    def test_release_after_step_fails(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "not settled"):
+            rail_figures.amplitude(sample(amplitude_signals(rst_n=line((14.9, 0), (15.0, 1.2))), 25))
+
+    def test_reset_never_released_fails(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "not released"):
+            rail_figures.amplitude(sample(amplitude_signals(rst_n=constant(0.0)), 25))
+
+    def test_no_step_fails(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "no amplitude step"):
+            rail_figures.amplitude(sample(amplitude_signals(level=constant(2.5)), 25))
+
+    def test_small_step_fails(self):
+        small = line((15.0, 2.5), (15.02, 2.9), (20.0, 2.9), (20.02, 2.5))
+        with self.assertRaisesRegex(rail_figures.FigureError, "no amplitude step"):
+            rail_figures.amplitude(sample(amplitude_signals(level=small), 25))
+
+    def test_swapped_edges_fail(self):
+        # down first and up again: no rise above the first level
+        swapped = line((15.0, 4.0), (15.02, 2.5), (20.0, 2.5), (20.02, 4.0))
+        with self.assertRaisesRegex(rail_figures.FigureError, "no amplitude step"):
+            rail_figures.amplitude(sample(amplitude_signals(level=swapped), 25))
+
+    def test_step_without_return_fails(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "does not step back"):
+            rail_figures.amplitude(sample(amplitude_signals(level=line((15.0, 2.5), (15.02, 4.0))), 25))
+
+
 # BAD RECORDS
 class BadRecord(unittest.TestCase):
     def setUp(self):
@@ -481,6 +570,10 @@ class BadRecord(unittest.TestCase):
         with self.assertRaisesRegex(rail_figures.FigureError, "band"):
             rail_figures.frontend(sample(signals, 25))
 
+    def test_amplitude_columns_in_frontend_record(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "fields"):
+            rail_figures.read_record(self.path(self.rows), AMPLITUDE)
+
     def test_no_carrier(self):
         with self.assertRaisesRegex(rail_figures.FigureError, "carrier"):
             rail_figures.frontend(sample(frontend_signals(env=constant(0.0)), 25))
@@ -515,6 +608,39 @@ class Command(unittest.TestCase):
         figures = printed(result)
         self.assertAlmostEqual(figures["line_dev_pct"], 2.0, delta=0.01)
         self.assertAlmostEqual(figures["pull_settled_max_v"], 0.30, delta=1e-3)
+
+    def test_amplitude_record_under_signoff_dir(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(sample(amplitude_signals(), 25), AMPLITUDE, os.path.join(folder, "amplitude.txt"))
+            result = run("amplitude", "amplitude.txt", environment=dict(os.environ, SIGNOFF_DIR=folder))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = printed(result)
+        self.assertAlmostEqual(figures["amplitude_rail_dev_pct"], 2.5, delta=0.01)
+        self.assertAlmostEqual(figures["amplitude_rst_min_v"], 0.8, delta=1e-3)
+        self.assertAlmostEqual(figures["amplitude_vrect_max_v"], 3.05, delta=1e-5)
+
+    def test_amplitude_record_without_release_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "amplitude.txt")
+            write(sample(amplitude_signals(rst_n=constant(0.0)), 25), AMPLITUDE, path)
+            result = run("amplitude", path)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("=", result.stdout)
+        self.assertIn("not released", result.stderr)
+
+    def test_garbled_amplitude_record_fails(self):
+        result = run("amplitude", os.path.join(ROOT, "tests", "cases", "amplitude_garbled.txt"))
+        self.assertEqual(result.returncode, 1)
+        self.assertNotIn("=", result.stdout)
+        self.assertIn("not a number", result.stderr)
+
+    def test_missing_amplitude_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            environment = dict(os.environ, SIGNOFF_DIR=folder)
+            result = run("amplitude", "amplitude.txt", environment=environment)
+        self.assertEqual(result.returncode, 1)
+        self.assertNotIn("=", result.stdout)
+        self.assertIn("no such file", result.stderr)
 
     def test_step_record_in_line_mode_fails(self):
         with tempfile.TemporaryDirectory() as folder:

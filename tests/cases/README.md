@@ -8,6 +8,7 @@
 | plots_step_garbled.txt | plots_step_known.txt with a letter after the number in its fifth row |
 | plots_loop_known.txt | written by hand: wrdata loop gain, 10 Hz to 50 kHz on the 1-2-5 series, row k (from 1) holds 1000/k - jk |
 | plots_empty.txt | an empty file |
+| amplitude_garbled.txt | written by hand: five rows of an amplitude record (level, vrect, vout, rst_n), the letter O in place of a zero in the fourth row's vout |
 | model_params.txt | written by hand: model figures for the model's testbench, r'ON of 20 Ohm (8 and 12 Ohm), off devices out of reach, 0.6 V threshold and the source model's coil |
 | published_case_params.txt | written by hand: the published case of Table III of the rectifier study as model figures, with a coil of no resistance |
 | model_wrong_closure.patch | written by hand: deliberate test bug, the current-fed closure at (pi/2) Voc |
