@@ -7,14 +7,14 @@ XMPASS vout gate vrect vrect sg13_hv_pmos w=600u l=0.4u ng=60
 * READY DELAY
 * ready follows bias_ok up after about 1 us and down at once, so the soft-start capacitor is
 * at its pedestal and vrect has finished its start-up swing before the amplifier takes the gate.
-* The delay node is set to vrect while bias_ok is low and runs down to vss through the resistor
-* once it rises, so in the ready state it rests at vss and the inverters on vrect hold ready at
-* vrect and bias_bad at vss however fast vrect moves. An RC referred to vss in place of vss and
-* vrect let a fast vrect rise pass the hold's threshold and pull the pass gate up.
-* minimum switches; the resistor limits the current
+* The delay node is set to vrect while bias_ok is low and runs down through the resistor once it
+* rises. In the ready state it rests at vss, and the inverters on vrect hold ready at vrect and
+* bias_bad at vss at any slew of vrect. A delayed node that has to follow vrect lags a fast rise,
+* and the hold then pulls the pass gate up.
+* minimum switches; the resistor sets the current
 XMDLYP delay bias_ok vrect vrect sg13_hv_pmos w=1u l=0.5u ng=1
 XMDLYN delay_low bias_ok vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-* about 1.6 MOhm and 0.75 pF; the inverter trips near half of vrect after about 0.9 us
+* about 1.8 MOhm and 0.75 pF; the inverter trips after 1.1 us at tt (0.6 to 1.7 us)
 XRDLY delay delay_low vss rhigh w=0.5u l=600u b=0
 XCDLY delay vss cap_cmim w=22u l=22u
 * the wider PMOS keeps ready on the carrier ripple of vrect with the hold's gate as load
