@@ -2,9 +2,10 @@ babrect datasheet
 =================
 
 babrect is a 13.56 MHz wireless-power front end in IHP SG13G2. A cross-coupled bridge of sg13_hv
-devices rectifies the carrier of a series-tuned receive coil into a 0.5 nF on-chip reservoir
-(vrect). A shunt limiter keeps vrect at or below 3.3 V, a low-dropout regulator with a PMOS pass
-device and a 1 nF on-chip output capacitor makes the 1.20 V rail (vout) for the chip's logic, and a
+devices rectifies the carrier of a series-tuned receive coil into a 60 pF on-chip reservoir
+(vrect). A shunt limiter, with a device from each coil terminal to vss, keeps vrect at or below
+3.3 V, a low-dropout regulator with a PMOS pass device and a 1 nF on-chip output capacitor makes
+the 1.20 V rail (vout) for the chip's logic, and a
 power-on reset holds the logic until the rail is good. The IP has no logic and no trim, so it has no
 synthesis flow and no logic fault.
 
@@ -137,18 +138,33 @@ takes that figure as a constant draw at every vrect.
 Part                          Size                                  Area (mm2)  Source
 ============================  ====================================  ==========  =====================
 rectifier                     97.0 um by 87.1 um                    0.0085      drawn
-limiter                       342.9 um by 317.2 um                  0.109       drawn
-reservoir, 0.5 nF             63 cap_cmim units of 73 um by 73 um   0.336       schematic, plates
-output capacitor, 1 nF        125 units of 73 um by 73 um           0.666       schematic, plates
+limiter                       342.9 um by 353.6 um                  0.121       drawn
+reservoir, 59 pF              8 cap_cmim plates of 70 um by 70 um   0.039       schematic, plates
+output capacitor, 1 nF        125 plates of 73 um by 73 um          0.666       schematic, plates
 bias, erramp, regulator, por  not drawn                             not known   schematic
 ============================  ====================================  ==========  =====================
 
-The drawn areas are the cells' own figures from the CI run at commit 60dafcf
-(rectifier.area_um2 8451 and limiter.area_um2 108780 in ``signoff run signoff/core.toml``), and
-the sizes are the bounding boxes of the GDS that ``make layout`` draws.
+The drawn areas are the cells' own figures from ``signoff run signoff/core.toml --only drc,lvs``
+(rectifier.area_um2 8451 and limiter.area_um2 121240), and the sizes are the bounding boxes of
+the GDS that ``make layout`` draws. The capacitor areas are the MIM plate areas of the
+schematic's plates, without spacing or wiring. The bias, amplifier, regulator and reset blocks are
+not drawn, so their area is not known.
 
-The capacitor areas are the MIM plate areas of the schematic's units, without spacing or wiring.
-The bias, amplifier, regulator and reset blocks are not drawn, so their area is not known.
+MIM budget
+----------
+
+The kit's DRC deck, with the recommended rules that sign-off runs, refuses more than 174,800 um2 of
+MIM in a layout and any plate over 75 x 75 um (5,625 um2). We hold the whole IP to 150,000 um2,
+which leaves the chip about 25,000 um2 of its own. The table is written by
+``scripts/mim_count.py --table doc/mim_budget.rst`` from the netlists under babrect, with the kit's
+typical cap_cmim figures (1.5 fF/um2 and 0.04 fF/um of perimeter); ``make mim`` prints the same
+total and fails on a plate over 5,625 um2.
+
+.. include:: mim_budget.rst
+
+The rectified side is inside its share (the reservoir at 39,200 um2 of 40,000 um2). The IP as a
+whole is still 593,964 um2 over the budget, because the output capacitor holds 666,125 um2; it comes
+down to about 140 pF with the regulator's new loop.
 
 Efficiency and optimum loads
 ----------------------------

@@ -73,6 +73,60 @@ Limiter
   carrier is clamped like the first peak: 3.076 V at tt and at most 3.106 V at the three corners
   (frontend testbench, row vrect_after_gap).
 
+Reservoir of 60 pF and the limiter on the coil terminals
+--------------------------------------------------------
+
+The reservoir went from 0.5 nF to 8 plates of 70 x 70 um (39,200 um2, 58.9 pF), and the limiter's
+shunt moved from vrect to a pair of sg13_hv_nmos from each coil terminal to vss. Figures below are
+from ``signoff sim`` runs at commits 9f5973d to 5ac5665, on the schematic unless marked extracted.
+
+- With 60 pF, vrect carries 0.85 to 1.0 V peak to peak of ripple at the carrier's second harmonic
+  at every load, 0.90 V even with no load (rect testbench, tt, 2.5 V, open). The bridge's switches
+  conduct both ways, so the coil current flows into the reservoir and back out every half cycle,
+  and the ripple drives third-harmonic current through the coil. Moving the shunt does not change
+  this. At tt, 4.0 V, no load the ripple was 0.85 V with the shunt on vrect and 0.98 V with the
+  pair on the terminals (frontend testbench), since the bridge's PMOS ties the conducting terminal
+  to vrect and the shunt then draws a nearly constant current in its half cycle. The pair stays
+  on the terminals, so the clamp's mean current no longer runs through vrect's wiring.
+- The ripple cost efficiency. The rect testbench at tt, 2.5 V, 1 kOhm gave 74.6% against 83.2%
+  with 0.5 nF, and 71.1% at ff_hot. The series capacitor was swept from 126 to 400 pF at tt: the
+  fundamental of the coil current is within 1 degree of the source at every value (zero near
+  127 pF), and the efficiency rises slowly with the capacitor (74.3% at 126 pF, 74.6% at 138 pF,
+  78.3% at 400 pF) because the bridge presents about 800 Ohm at 1 kOhm. We kept 138 pF, which is
+  resonance with the loaded bridge and its new drain capacitance within 0.4 degree, rather than
+  detune the coil, which lies outside the IP.
+- The ripple trough at 2.5 V, 2 mA is 1.29 to 1.39 V (tt and ss_cold, frontend testbench), under
+  the 1.55 V that was expected, and the rail rippled 14 mV peak to peak at tt. The pass gate
+  followed only about half of the ripple, because its capacitance to vout and to the sink's drain
+  is close to its capacitance to vrect, so the pass current swung with vrect. The row
+  startup_monotonic read 14.1 mV at tt and 10.8 mV at ss_cold (limit 10 mV).
+  - A 1000 um pass device in place of 600 um raised the gate's gain into the ripple and gave
+    12.0 mV at ss_cold.
+  - 2 pF of cap_cmim from vrect to the pass gate halved the rail ripple (5.8 mV at ss_cold), but it
+    lowered the amplifier's second pole, and the loop margin at 2 mA fell to 30.4 degrees at
+    ss_cold (ldo_loop testbench). 1 pF gave 9.8 mV at tt and 38.8 degrees.
+  - 2 pF with the nulling resistor cut from 85 to 60 um of rppd (proportional gain from about 8
+    to about 6) gives 9.0 mV at tt and 6.1 mV at ss_cold, a loop margin of at least 47.2 degrees
+    (ff_hot, no load), an undershoot of 142 mV at ss_cold and 145 mV at ss, 85 C (was 83 to 87 mV),
+    and a release peak of 1.310 V at ff_hot. This is the circuit now. The undershoot margin is
+    thin, and the regulator's loop is rebuilt for the smaller output capacitor next.
+- The first limiter on the terminals stopped ngspice at 0.91 us with a time step too small at the
+  coil node (frontend, tt, 2.5 V, no load), where the shunt drains swing below vss. The frontend and
+  amplitude testbenches now limit the step to 0.25 ns, as the step testbench does.
+- The shunt pair carries more than the old shunt, because it sits ahead of the high-side PMOS and
+  only the coil's resistance and the low side limit the current. Ammeters on the limiter's coil pins
+  in the clamp testbench at 4.0 V (extracted, e04bd19) gave 44.5 mA peak in one device at the first
+  clamp (ss_cold), 36.6 mA at the later peaks and a mean of 5.6 mA. The drawn buses are sized for
+  the 44.5 mA.
+- The limiter loop testbench models the terminal node. 15 Ohm of each Thevenin resistance (the
+  PMOS's share of r'ON, scaled by pi^2/8) sits between the terminal node, where the shunt pair
+  draws, and vrect, where the limiter senses. With the loop broken in the limiter's vrect pin, the
+  loop gain is still exact. The feedforward makes the shunt a damping resistor up to its crossover
+  near 130 to 180 MHz, far above the carrier, and the margin is 66.6 to 76.4 degrees on the
+  schematic. Crossovers that high are outside what an envelope model describes, so the start-up
+  and gap runs, whose vrect_wobble row looks for a sustained envelope oscillation, stay the
+  stronger evidence.
+
 Error amplifier and regulator
 -----------------------------
 

@@ -204,3 +204,90 @@ the CI run named in the README and from the crossings record, unless the entry s
        4.0 V point (hand run on a patched copy, extracted core, in the README); the limiter loop
        testbench sees it through the own row clamp_level.
      - ``[[fault]]`` ``limiter_divider_bottom_long.patch`` in ``signoff/babrect.toml``
+
+Third round
+-----------
+
+The plan for the whole macro (every leaf drawn, one top cell, the model as the chip's view and a
+load-modulation uplink) was read against the specification, its locked rows and the built circuit
+(M1 to M5). The kit's DRC deck was run on a 36-plate test array with the switches that signoff uses,
+the waveforms and loop data of the last CI run were read for what smaller capacitors change (M6,
+M7), and a run outside CI stepped the coil amplitude (M8). No limit was eased. The capacitor budget
+is taken in two steps: the rectified side (reservoir, limiter, plates) first, then the rail side
+(output capacitor and the regulator's loop).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - The kit's deck with its recommended rules refuses more than 174,800 um2 of MIM in a layout
+       (MIM.gR) and any plate over 5,625 um2 (Mim_g). The netlists held 1,038,952 um2 in 202
+       plates, and the Miller capacitor was one 155 x 155 um plate.
+     - blocker
+     - At most 150,000 um2 in all. The reservoir is 8 plates of 70 x 70 um (39,200 um2) and the
+       Miller capacitor five plates of 69.32 um; the output capacitor (666,125 um2) comes down
+       with the regulator's new loop.
+     - ``make mim`` (total and largest plate from the netlists, fails on a plate over 5,625 um2);
+       every row again at three corners, under mismatch and at the crossings
+     - rectified side done; rail side in the next step
+   * - M2
+     - Leaf rows on the front end repeat whole all-extracted runs, about 61 minutes of CI.
+     - major
+     - Leaf rows at one point each, the macro's extraction folded.
+     - README records CI's wall time
+     - recorded for this step; leaf rows come with the drawn leaves
+   * - M3
+     - The model's undershoot taken from the loop deck at no load and 2 mA misses the step from
+       0.2 mA.
+     - major
+     - Loop deck at the step's two states, the pass gate's slew from the regulator's run.
+     - the model's undershoot row against the step testbench
+     - planned with the model as the chip's view
+   * - M4
+     - A load modulator on the coil terminals is undone by the limiter at 4.0 V.
+     - major (planned mode)
+     - lm also lowers the clamp through a switched unit of the sense divider.
+     - the planned load-modulation rows
+     - planned after the macro
+   * - M5
+     - vss carries the shunt's and the bridge's currents and the returns of the divider and the
+       por; 0.3 Ohm shared takes 4 mV of the start-up band.
+     - major
+     - A power ground strap and a quiet ground piece, joined at the vss pin.
+     - rail and start-up rows at 4.0 V with that resistance in place
+     - planned with the macro
+   * - M6
+     - On 60 pF the vrect ripple at 4.0 V and no load would be about 2.5 V with the shunt on vrect,
+       and the trough at 2.5 V and 2 mA about 1.55 V.
+     - blocker
+     - The shunt is a common-centroid pair from each coil terminal to vss, drawn again. The ripple
+       turned out to be set by the coil and the reservoir, not by where the shunt sits (0.85 to
+       1.0 V at 4.0 V, design notes), and the clamp holds vrect under 3.3 V. The trough is 1.29 to
+       1.39 V at 2.5 V and 2 mA, and a 2 pF capacitor from vrect to the pass gate keeps the rail's
+       ripple inside the start-up band.
+     - vrect_max, vrect_max_cold, vrect_after_gap from carrier on at 4.0 V, every corner; rail rows
+       at 2.5 V and 2 mA with the trough and the ripple printed; startup_monotonic
+     - done
+   * - M7
+     - The regulator's no-load loop keeps 19.5 degrees near 15 to 21 kHz below its crossover.
+     - major
+     - An own row on the lowest margin below crossover, an operating point without the fallback.
+     - ldo_loop at every corner
+     - next step, with the output capacitor
+   * - M8
+     - A step of the coil amplitude within the range at full load pulled the rail to about half and
+       asserted rst_n. The pass-gate hold's delayed ready level was referred to vss and lagged a
+       fast vrect rise.
+     - blocker
+     - The ready delay node rests at vss in the ready state and inverters on vrect drive the hold,
+       so a moving vrect needs no follow-up; the por's undervoltage path follows the mean of vrect.
+     - own amplitude testbench, 2.5 to 4.0 V and back with 20 ns edges, 0 and 2 mA, every corner:
+       rows amplitude_rail (3%) and amplitude_reset (rst_n at least 0.6 V)
+     - done
