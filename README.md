@@ -158,13 +158,15 @@ that everything that failed is on the pending list, which is not a sign-off.
     make layout       # draw the rectifier and the limiter into build/gds/
     make extracted    # extract both and fold their stripes into build/folded/
     make frontend     # whole front end at typical (3.0 V peak, 1 mA) on the extracted core
+    make mim          # MIM area of the whole IP from the netlists, against the budget
     make rules        # our own measure of LU.b and the wide-metal spacing on the drawn cells
     make model        # the model's testbench in Icarus, then built and run under Verilator
-    .ci/run           # the tests: own unit tests, the rule measure, then signoff run on every configuration
+    .ci/run           # the tests: own unit tests, MIM count, rule measure, model, then signoff run on every configuration
 
-`.ci/run` calls `make test`, which runs `python3 -m unittest discover -s tests`, the rule measure,
-the model's testbench and then `signoff run` on each configuration in `signoff/` (`signoff/core.toml` for the drawn core
-alone, `signoff/babrect.toml` for every row). The CI run that made the results tables took
+`.ci/run` calls `make test`, which runs `python3 -m unittest discover -s tests`, the MIM count
+(its last line is printed in CI and it fails on a plate over 75 x 75 um), the rule measure, the
+model's testbench and then `signoff run` on each configuration in `signoff/` (`signoff/core.toml`
+for the drawn leaves, `signoff/babrect.toml` for every row). The CI run that made the results tables took
 1780 s of wall time on 8 cores; its simulations add up to about 215 minutes.
 
 Each configuration plants its faults in a copy of the project, and each must fail its check:
@@ -175,11 +177,10 @@ Each configuration plants its faults in a copy of the project, and each must fai
 | `tests/faults/erramp_miller_to_ground.patch` | the error amplifier's Miller capacitor (its five plates) returns to vss | line_rail, `signoff/babrect.toml` |
 | `tests/faults/limiter_divider_bottom_long.patch` | the bottom resistor of the limiter's sense divider is 1020 um long in the layout script and the netlist, where 928 um is meant; it is rebuilt by `make extracted` | clamp_level, `signoff/babrect.toml` |
 
-The divider slip lowers the clamp by about 0.19 V, and with it a figure of the model: on a copy
-of the tree that became commit 60dafcf, with the patch applied and rebuilt by `make extracted`,
-`signoff sim signoff/babrect.toml model --corner tt` gave
-v_clamp 2.586 V and a model VRECT of 2.588 V at 4.0 V open, against 2.776 V and 2.778 V without
-it (extracted rectifier and limiter). babrect has no logic, so it has no logic fault, no
+The divider slip lowers the clamp by about 0.19 V, and with it a figure of the model: on a clone
+of commit bc74709 with the patch applied and rebuilt by `make extracted`,
+`signoff sim signoff/babrect.toml model --corner tt` gave v_clamp 2.586 V and a model VRECT of
+2.588 V at 4.0 V open, against 2.776 V and 2.777 V without it (extracted rectifier and limiter). babrect has no logic, so it has no logic fault, no
 synthesis and no OpenROAD flow.
 
 Longer runs are make targets whose results are recorded in `doc/`:
