@@ -3,9 +3,9 @@ Design notes
 
 These notes keep each design failure met while the design was built, with its cause and the fix
 we took. Figures are from the schematic with estimated wire loads, from ``signoff sim`` runs of the
-testbench named (frontend, step, line, rect, clamp, ldo_loop, limiter_loop) at the corner named,
-or from the block-level ngspice decks where a note says so, each made on the circuit of that
-moment. Figures marked extracted come from the folded extraction of the drawn core
+testbench named (frontend, step, line, amplitude, rect, clamp, ldo_loop, limiter_loop) at the
+corner named, or from the block-level ngspice decks where a note says so, each made on the circuit
+of that moment. Figures marked extracted come from the folded extraction of the drawn core
 (``make extracted``). The final figures are in the README's results table, from the CI run, and
 in the crossings record.
 
@@ -72,6 +72,10 @@ Limiter
   switch on vrect, the 9 pF feedforward stays on the gate through the gap, so the return of the
   carrier is clamped like the first peak: 3.076 V at tt and at most 3.106 V at the three corners
   (frontend testbench, row vrect_after_gap).
+- On the coil amplitude step the limiter's gate-hold node stays at 0.26 V or less (ss_cold, 2 mA)
+  and 0.15 V or less (ff_hot), under the hold switch's threshold. A falling vrect kicks the hold
+  node down, and a rising one kicks alive up with it, so neither direction asserts the hold
+  (amplitude testbench, extracted rectifier and limiter). The cell is unchanged.
 
 Error amplifier and regulator
 -----------------------------
@@ -133,6 +137,39 @@ Error amplifier and regulator
   and rst_n low after it. The soft start's time constant is now 0.9 us (was 1.3 us). The rail is
   at 1.195 V before the step there and rst_n stays at 1.13 V or more, and at ff, -20 C, 4.0 V, no
   load the rail still rises without a dip (0.7 mV) and peaks at 1.202 V.
+- A step of the coil amplitude from 2.5 to 4.0 V on the settled front end at 2 mA pulled the rail
+  down to 0.39 V at tt, 0.43 V at ss_cold and 0.40 V at ff_hot, and rst_n was asserted for 4 to 9.5
+  us (amplitude testbench, extracted rectifier and limiter). At 1 mA and tt the rail fell to 0.83 V,
+  and at no load it moved by 0.5 to 0.8%. vrect rose by about 0.7 V within 50 ns, while ready, an RC
+  copy of bias_ok referred to vss, followed it with a time constant of about 1 us. The pass-gate
+  hold, a PMOS from vrect with its gate on ready, then saw 1.1 V from source to gate and pulled the
+  pass gate up to vrect. The tracking diode pulled the soft-start reference down with fb, so the
+  rail came back on a fresh ramp. The line testbench steps vrect by only 0.3 V, which stays under
+  the hold's threshold.
+- The delay node is now set to vrect while bias_ok is low and runs down through the resistor once
+  bias_ok rises. In the ready state it rests at vss, and two inverters on vrect drive ready (at
+  vrect) and bias_bad (at vss), so no node of the delay has to follow vrect. The soft-start
+  discharge and the first-stage hold take bias_bad and gain the same immunity. Over both steps at
+  ss_cold and ff_hot, ready stays within 12 mV of vrect and bias_bad within 1 mV of vss. On the
+  amplitude step the rail now stays within 1.190 to 1.218 V at every corner and load until the
+  amplitude steps back. The hold and bias_bad now release together, 1.1 us after bias_ok at tt (0.6
+  us at ff_hot, 1.7 us at ss_cold). Before, bias_bad released after 0.9 us at tt and the hold later.
+  From carrier on at 2.5 V and 2 mA the rail is within 2% after 7.7 us at tt and 10.9 us at ss_cold
+  (7.6 and 10.5 us before), rst_n is released after 9.7 and 13.6 us (9.7 and 13.2 us), and the reset
+  delay from the rail's 1.13 V is 3.9 and 5.0 us (frontend testbench, extracted rectifier and
+  limiter).
+- The step back from 4.0 to 2.5 V at 2 mA still moves the rail by 4.3% (ff_hot), 5.1% (tt) and 5.9%
+  (ss_cold), over the 3% of the amplitude_rail row; at no load the worst is 0.57%. The unchanged
+  design gave the same minimum on the step back (1.129 to 1.151 V). No hold is involved. For about
+  80 ns after the step the bridge does not conduct, and the 60 pF reservoir falls to troughs of 1.27
+  to 1.32 V. The pass device loses the current that the ripple peaks gave it, and the rail is back
+  within 2% after 0.4 to 0.6 us and within 1% after 1.7 to 1.9 us. The soft-start reference dips by
+  12 mV at ss_cold as well, coupled through the input pair's gate capacitance as fb falls. This row
+  stays open.
+- With the 60 pF reservoir the rail's rise from carrier on at 2.5 V and 2 mA falls by 12.9 mV at tt
+  and 10.7 mV at ss_cold below its running peak before the release of rst_n, over the 10 mV of the
+  startup_monotonic row. The design before the ready change gave 13.0 and 10.8 mV in the same runs
+  (frontend testbench, extracted rectifier and limiter). This row stays open.
 
 Bias
 ----
@@ -144,6 +181,10 @@ Bias
   converge at ss_cold near 1.7 V, and the fallback transient left the rail at 1.17 V. The pull-down
   is an NMOS driven by the start-up sense node. A 1 TOhm shunt on every node (rshunt, 1 pA at 1 V)
   is set for every testbench as a convergence aid.
+- On the coil amplitude step, the kick capacitor lifts the start-up sense node to at most 0.60 V at
+  ss_cold and 0.39 V at ff_hot, which stays under the bias-good pull-down's threshold at each
+  corner, and ok_bar stays at vss. bias_ok is a CMOS output on vrect and follows it, so the block is
+  unchanged (amplitude testbench, no load and 2 mA, extracted rectifier and limiter).
 
 - With the tracking diode in place, a loop break at fb left a second, positive loop through the
   amplifier's other input unbroken, so the measured loop gain was negative at low frequency and
@@ -162,6 +203,20 @@ Power-on reset
   current runs from 1.6 to 2.8 uA. The delay is an RC from vout (2.7 to 4.8 us).
 - At a nominal falling trip of 0.97 V, ten mismatch samples reached 0.982 V. A larger pair and a
   0.956 V nominal keep the worst of ten at 0.960 V.
+- With the 60 pF reservoir the ripple troughs of vrect at 2.5 V and 2 mA are 1.36 to 1.38 V, below
+  the undervoltage trip. vrect_ok had only its wiring and gate capacitance, so it followed each
+  trough. After the coil amplitude stepped back from 4.0 to 2.5 V at ss_cold and 2 mA, vrect_ok
+  stayed at 0.53 to 0.62 V for about 0.2 us, the reset hold node rose to 1.08 V and rst_n was
+  asserted for 4.6 us, while the rail stayed above 1.12 V (amplitude testbench with the new ready
+  delay, extracted rectifier and limiter). A 0.2 pF capacitor on vrect_ok gives it a time constant
+  of about 0.35 us at nominal values, so it follows the mean of vrect. The same testbench and corner
+  now hold vrect_ok at 0.88 V or more and rst_n released, and the release of rst_n is unchanged
+  (14.1 us into the run).
+- A 1 us carrier gap at 16 us, 2.5 V and 2 mA drains vrect to about 0.5 V with the 60 pF reservoir.
+  The bias stops, and the front end starts again as from carrier on, so rst_n is released after the
+  end of the 25 us record and the carrier_gap_delay row gets no figure. The frontend testbench shows
+  this at tt and ss_cold with the new ready delay, and at tt with the old one. rst_n stays low
+  through the gap (at most 0.16 V). This row stays open.
 
 Testbenches
 -----------
@@ -174,6 +229,11 @@ Testbenches
   the source model's 0.2 pF, the run finishes and the undershoot is 67.31 to 67.36 mV. The step
   testbench now takes at most 0.25 ns steps, as the rect testbench does, which costs it about half
   again in run time.
+- The coil source takes an amplitude step (amp2 from tup, back to amp from tdown, 20 ns edges),
+  which is off with its defaults. The amplitude testbench starts the front end at 2.5 V, steps to
+  4.0 V at 15 us, after the release of rst_n at every corner (14.1 us into the run at ss_cold and 2
+  mA), and back at 20 us, and ends at 25 us. One microsecond after each step the mean of vrect is
+  within 50 mV of its final level.
 - A front-end run took 2 min 15 s of CPU at tt, over the 2-minute aim. About 70 poly resistors in
   series chains were merged into single devices, and the quiescent-current copy of the front end is
   only placed at the quiescent point.
