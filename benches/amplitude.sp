@@ -6,7 +6,7 @@ whole front end through a step of the coil amplitude from 2.5 to 4.0 V and back
 
 * SOURCES
 * The testbench sets its own amplitudes. The step up comes after the release of rst_n at every
-* corner (about 13 us at ss_cold), and each level is held 5 us so that vrect settles.
+* corner (14.1 us at ss_cold and 2 mA), and each level is held 5 us so that vrect settles.
 Xcoil coil_p coil_n coil_source amp=2.5 amp2=4.0 tup={t_up} tdown={t_down}
 Vref vref_src 0 {vref}
 Rref vref_src vref 10k

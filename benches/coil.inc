@@ -1,7 +1,8 @@
 * Series-tuned receive coil, balanced, outside the core
 * amp: open-circuit peak differential amplitude; the carrier starts at 0.5 us and ramps for 0.5 us.
 * A gap (carrier off) starts at tgap and lasts gapw, with 20 ns envelope edges.
-* The amplitude steps to amp2 at tup and back to amp at tdown, with 20 ns edges.
+* The amplitude steps to amp2 at tup and back to amp at tdown, with 20 ns edges. The defaults put
+* both steps after the end of any run.
 .subckt coil_source coil_p coil_n amp=2.5 ctune=138p tgap=1 gapw=1u amp2=2.5 tup=1 tdown=1
 .param fc=13.56e6 lcoil=1.0u qcoil=20
 .param rcoil={2*3.14159265*fc*lcoil/qcoil}

@@ -34,8 +34,8 @@ XMreplica vrect_ok vref replica replica sg13_hv_pmos w=1u l=2u
 XRok vrect_ok vss vss rhigh w=0.5u l=600u b=0
 * With the capacitor vrect_ok follows the mean of vrect over a few carrier cycles. At 2.5 V and
 * 2 mA the ripple troughs of vrect reach the trip, and after a fall of the coil amplitude they
-* stayed there for 0.3 us, which asserted reset on a good rail.
-* about 0.2 pF, 0.3 to 0.5 us with the resistor
+* stayed there for about 0.2 us, which asserted reset on a good rail.
+* about 0.2 pF, 0.35 us with the resistor at nominal values
 XCok vrect_ok vss cap_cmim w=11u l=11u
 
 * RESET HOLD
