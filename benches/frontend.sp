@@ -3,6 +3,9 @@ whole front end from carrier on
 .include cells/babrect.spice
 
 .param iload=1m gap_start=1
+* With a carrier gap the reservoir empties and the front end starts again when the carrier returns,
+* so those runs go on until the second release at ss_cold.
+.csparam run_end={gap_start < 1 ? 36u : 25u}
 
 * SOURCES
 Xcoil coil_p coil_n coil_source amp={vdd} tgap={gap_start}
@@ -34,7 +37,7 @@ Vcopy_meter vrect_copy 0 0
 
 .save v(xcoil.env) v(vout) v(vrect) v(rst_n) i(Vcopy_meter) i(Vload_meter)
 .control
-tran 0.5n 25u 0 0.25n
+tran 0.5n $&run_end 0 0.25n
 wrdata frontend.txt v(xcoil.env) v(vout) v(vrect) v(rst_n) i(Vcopy_meter) i(Vload_meter)
 .endc
 .end
