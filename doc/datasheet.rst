@@ -170,7 +170,12 @@ Efficiency and optimum loads
 ----------------------------
 
 The efficiency map and the optimum loads come from the real-number model at typical, with
-transistor points from the rect testbench on the extracted rectifier. Their records, with the
+transistor points from the rect testbench on the extracted rectifier. Both records, and the curves
+in the next section, were made on the 0.5 nF reservoir and the single shunt on vrect (commits
+1c1f0b4, 46548ce and 6c72f6c), and have not been made again on the 60 pF reservoir. With 60 pF the
+rect testbench gives 75.8% at 2.5 V into 1 kOhm at tt on the extracted rectifier, against the
+83.2% that they show, and the model's series-tuned closure now takes its no-load ratio from a
+run at the corner (``doc/model.rst``). Their records, with the
 runs that made them, are ``doc/efficiency_map.rst`` and ``doc/optimum_load.rst``; the model and
 its differences from the transistors are described in ``doc/model.rst``.
 
