@@ -10,7 +10,7 @@ The sweep runs the bridge_sweep testbench (``benches/bridge_sweep.sp``: the rect
 
     python3 scripts/bridge_sweep.py --table build/bridge_sweep.rst
 
-Every scale is simulated at tt, ss_cold and ff_hot into 1 kOhm, and once more at ss_cold with a 2.06 mA constant-current load in place of the resistor. Efficiency is power into the load over power into both bridge terminals, averaged over the last 20 carrier cycles of a 4 us run. A point holds when the 2.06 mA case keeps vrect at 1.75 V or more on average and 1.65 V or more at the ripple trough, which is what the regulator and the input stages need, and the efficiency is at least 60% at every corner. All figures below are schematic, from the sweep run before the bridge was drawn, when the rectifier cell still carried 50 fF of estimated wire load on each of its three nets; the drawn cell has lost those loads, and a new sweep would run without them.
+Every scale is simulated at tt, ss_cold and ff_hot into 1 kOhm, and once more at ss_cold with a 2.06 mA constant-current load in place of the resistor. Efficiency is power into the load over power into both bridge terminals, averaged over the last 20 carrier cycles of a 4 us run. A point holds when the 2.06 mA case keeps vrect at 1.75 V or more on average and 1.65 V or more at the ripple trough, which is what the regulator and the input stages need, and the efficiency is at least 60% at every corner. All figures below are schematic, from the sweep run before the bridge was drawn, when the rectifier cell still carried 50 fF of estimated wire load on each of its three nets; the drawn cell has lost those loads, and a new sweep would run without them. The testbench now carries the 60 pF reservoir array in place of 0.5 nF; the sweep has not been run again on it.
 
 Results
 -------
