@@ -135,6 +135,14 @@ def cycle_wobble(time, values, start, stop):
     return max(means) - min(means)
 
 
+def rail_after(time, vout, reset, settled):
+    """Highest and lowest rail, its deviation from 1.20 V in percent and the lowest rst_n from settled on."""
+    highest = extreme(time, vout, settled, time[-1], max)
+    lowest = extreme(time, vout, settled, time[-1], min)
+    deviation = 100 * max(highest - RAIL_V, RAIL_V - lowest) / RAIL_V
+    return highest, lowest, deviation, extreme(time, reset, settled, time[-1], min)
+
+
 # FRONTEND
 def frontend(record):
     time = record["time"]
@@ -249,14 +257,13 @@ def line(record):
     if settled > ramp - QUIET_S:
         raise FigureError(f"rail not settled {QUIET_S * 1e6:.3g} us before the ramp "
                           f"(released at {releases[0] * 1e6:.3g} us, ramp at {ramp * 1e6:.3g} us)")
-    highest = extreme(time, vout, settled, time[-1], max)
-    lowest = extreme(time, vout, settled, time[-1], min)
+    highest, lowest, deviation, reset_low = rail_after(time, vout, reset, settled)
     return {
         "line_settled_us": 1e6 * settled,
         "line_vout_max_v": highest,
         "line_vout_min_v": lowest,
-        "line_dev_pct": 100 * max(highest - RAIL_V, RAIL_V - lowest) / RAIL_V,
-        "line_rst_min_v": extreme(time, reset, settled, time[-1], min),
+        "line_dev_pct": deviation,
+        "line_rst_min_v": reset_low,
         "pull_settled_max_v": extreme(time, pull, ramp - QUIET_S, ramp, max),
     }
 
@@ -283,14 +290,13 @@ def amplitude(record):
     if settled > step_up:
         raise FigureError(f"rail not settled before the amplitude step "
                           f"(released at {releases[0] * 1e6:.3g} us, step at {step_up * 1e6:.3g} us)")
-    highest = extreme(time, vout, settled, time[-1], max)
-    lowest = extreme(time, vout, settled, time[-1], min)
+    highest, lowest, deviation, reset_low = rail_after(time, vout, reset, settled)
     return {
         "amplitude_settled_us": 1e6 * settled,
         "amplitude_vout_max_v": highest,
         "amplitude_vout_min_v": lowest,
-        "amplitude_rail_dev_pct": 100 * max(highest - RAIL_V, RAIL_V - lowest) / RAIL_V,
-        "amplitude_rst_min_v": extreme(time, reset, settled, time[-1], min),
+        "amplitude_rail_dev_pct": deviation,
+        "amplitude_rst_min_v": reset_low,
         "amplitude_vrect_max_v": extreme(time, vrect, step_up, time[-1], max),
     }
 
