@@ -2,7 +2,8 @@ load step and release on the settled rail
 .include benches/coil.inc
 .include cells/babrect.spice
 
-.param irelease=0.2m t_step=14u t_release=18u
+* The step comes after the release of rst_n at every corner (15.6 us at ss_cold, 4.0 V, 2 mA).
+.param irelease=0.2m t_step=18u t_release=22u
 
 * SOURCES
 Xcoil coil_p coil_n coil_source amp={vdd}
@@ -23,7 +24,7 @@ Bload load 0 I=(0.2m + 1.8m*min(1, max(0, (time-{t_step})/10n)) - (2m-v(release_
 .control
 * 0.25 ns steps at most: with 0.5 ns the extracted bridge at ff, -20 C stopped on a time step too
 * small at the coil node during start-up
-tran 0.5n 22u 0 0.25n
+tran 0.5n 26u 0 0.25n
 wrdata step.txt v(xcoil.env) v(vout) v(vrect) v(rst_n) i(Vload_meter)
 .endc
 .end
