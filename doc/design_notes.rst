@@ -223,7 +223,11 @@ Error amplifier and regulator
 - With the 60 pF reservoir the rail's rise from carrier on at 2.5 V and 2 mA falls by 12.9 mV at tt
   and 10.7 mV at ss_cold below its running peak before the release of rst_n, over the 10 mV of the
   startup_monotonic row. The design before the ready change gave 13.0 and 10.8 mV in the same runs
-  (frontend testbench, extracted rectifier and limiter). This row stays open.
+  (frontend testbench, extracted rectifier and limiter). These runs were made without the pass
+  gate's tracking capacitor. With it (section on the 60 pF reservoir) the row reads 8.6 mV at tt,
+  5.8 mV at ss_cold and 11.6 mV at ff_hot (2.5 V, 2 mA, ``signoff run signoff/babrect.toml`` on a
+  clone of commit bc74709, extracted rectifier and limiter). The fall at ff_hot is the carrier
+  ripple on the rail, not a fall of its rise, and the row stays open there.
 
 Bias
 ----
@@ -270,7 +274,9 @@ Power-on reset
   The bias stops, and the front end starts again as from carrier on, so rst_n is released after the
   end of the 25 us record and the carrier_gap_delay row gets no figure. The frontend testbench shows
   this at tt and ss_cold with the new ready delay, and at tt with the old one. rst_n stays low
-  through the gap (at most 0.16 V). This row stays open.
+  through the gap (at most 0.16 V). The restart is what a 60 pF reservoir
+  allows at 2 mA, so runs with a gap now go on to 36 us, long enough for the second release at
+  ss_cold.
 
 Testbenches
 -----------
