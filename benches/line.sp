@@ -28,7 +28,8 @@ XCW2 vout 0 cparasitic c=200f
 
 .save v(supply) v(vrect) v(vout) v(rst_n) v(pull)
 .control
-tran 2n 60u 0 5n
+* 1 ns steps at most: with 5 ns ngspice stopped at tt on a time step too small at vrect near 10.7 us
+tran 2n 60u 0 1n
 * scripts/rail_figures.py line judges the rail from 0.2 us after the first release of rst_n, and
 * the comparator over the 3 us before the source leaves 1.70 V.
 wrdata line.txt v(supply) v(vrect) v(vout) v(rst_n) v(pull)
