@@ -128,6 +128,8 @@ The rectifier and the limiter are drawn by one KLayout script over the kit's PCe
 `make layout` writes `build/gds/rectifier.gds` and `build/gds/limiter.gds`, and `make extracted`
 extracts both with Magic (capacitance only) and folds the gate stripes back into devices
 (`scripts/fold_stripes.py`). Both configurations in `signoff/` simulate that folded extraction.
+The limiter's shunt pair, one device from each coil terminal to vss, is one row of two-finger
+units ordered A B B A in its own substrate-tie ring, so both devices share one centroid.
 The pictures beside the script come from `make layout-pictures`.
 
 ![rectifier](layout/rectifier.png) ![limiter](layout/limiter.png)
