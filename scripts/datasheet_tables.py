@@ -90,6 +90,10 @@ def main(argv):
                 raise TableError(f"no row of {config} has the text {row['Row']!r}")
             name = names[row["Row"]]
             status = row["Status"]
+            # A row that no run measured (a leaf not drawn yet) is listed as such, never as a margin.
+            if status == "not measured" and not row["Worst"]:
+                lines.append([row["Row"], name, row["Limit"], "none", row["Unit"], "", "", "", status])
+                continue
             lines.append([row["Row"], name, row["Limit"], row["Worst"], row["Unit"], row["Where"],
                           f"{margin(row['Limit'], row['Worst']):.4g}", source(name, status, kind), status])
     except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:

@@ -59,6 +59,18 @@ class Table(unittest.TestCase):
                           "| no such row | at most 5 | 1.4 | % | tt | 1.4 | 1.4 | met |\n")
         self.assertEqual(datasheet_tables.main(["datasheet_tables.py", "signoff/babrect.toml", path]), 1)
 
+    def test_unmeasured_row_is_listed(self):
+        about = "Regulator loop phase margin at no load and 2 mA, extracted error amplifier"
+        path = self.write("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+                          f"| {about} | at least 45 |  | deg |  |  |  | not measured |\n")
+        self.assertEqual(datasheet_tables.main(["datasheet_tables.py", "signoff/core.toml", path]), 0)
+
+    def test_empty_worst_of_a_measured_row_fails(self):
+        about = "Regulator loop phase margin at no load and 2 mA, extracted error amplifier"
+        path = self.write("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+                          f"| {about} | at least 45 |  | deg |  |  |  | met |\n")
+        self.assertEqual(datasheet_tables.main(["datasheet_tables.py", "signoff/core.toml", path]), 1)
+
     def test_source(self):
         self.assertEqual(datasheet_tables.source("model_agreement", "met on the schematic", "models"), "model")
         self.assertEqual(datasheet_tables.source("efficiency", "met", "models"), "extracted")
