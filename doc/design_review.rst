@@ -153,8 +153,7 @@ the CI run named in the README and from the crossings record, unless the entry s
        pull-down.
      - own rows line_rail and line_reset (line testbench: ramps at 0.16 V/us up and down and
        0.3 V steps with 10 ns edges, 0 and 2 mA, every corner); own row startup_monotonic
-       (largest fall of vout below its running peak, carrier on to release); circuit fault
-       (Miller capacitor returned to vss) caught by line_rail
+       (largest fall of vout below its running peak, carrier on to release)
    * - C5
      - Limiter clamp sigma 22 mV under mismatch (30 samples at tt); three sigma over the 3.275 V
        peak at ff_hot crossed 3.3 V.

@@ -176,7 +176,7 @@ Each configuration plants its faults in a copy of the project, and each must fai
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/rectifier_gate_via.patch` | the via that joins a bridge gate strap to coil_p is left out of the layout script | LVS, `signoff/core.toml` |
-| `tests/faults/erramp_miller_to_ground.patch` | the error amplifier's Miller capacitor (its five plates) returns to vss | line_rail, `signoff/babrect.toml` |
+| `tests/faults/regulator_divider_short.patch` | the lower resistor of the regulator's feedback divider is 518 um long where 576 um is meant, so the rail sits near 1.267 V | line_rail, `signoff/babrect.toml` |
 | `tests/faults/limiter_divider_bottom_long.patch` | the bottom resistor of the limiter's sense divider is 1020 um long in the layout script and the netlist, where 928 um is meant; it is rebuilt by `make extracted` | clamp_level, `signoff/babrect.toml` |
 
 The divider slip lowers the clamp by about 0.19 V, and with it a figure of the model: on a clone
