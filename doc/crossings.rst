@@ -74,8 +74,202 @@ Testbenches and figures
 - frontend: the whole front end at 2.5 V and 2 mA: rail deviation, start-up times, release
   margin and rail peak.
 
-Record after the mends
-----------------------
+Record on the 60 pF reservoir
+-----------------------------
+
+Run: ``make crossings JOBS=4`` on 2026-12-25 on a clone of commit 5fd6d8f (60 pF reservoir, shunt
+pair on the coil terminals, 2 pF from vrect to the pass gate, nulling resistor of 60 um), at nice
+10 beside a CI run. It ended SIGNOFF FAIL: every figure that it measured at the rect, clamp,
+limiter_loop, bias_start, ldo_loop and line testbenches meets its row, but four of the nine
+frontend runs and one step run were stopped by signoff after 30 minutes, because the CI run took
+the cores, and three undershoot figures miss. Each cell is the worst figure at that corner; "timed
+out" marks a run that gave no figure. The step and frontend figures are read from each run's
+printed figures, since signoff drops a row with a run that gave no value. At that commit the step
+came at 14 us; the rail had settled before it at every corner that finished (1.1977 V or more),
+so those figures stand.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Row
+     - Limit
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - ff_hot_low
+     - ss_best_passives
+     - ff_worst_passives
+   * - Efficiency (%)
+     - at least 60
+     - 74.39
+     - 73.45
+     - 77.55
+     - 75.17
+     - 75.55
+     - 73.92
+     - 72.52
+     - 74.46
+     - 77.29
+   * - vrect peak, clamp testbench (V)
+     - at most 3.3
+     - 3.067
+     - 3.058
+     - 3.041
+     - 3.085
+     - 3.034
+     - 3.079
+     - 3.105
+     - 3.102
+     - 3.062
+   * - Limiter margin (deg)
+     - at least 45
+     - 62.17
+     - 81.06
+     - 71.39
+     - 65.63
+     - 79.34
+     - 74.07
+     - 76.06
+     - 64.96
+     - 77.28
+   * - Bias start ratio
+     - at least 0.95
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Regulator margin (deg)
+     - at least 45
+     - 46.96
+     - 48.87
+     - 47.46
+     - 47.33
+     - 48.62
+     - 46.87
+     - 47.2
+     - 52.17
+     - 48.87
+   * - Line deviation (%)
+     - at most 3
+     - 0.8723
+     - 0.8922
+     - 0.8962
+     - 0.8481
+     - 0.9371
+     - 0.8831
+     - 0.8578
+     - 0.9436
+     - 0.841
+   * - Line, lowest rst_n (V)
+     - at least 0.6
+     - 1.19
+     - 1.189
+     - 1.189
+     - 1.19
+     - 1.189
+     - 1.189
+     - 1.19
+     - 1.189
+     - 1.19
+   * - Undershoot (mV)
+     - at most 150
+     - 143.3
+     - 150.4
+     - 141
+     - 137.2
+     - 161
+     - 147.9
+     - 142.2
+     - 211.1
+     - timed out
+   * - Release peak (V)
+     - at most 1.32
+     - 1.299
+     - 1.281
+     - 1.279
+     - 1.301
+     - 1.281
+     - 1.302
+     - 1.303
+     - 1.289
+     - timed out
+   * - Rail deviation, 2.5 V, 2 mA (%)
+     - at most 3
+     - timed out
+     - timed out
+     - timed out
+     - 0.4899
+     - 0.6655
+     - 0.4739
+     - 0.6274
+     - timed out
+     - 0.3333
+   * - Rail within 2% (us)
+     - at most 20
+     - timed out
+     - timed out
+     - timed out
+     - 7.169
+     - 9.454
+     - 7.205
+     - 5.251
+     - timed out
+     - 9.787
+   * - Reset released (us)
+     - at most 20
+     - timed out
+     - timed out
+     - timed out
+     - 9.734
+     - 11.6
+     - 9.537
+     - 7.173
+     - timed out
+     - 12.53
+   * - Release margin (us)
+     - at least 0
+     - timed out
+     - timed out
+     - timed out
+     - 2.565
+     - 2.145
+     - 2.331
+     - 1.922
+     - timed out
+     - 2.743
+   * - Rail peak (V)
+     - at most 1.32
+     - timed out
+     - timed out
+     - timed out
+     - 1.203
+     - 1.201
+     - 1.202
+     - 1.204
+     - timed out
+     - 1.201
+
+Misses at the crossings, listed in ``signoff/pending`` and not mended yet:
+
+- Undershoot for the 0.2 to 2 mA step: 150.4 mV at ff_cold, 161 mV at fs_cold and 211.1 mV at
+  ss_best_passives (limit 150 mV). The nulling resistor was cut to 60 um to pay for the pass gate's
+  tracking capacitor, which lowered the proportional gain, and cold corners with fast passives lose
+  the most. The regulator's fast path in the next step is the remedy.
+- The regulator margin is 46.9 to 52.2 degrees, met, but thin at ss_hot and fs_hot.
+- The frontend rows at ss_hot, ff_cold, sf_cold and ss_best_passives, and the step rows at
+  ff_worst_passives, have no figure from this run.
+
+Record after the mends, on the 0.5 nF reservoir
+-----------------------------------------------
 
 Run: ``make crossings JOBS=6`` on 2026-12-25 at commit 5d9e25e (mirror-OTA error amplifier,
 9 pF limiter feedforward, drawn core extracted and folded). Its last lines were PASS spec, 14 of 14

@@ -28,79 +28,104 @@ vref   o---------------+---------+----[soft start]--------- fb -------+------+
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-25, at commit
-60dafcf, simulated in ngspice 45 with the kit's models. In it `signoff run signoff/core.toml` and
-`signoff run signoff/babrect.toml` both ended SIGNOFF PASS. In both configurations the rectifier
-and the limiter are simulated from their extracted layout (Magic, capacitance only, gate stripes
-folded back into devices); the bias, error amplifier, regulator and reset blocks, the reservoir and
-the output capacitor are schematic, with estimated wire loads (kit cparasitic). The Status column
-is signoff's own: "met" where every listed cell in the testbench is extracted, "met on the
-schematic" where listed schematic blocks take part as well. The core configuration lists only the
-rectifier and the limiter, and its clamp and limiter testbenches include the bias block's schematic
-as part of the deck. The two model rows compare the real-number model with the extracted bridge
-(model testbench) and with the published case (published testbench). Each table is printed from
-that run's `build/signoff/NAME/spec/table.md` by `scripts/results_table.py`, with the worst value
-over the corners (tt, ss_cold, ff_hot), the conditions and the 20 mismatch samples, and where it
-occurred. The datasheet (`doc/datasheet.rst`) gives the same figures with their margins.
+The whole-front-end figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-25
+at commit 3789198, simulated in ngspice 45 with the kit's models. In it `signoff run
+signoff/babrect.toml` found every row met but the two own rows on the pending list (spec OPEN) and
+failed on one planted fault: the Miller capacitor returned to vss broke the loop so far that the
+line testbench gave no figure at two corners, which signoff does not count as a catch. That fault
+was replaced by a slip in the regulator's feedback divider at commit 146ca7e, which changes no
+circuit of the design. `make test` stops at the first configuration that fails, so that run did not
+reach `signoff/core.toml`; the drawn-leaves figures come from `signoff run signoff/core.toml` on a
+clone of commit bc74709, whose rectifier and limiter are the same, which ended SIGNOFF OPEN with
+only the five leaf rows failing. In both configurations the rectifier and the limiter are
+simulated from their extracted layout (Magic, capacitance only, gate stripes folded back into
+devices); the bias, error amplifier, regulator and reset blocks, the 60 pF reservoir and the 1 nF
+output capacitor are schematic, with estimated wire loads (kit cparasitic). The Status column is
+signoff's own: "met" where every listed cell in the testbench is extracted, "met on the schematic"
+where listed schematic blocks take part as well. The core configuration holds one row on each
+leaf; the five rows on leaves that are not drawn yet fail for want of a layout and are pending.
+The rect, clamp and limiter testbenches include the bias block's schematic as part of the deck. The
+two model rows compare the real-number model with the extracted bridge (model testbench) and with
+the published case (published testbench). Each table is printed from that run's
+`build/signoff/NAME/spec/table.md` by `scripts/results_table.py`, with the worst value over the
+corners (tt, ss_cold, ff_hot), the conditions and the 20 mismatch samples, and where it occurred.
+The datasheet (`doc/datasheet.rst`) gives the same figures with their margins.
 
-Drawn core alone (`signoff/core.toml`; DRC, LVS and extraction passed on both cells):
+Drawn leaves (`signoff/core.toml`; DRC, LVS and extraction passed on the rectifier and the limiter):
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Extracted rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 81.85 | % | ff_hot vdd=2.5 | met |
-| Extracted rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 83.19 | % | tt vdd=2.5 | met (stretch) |
-| Highest rectified node from carrier on, 4.0 V peak, no load, extracted bridge and limiter | at most 3.3 | 3.0125 | V | ff_hot vdd=4.0 | met |
-| Extracted limiter loop phase margin while clamping | at least 45 | 89.18 | deg | ss_cold | met |
+| Extracted rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 72.52 | % | ff_hot vdd=2.5 | met |
+| Extracted rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 75.8 | % | tt vdd=2.5 | met (stretch) |
+| Highest rectified node from carrier on, 4.0 V peak, no load, extracted bridge and limiter | at most 3.3 | 3.1047 | V | ff_hot vdd=4.0 | met |
+| Extracted limiter loop phase margin while clamping | at least 45 | 66.49 | deg | ss_cold | met |
+| Regulator loop phase margin at no load and 2 mA, extracted error amplifier | at least 45 |  | deg |  | not measured |
+| Rail deviation from 1.20 V, ripple included, 2.5 V peak, 2 mA, extracted regulator | at most 3 |  | % |  | not measured |
+| First reset release after the rail is within 2% for good, 2 mA, extracted reset block | at least 0 |  | us |  | not measured |
+| Rectifier efficiency at 2.5 V peak into 1 kOhm, extracted reservoir array | at least 60 |  | % |  | not measured |
+| Rail undershoot for a 0.2 to 2 mA step with 10 ns edges, extracted output capacitor array | at most 150 |  | mV |  | not measured |
 
 Whole front end (`signoff/babrect.toml`). Rows after the published case are our own:
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Whole front end at typical: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1994 | V | tt iload=1m | met on the schematic |
-| Whole front end: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1992 | V | ff_hot iload=1m | met on the schematic |
-| Rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 81.85 | % | ff_hot vdd=2.5 | met |
-| Rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 83.19 | % | tt vdd=2.5 | met (stretch) |
-| Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak | at most 3 | 0.20894 | % | ff_hot iload=2m vdd=4.0 | met on the schematic |
-| Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA | at most 3 | 0.99348 | % | tt iload=2m vdd=2.5 sample 7 | met on the schematic |
-| Rail undershoot for a 0.2 to 2 mA step with 10 ns edges | at most 150 | 82.63 | mV | ff_hot vdd=2.5 | met on the schematic |
-| Regulator loop phase margin at no load and 2 mA | at least 45 | 53.5 | deg | ss_cold iload=2m | met on the schematic |
-| Highest rectified node from carrier on, 4.0 V peak, no load | at most 3.3 | 2.9854 | V | ff_hot iload=0 vdd=4.0 | met on the schematic |
-| Limiter loop phase margin while clamping | at least 45 | 89.18 | deg | ss_cold | met on the schematic |
-| Carrier on to rail within 2% for good | at most 20 | 9.72 | us | ss_cold iload=2m vdd=2.5 | met on the schematic |
-| Carrier on to reset released | at most 20 | 12.929 | us | ss_cold iload=2m vdd=2.5 | met on the schematic |
-| First reset release after the rail is within 2% for good | at least 0 | 1.9307 | us | ff_hot iload=2m vdd=4.0 | met on the schematic |
-| Carrier on to reset released under mismatch, 2.5 V peak, 2 mA | at most 20 | 9.9668 | us | tt iload=2m vdd=2.5 sample 18 | met on the schematic |
-| No early release under mismatch, 2.5 V peak, 2 mA | at least 0 | 1.9694 | us | tt iload=2m vdd=2.5 sample 7 | met on the schematic |
+| Whole front end at typical: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1986 | V | tt iload=1m | met on the schematic |
+| Whole front end: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1986 | V | tt iload=1m | met on the schematic |
+| Rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 72.52 | % | ff_hot vdd=2.5 | met on the schematic |
+| Rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 75.8 | % | tt vdd=2.5 | met on the schematic (stretch) |
+| Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak | at most 3 | 0.62743 | % | ff_hot iload=2m vdd=2.5 | met on the schematic |
+| Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA | at most 3 | 1.7699 | % | tt iload=2m vdd=2.5 sample 15 | met on the schematic |
+| Rail undershoot for a 0.2 to 2 mA step with 10 ns edges | at most 150 | 144.73 | mV | ss_cold vdd=2.5 | met on the schematic |
+| Regulator loop phase margin at no load and 2 mA | at least 45 | 47.2 | deg | ff_hot iload=0 | met on the schematic |
+| Highest rectified node from carrier on, 4.0 V peak, no load | at most 3.3 | 3.0903 | V | ff_hot iload=0 vdd=4.0 | met on the schematic |
+| Limiter loop phase margin while clamping | at least 45 | 66.49 | deg | ss_cold | met on the schematic |
+| Carrier on to rail within 2% for good | at most 20 | 12.367 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
+| Carrier on to reset released | at most 20 | 15.615 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
+| First reset release after the rail is within 2% for good | at least 0 | 1.9223 | us | ff_hot iload=2m vdd=2.5 | met on the schematic |
+| Carrier on to reset released under mismatch, 2.5 V peak, 2 mA | at most 20 | 11.419 | us | tt iload=2m vdd=2.5 sample 20 | met on the schematic |
+| No early release under mismatch, 2.5 V peak, 2 mA | at least 0 | 0.67214 | us | tt iload=2m vdd=2.5 sample 15 | met on the schematic |
 | Bias current after a slow and a fast supply ramp, over its forced operating value | at least 0.95 | 0.99998 |  | tt | met on the schematic |
-| Quiescent current at 2.5 V peak, no load, limiter off | at most 80 | 72.83 | uA | tt iload=0 vdd=2.5 | met on the schematic |
-| Real-number model against transistors on the rectified voltage | at most 5 | 1.135 | % | tt | met on the schematic |
+| Quiescent current at 2.5 V peak, no load, limiter off | at most 80 | 75.811 | uA | tt iload=0 vdd=2.5 | met on the schematic |
+| Real-number model against transistors on the rectified voltage | at most 5 | 4.652 | % | tt | met on the schematic |
 | Model against the published cross-coupled case: power, efficiency and both optimum loads | at most 5 | 1.264 | % | tt | met |
-| Highest rail from carrier on; it feeds thin-oxide logic | at most 1.32 | 1.2078 | V | ff_hot iload=0 vdd=2.5 | met on the schematic |
-| Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation) | at most 20 | 1.476 | mV | ss_cold iload=0 vdd=4.0 | met on the schematic |
-| Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA | at most 0.3 | 0.0014608 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
-| Reset release after the gap, counted from the rail's return through 1.13 V | at least 2 | 2.8984 | us | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
-| Lowest rst_n after the 0.2 to 2 mA step and the release; it must stay released | at least 0.6 | 1.1167 | V | ff_hot vdd=2.5 | met on the schematic |
-| Highest rail after the load falls from 2 to 0.2 mA | at most 1.32 | 1.2706 | V | ff_hot vdd=2.5 | met on the schematic |
-| Highest rail after the load falls from 2 mA to zero | at most 1.32 | 1.2996 | V | ff_hot irelease=0 vdd=2.5 | met on the schematic |
-| Highest vrect after the load falls from 2 mA to zero | at most 3.3 | 2.9043 | V | ff_hot irelease=0 vdd=4.0 | met on the schematic |
-| Highest rail after the carrier returns from the gap | at most 1.32 | 1.201 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
-| Highest rectified node from carrier on at -20 C, 4.0 V peak, no load (first clamp before the limiter's own bias is up) | at most 3.3 | 2.9833 | V | ff_hot iload=0 temp=-20 vdd=4.0 | met on the schematic |
-| Highest rectified node from carrier on through the return from a 1 us carrier gap at 16 us, 4.0 V peak, no load | at most 3.3 | 3.0613 | V | tt gap_start=16u iload=0 vdd=4.0 | met on the schematic |
-| Clamp level under mismatch, 4.0 V behind 36 Ohm; 3.3 V less the 0.16 V by which the front end's vrect peak exceeds this level at ff_hot | at most 3.13 | 2.8011 | V | tt sample 3 | met on the schematic |
-| Limiter loop phase margin while clamping, under mismatch | at least 45 | 89.37 | deg | tt sample 1 | met on the schematic |
-| Clamp level, 4.0 V behind 36 Ohm; at least the sense divider's own 2.70 V (4.5 times vref), at most 3.13 V as under mismatch | at least 2.7, at most 3.13 | 2.7759 | V | ss_cold | met on the schematic |
-| Rail undershoot for the 0.2 to 2 mA step at 85 C, 2.5 V peak | at most 150 | 86.928 | mV | ss_cold temp=85 vdd=2.5 | met on the schematic |
-| Largest fall of the rail below its running peak from carrier on to the first release of rst_n | at most 10 | 3.3262 | mV | ff_hot iload=0 vdd=2.5 | met on the schematic |
-| Rail deviation from 1.20 V while vrect ramps over 1.7 to 3.3 V at 0.16 V/us and steps by 0.3 V in 10 ns | at most 3 | 0.61725 | % | ss_cold iload=2m | met on the schematic |
-| Lowest rst_n over the same line sequence; it must stay released | at least 0.6 | 1.1926 | V | ss_cold iload=2m | met on the schematic |
-| Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot | at most 0.2 | 0.05615 | V | tt iload=2m sample 12 | met on the schematic |
+| Highest rail from carrier on; it feeds thin-oxide logic | at most 1.32 | 1.2176 | V | ff_hot iload=0 vdd=2.5 | met on the schematic |
+| Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation) | at most 20 | 2.1589 | mV | ss_cold iload=0 vdd=4.0 | met on the schematic |
+| Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA | at most 0.3 | -0.00015351 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Reset release after the gap, counted from the rail's return through 1.13 V | at least 2 | 2.9242 | us | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Lowest rst_n after the 0.2 to 2 mA step and the release; it must stay released | at least 0.6 | 1.0536 | V | ss_cold vdd=2.5 | met on the schematic |
+| Highest rail after the load falls from 2 to 0.2 mA | at most 1.32 | 1.3037 | V | ff_hot vdd=2.5 | met on the schematic |
+| Highest rail after the load falls from 2 mA to zero | at most 1.32 | 1.3111 | V | ff_hot irelease=0 vdd=2.5 | met on the schematic |
+| Highest vrect after the load falls from 2 mA to zero | at most 3.3 | 3.0171 | V | ff_hot irelease=0 vdd=4.0 | met on the schematic |
+| Highest rail after the carrier returns from the gap | at most 1.32 | 1.2041 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Highest rectified node from carrier on at -20 C, 4.0 V peak, no load (first clamp before the limiter's own bias is up) | at most 3.3 | 3.0457 | V | ff_hot iload=0 temp=-20 vdd=4.0 | met on the schematic |
+| Highest rectified node from carrier on through the return from a 1 us carrier gap at 16 us, 4.0 V peak, no load | at most 3.3 | 3.1297 | V | ff_hot gap_start=16u iload=0 vdd=4.0 | met on the schematic |
+| Clamp level under mismatch, 4.0 V behind 36 Ohm; 3.3 V less the 0.16 V by which the front end's vrect peak exceeds this level at ff_hot | at most 3.13 | 2.8132 | V | tt sample 20 | met on the schematic |
+| Limiter loop phase margin while clamping, under mismatch | at least 45 | 71.31 | deg | tt sample 3 | met on the schematic |
+| Clamp level, 4.0 V behind 36 Ohm; at least the sense divider's own 2.70 V (4.5 times vref), at most 3.13 V as under mismatch | at least 2.7, at most 3.13 | 2.7778 | V | ss_cold | met on the schematic |
+| Rail undershoot for the 0.2 to 2 mA step at 85 C, 2.5 V peak | at most 150 | 144.13 | mV | ss_cold temp=85 vdd=2.5 | met on the schematic |
+| Largest fall of the rail below its running peak from carrier on to the first release of rst_n | at most 10 | 11.644 | mV | ff_hot iload=2m vdd=2.5 | missed on the schematic |
+| Rail deviation from 1.20 V while vrect ramps over 1.7 to 3.3 V at 0.16 V/us and steps by 0.3 V in 10 ns | at most 3 | 0.93581 | % | ss_cold iload=2m | met on the schematic |
+| Lowest rst_n over the same line sequence; it must stay released | at least 0.6 | 1.1888 | V | ss_cold iload=2m | met on the schematic |
+| Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot | at most 0.2 | 0.056261 | V | tt iload=2m sample 12 | met on the schematic |
+| Rail deviation from 1.20 V while the coil amplitude steps from 2.5 to 4.0 V and back with 20 ns edges | at most 3 | 5.5671 | % | ss_cold iload=2m | missed on the schematic |
+| Lowest rst_n over the same amplitude steps; it must stay released | at least 0.6 | 1.1332 | V | ss_cold iload=2m | met on the schematic |
+
+Two own rows are missed and stay on the pending list with three recorded attempts each (design
+notes): the rail after the coil amplitude steps from 4.0 back to 2.5 V at 2 mA (amplitude_rail),
+and the carrier ripple on the rail during start-up at ff_hot, 2.5 V, 2 mA (startup_monotonic). Both
+come from the 0.9 to 1.0 V of carrier ripple on the 60 pF reservoir. The goals of this step were
+an extracted efficiency of 81.9% or more at the worst corner and a vrect peak of 3.2 V or less:
+the peak is met, the efficiency is not, because the ripple costs about 8 points.
 
 The crossings of the ranges (ss and ff at both temperature ends, sf and fs, the passives against
-the transistors) are not in CI; their record is in `doc/crossings.rst`.
+the transistors) are not in CI; their record is in `doc/crossings.rst`. There the undershoot misses
+its limit at three cold or fast-passive crossings, and some runs gave no figure; both are listed in
+`signoff/pending`.
 
-Every row of the specification and every own row is met. What stays open, the CPU time of a
-whole-front-end run against the first cut's aim, is listed with its reason in `signoff/pending`,
-which CI prints.
+The CI run at 3789198 took 3123 s of wall time on 8 cores up to its stop after the whole front
+end, against 1780 s for a whole run before the reservoir shrank, because the shunt pair on the coil
+terminals needs time steps of 0.25 ns at most. Everything still open is listed with its reason in
+`signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -168,8 +193,7 @@ that everything that failed is on the pending list, which is not a sign-off.
 `.ci/run` calls `make test`, which runs `python3 -m unittest discover -s tests`, the MIM count
 (its last line is printed in CI and it fails on a plate over 75 x 75 um), the rule measure, the
 model's testbench and then `signoff run` on each configuration in `signoff/` (`signoff/core.toml`
-for the drawn leaves, `signoff/babrect.toml` for every row). The CI run that made the results tables took
-1780 s of wall time on 8 cores; its simulations add up to about 215 minutes.
+for the drawn leaves, `signoff/babrect.toml` for every row).
 
 Each configuration plants its faults in a copy of the project, and each must fail its check:
 
