@@ -273,7 +273,7 @@ is taken in two steps: the rectified side (reservoir, limiter, plates) first, th
        ripple inside the start-up band.
      - vrect_max, vrect_max_cold, vrect_after_gap from carrier on at 4.0 V, every corner; rail rows
        at 2.5 V and 2 mA with the trough and the ripple printed; startup_monotonic
-     - done
+     - done, but for startup_monotonic at ff_hot (11.6 mV), which is pending
    * - M7
      - The regulator's no-load loop keeps 19.5 degrees near 15 to 21 kHz below its crossover.
      - major
@@ -289,4 +289,5 @@ is taken in two steps: the rectified side (reservoir, limiter, plates) first, th
        so a moving vrect needs no follow-up; the por's undervoltage path follows the mean of vrect.
      - own amplitude testbench, 2.5 to 4.0 V and back with 20 ns edges, 0 and 2 mA, every corner:
        rows amplitude_rail (3%) and amplitude_reset (rst_n at least 0.6 V)
-     - done
+     - holds mended and rst_n stays released; the rail still falls 4.3 to 5.6% on the step back
+       at 2 mA, so amplitude_rail is pending with three recorded attempts
