@@ -203,6 +203,13 @@ Each configuration plants its faults in a copy of the project, and each must fai
 | `tests/faults/regulator_divider_short.patch` | the lower resistor of the regulator's feedback divider is 518 um long where 576 um is meant, so the rail sits near 1.267 V | line_rail, `signoff/babrect.toml` |
 | `tests/faults/limiter_divider_bottom_long.patch` | the bottom resistor of the limiter's sense divider is 1020 um long in the layout script and the netlist, where 928 um is meant; it is rebuilt by `make extracted` | clamp_level, `signoff/babrect.toml` |
 
+The regulator's divider slip holds the rail near 1.267 V: in the fault run of `signoff run
+signoff/babrect.toml --only faults` on a clone of commit 146ca7e, the patched line testbench gave
+5.9 to 6.4% at every corner and load against the row's 3%. That run was ended before its own clean
+pass, which the CI run repeats. The Miller capacitor returned to vss, the circuit fault before it,
+broke the loop so far at tt and ss_cold that the line testbench could not measure, and signoff does
+not count a testbench without a figure as a catch.
+
 The divider slip lowers the clamp by about 0.19 V, and with it a figure of the model: on a clone
 of commit bc74709 with the patch applied and rebuilt by `make extracted`,
 `signoff sim signoff/babrect.toml model --corner tt` gave v_clamp 2.586 V and a model VRECT of
