@@ -6,7 +6,7 @@ MODEL_SOURCES := model/bridge_equations.sv model/model_parameters.sv model/recti
 	model/limiter_model.sv model/regulator_model.sv model/babrect_model.sv
 
 .PHONY: all cells layout extracted layout-pictures frontend test unit mim rules model signoff bridge-sweep crossings \
-	efficiency-map optimum-load clean
+	convergence efficiency-map optimum-load clean
 
 all: cells
 
@@ -34,8 +34,12 @@ layout-pictures:
 	$(KLAYOUT_PYTHON) layout/draw_core.py build/gds layout
 
 # MAIN JOB
+# The run stops 4 us after the release of rst_n at this point. It fails when the rail is not
+# within 2% at its end or rst_n is not released.
 frontend: cells extracted
-	$(SIGNOFF) sim signoff/babrect.toml frontend --corner tt --samples 0 --at vdd=3.0 --at iload=1m
+	$(SIGNOFF) sim signoff/babrect.toml frontend_point --corner tt --samples 0 --at vdd=3.0 --at iload=1m \
+		-j 1 --out build/frontend
+	$(PYTHON) scripts/frontend_summary.py build/frontend frontend_point
 
 # TESTS
 test: unit mim rules model signoff
@@ -77,6 +81,12 @@ crossings: cells extracted
 	status=0; $(SIGNOFF) run crossings/babrect_crossings.toml --only spec -j $(JOBS) --out build/crossings || status=$$?; \
 	test $$status -le 1 && test -f build/crossings/spec/table.md
 	$(PYTHON) scripts/results_table.py build/crossings/spec/table.md
+
+# Each testbench at one typical point, run again with half of the deck's max_step where it has
+# one and with a tenth of the reltol, recorded in doc/convergence.rst. A figure that moves by a
+# tenth of its margin or more is recorded and still fails the target.
+convergence: cells extracted
+	$(PYTHON) scripts/convergence.py -j $(JOBS)
 
 # Model sweeps at typical, recorded in doc/efficiency_map.rst and doc/optimum_load.rst
 efficiency-map: cells extracted

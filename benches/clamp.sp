@@ -21,7 +21,7 @@ XMpor ib_por ib_por vrect vrect sg13_hv_pmos w=12u l=2u ng=4
 XCok bias_ok 0 cparasitic c=10f
 XCvrect vrect 0 cparasitic c=200f
 
-.save v(vrect) v(xcoil.env)
+.save v(vrect) v(xcoil.xtank.env)
 .control
 tran 0.5n 8.5u 0 0.5n
 meas tran vrect_max_v max v(vrect) from=0.5u to=8.5u

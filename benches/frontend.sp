@@ -2,10 +2,17 @@ whole front end from carrier on
 .include benches/coil.inc
 .include cells/babrect.spice
 
-.param iload=1m gap_start=1
-* With a carrier gap the reservoir empties and the front end starts again when the carrier returns,
-* so those runs go on until the second release at ss_cold.
-.csparam run_end={gap_start < 1 ? 36u : 25u}
+.param iload=1m gap_start=1 max_step=0.5n
+* A front end that has not released rst_n 20 us after carrier on has missed its start-up rows, so
+* a run ends at 21 us at the latest. With a carrier gap the reservoir empties and the front end
+* starts again when the carrier returns, so those runs may go on until the second release at
+* ss_cold.
+.csparam run_end={gap_start < 1 ? 36u : 21u}
+.csparam max_step={max_step}
+* Runs at 4.0 V and no load go on to their end, because vrect's mean still settles for several
+* microseconds after the release there and vrect_wobble looks for a sustained oscillation.
+.csparam stop_after={vdd == 4.0 && iload == 0 ? 100 : 4}
+.param timer_start={gap_start < 1 ? gap_start + 1.5u : 0}
 
 * SOURCES
 Xcoil coil_p coil_n coil_source amp={vdd} tgap={gap_start}
@@ -35,9 +42,22 @@ Xcopy_load copy_bar rst_copy vout_copy 0 sg13g2_inv_1
 Vcopy_meter vrect_copy 0 0
 .endif
 
-.save v(xcoil.env) v(vout) v(vrect) v(rst_n) i(Vcopy_meter) i(Vload_meter)
+* RUN TIMER
+* Counts microseconds as volts from the first release of rst_n (in a run with a gap, the first
+* after the carrier's return) and keeps counting. The run stops once it reads stop_after, so the
+* last 40 carrier cycles of the record lie 1 to 4 us after that release. It only reads rst_n.
+Vtimer_start timer_start 0 {timer_start}
+Btimer 0 timer I=((v(rst_n) > 0.6 && time > v(timer_start)) || v(timer) > 0.01) ? 1u : 0
+Ctimer timer 0 1p
+
+.save v(xcoil.xtank.env) v(vout) v(vrect) v(rst_n) i(Vcopy_meter) i(Vload_meter) v(timer)
 .control
-tran 0.5n $&run_end 0 0.25n
-wrdata frontend.txt v(xcoil.env) v(vout) v(vrect) v(rst_n) i(Vcopy_meter) i(Vload_meter)
+* The time step follows the local truncation error, about 50 points on each commutation edge of
+* the bridge. Between the edges the 0.5 ns ceiling holds: gear's numerical damping of the
+* series-tuned tank lowers the carrier current and vrect's ripple at larger steps (sign-off time
+* page in doc/).
+stop when v(timer) > $&stop_after
+tran 1n $&run_end 0 $&max_step
+wrdata frontend.txt v(xcoil.xtank.env) v(vout) v(vrect) v(rst_n) i(Vcopy_meter) i(Vload_meter)
 .endc
 .end

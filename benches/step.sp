@@ -2,8 +2,8 @@ load step and release on the settled rail
 .include benches/coil.inc
 .include cells/babrect.spice
 
-* The step comes after the release of rst_n at every corner (15.6 us at ss_cold, 4.0 V, 2 mA).
-.param irelease=0.2m t_step=18u t_release=22u
+.param max_step=0.25n
+.csparam max_step={max_step}
 
 * SOURCES
 Xcoil coil_p coil_n coil_source amp={vdd}
@@ -14,17 +14,29 @@ Rref vref_src vref 10k
 Xdut coil_p coil_n vref vrect vout rst_n 0 babrect
 Xreset_load rst_bar rst_n vout 0 sg13g2_inv_1
 
-* LOAD
-* 0.2 mA, up to 2 mA with 10 ns edges, then down to irelease; resistive below 0.6 V
-Vload_meter vout load 0
-Vrelease release_level 0 {irelease}
-Bload load 0 I=(0.2m + 1.8m*min(1, max(0, (time-{t_step})/10n)) - (2m-v(release_level))*min(1, max(0, (time-{t_release})/10n))) * min(1, max(0, v(load))/0.6)
+* RUN TIMER
+* Counts microseconds as volts from the first release of rst_n and keeps counting. It only reads
+* rst_n.
+Btimer 0 timer I=(v(rst_n) > 0.6 || v(timer) > 0.01) ? 1u : 0
+Ctimer timer 0 1p
 
-.save v(xcoil.env) v(vout) v(vrect) v(rst_n) i(Vload_meter)
+* LOAD
+* 0.2 mA, up to 2 mA with 10 ns edges 3.5 us after the release, so that the 40 carrier cycles before
+* the step lie after the release too; back to 0.2 mA 4 us later; up to 2 mA again 2 us after that,
+* and down to zero 4 us later. Resistive below 0.6 V.
+Vload_meter vout load 0
+Bload load 0 I=(0.2m + 1.8m*min(1, max(0, (v(timer)-3.5)/0.01)) - 1.8m*min(1, max(0, (v(timer)-7.5)/0.01))
++ + 1.8m*min(1, max(0, (v(timer)-9.5)/0.01)) - 2m*min(1, max(0, (v(timer)-13.5)/0.01))) * min(1, max(0, v(load))/0.6)
+
+.save v(xcoil.xtank.env) v(vout) v(vrect) v(rst_n) i(Vload_meter) v(timer)
 .control
-* 0.25 ns steps at most: with 0.5 ns the extracted bridge at ff, -20 C stopped on a time step too
-* small at the coil node during start-up
-tran 0.5n 26u 0 0.25n
-wrdata step.txt v(xcoil.env) v(vout) v(vrect) v(rst_n) i(Vload_meter)
+* The time step follows the local truncation error, under a 0.25 ns ceiling. Gear damps the
+* series-tuned tank's resonance at larger steps, and the undershoot follows vrect's troughs: at
+* ss_cold it read 141.8, 141.8, 143.6, 144.7 and 145.0 mV with 2, 1, 0.5, 0.25 and 0.125 ns, so
+* 0.25 ns is the largest ceiling that halving moves by less than a tenth of the margin there. The
+* run ends 4 us after the load falls to zero, or at 37 us.
+stop when v(timer) > 17.5
+tran 1n 37u 0 $&max_step
+wrdata step.txt v(xcoil.xtank.env) v(vout) v(vrect) v(rst_n) i(Vload_meter)
 .endc
 .end

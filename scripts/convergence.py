@@ -14,7 +14,7 @@ CONFIG = "signoff/babrect.toml"
 CORNER = "tt"
 SHARE = 0.1                 # a variant may move a figure by less than this part of its margin
 RELTOL_DIVISOR = 10
-STEP_DIVISOR = 4
+STEP_DIVISOR = 2
 TIME_OUT_S = 4 * 3600
 
 # One point a bench. Rows with conditions of their own (gap_start, temp) add points.
@@ -200,7 +200,7 @@ def deck_max_step(text):
     return defaults[0]
 
 
-def quarter(value):
+def smaller_step(value):
     match = SPICE_VALUE.fullmatch(value)
     if not match:
         raise ConvergenceError(f"max_step={value} is no SPICE number")
@@ -296,10 +296,9 @@ def record(rows, failures, steps, commit, netlists):
     if steps:
         benches = sorted(steps)
         named = ", ".join(benches[:-1]) + " and " + benches[-1] if len(benches) > 1 else benches[0]
-        quarters = ", ".join(f"{after} for {before}" for before, after in sorted(set(steps.values())))
+        halves = ", ".join(f"{after} for {before}" for before, after in sorted(set(steps.values())))
         lines += [
-            f"These are {named}, where it is set to a quarter of the deck's default ({quarters}), which is",
-            "well under half of the step that ngspice takes between the bridge's commutation edges.",
+            f"These are {named}, where the step ceiling is set to half of the deck's default ({halves}).",
         ]
     lines += [
         "",
@@ -364,7 +363,7 @@ def main():
             with open(os.path.join(ROOT, decks[bench])) as stream:
                 default = deck_max_step(stream.read())
             if default:
-                steps[bench] = (default, quarter(default))
+                steps[bench] = (default, smaller_step(default))
         os.makedirs(os.path.join(ROOT, arguments.out), exist_ok=True)
         tight = os.path.join(arguments.out, "babrect_tight.toml")
         with open(os.path.join(ROOT, CONFIG)) as stream:

@@ -34,11 +34,11 @@ LOOPS = {
     "limiter_loop": (("limiter_loop.txt",), 100.0, 2e9),
 }
 
-# The frontend and step rows add conditions of their own (a carrier gap, -20 C, 85 C, a release to
-# no load), and signoff sim runs each as a further simulation. They are pinned to the plain case
+# The frontend and step rows add conditions of their own (a carrier gap, -20 C, 85 C), and signoff
+# sim runs each as a further simulation. They are pinned to the plain case
 # (gap_start=1 s lies past the run, 27 C is the tt corner's) so that each command makes one run.
 FRONTEND_PLAIN = ("iload=2m", "gap_start=1", "temp=27")
-STEP_PLAIN = ("irelease=0.2m", "temp=27")
+STEP_PLAIN = ("temp=27",)
 
 
 class RecordError(Exception):
@@ -287,8 +287,9 @@ def plot_step(pyplot, title, runs, records):
     for column, run in enumerate(runs):
         record = records[run.name]["step.txt"]
         step_at, release_at = load_edges(record)
-        start = step_at - 2e-6
-        shown = [index for index, moment in enumerate(record["time"]) if moment >= start]
+        # from 2 us before the step to the second step, 2 us after the release
+        start, stop = step_at - 2e-6, release_at + 2e-6
+        shown = [index for index, moment in enumerate(record["time"]) if start <= moment < stop]
         time = [record["time"][index] * 1e6 for index in shown]
         for row, (name, color) in enumerate((("vout", "tab:blue"), ("rst_n", "tab:green"))):
             axis = axes[row][column]

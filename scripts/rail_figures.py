@@ -222,12 +222,22 @@ def carrier_gap(record, gap_start):
 
 # STEP
 def step(record):
-    time, vout, reset, load = record["time"], record["vout"], record["rst_n"], record["i_load"]
+    """Rail and reset through the load sequence 0.2, 2, 0.2, 2 mA and zero.
+
+    The undershoot is read at the first step, the release peaks after the fall to 0.2 mA up to the
+    second step and after the fall to zero to the end, and rst_n from the first step to the end."""
+    time, vout, vrect, reset, load = (record[name] for name in ("time", "vout", "vrect", "rst_n", "i_load"))
     rises = crossings(time, load, 1.1e-3, rising=True)
-    falls = [moment for moment in crossings(time, load, 1.1e-3, rising=False) if rises and moment > rises[0]]
-    if not rises or not falls:
+    falls = crossings(time, load, 1.1e-3, rising=False)
+    if not rises or not [moment for moment in falls if moment > rises[0]]:
         raise FigureError("load step or release not found in the record")
-    step_at, release_at = rises[0], falls[0]
+    step_at = rises[0]
+    release_at = min(moment for moment in falls if moment > step_at)
+    again = [moment for moment in rises if moment > release_at]
+    to_zero = [moment for moment in falls if again and moment > again[0]]
+    if not to_zero:
+        raise FigureError("second load step or its fall to zero not found in the record")
+    again_at, zero_at = again[0], to_zero[0]
     start, stop = steady_window(time, step_at - 5e-9)
     before = mean_over(time, vout, start, stop)
     lowest = extreme(time, vout, step_at, release_at, min)
@@ -235,8 +245,10 @@ def step(record):
         "rail_before_step_v": before,
         "undershoot_mv": 1e3 * (before - lowest),
         "rst_min_v": extreme(time, reset, step_at, time[-1], min),
-        "release_peak_v": extreme(time, vout, release_at, time[-1], max),
-        "release_vrect_max_v": extreme(time, record["vrect"], release_at, time[-1], max),
+        "release_peak_v": extreme(time, vout, release_at, again_at, max),
+        "release_vrect_max_v": extreme(time, vrect, release_at, again_at, max),
+        "release_zero_peak_v": extreme(time, vout, zero_at, time[-1], max),
+        "release_zero_vrect_max_v": extreme(time, vrect, zero_at, time[-1], max),
     }
 
 

@@ -127,12 +127,12 @@ class KnownAnswer(unittest.TestCase):
         ])
 
     def test_record(self):
-        text = convergence.record(list(self.rows.values()), self.failures, {"frontend": ("2n", "0.5n")}, "abc1234",
+        text = convergence.record(list(self.rows.values()), self.failures, {"frontend": ("2n", "1n")}, "abc1234",
                                   "schematic with the extracted rectifier and limiter")
         lines = text.splitlines()
         self.assertIn("at commit abc1234", lines[3])
         self.assertIn("schematic with the extracted rectifier and limiter", lines[4])
-        self.assertIn("0.5n for 2n", text)
+        self.assertIn("1n for 2n", text)
         self.assertIn("Failures", lines)
         self.assertEqual(sum(line.startswith("frontend ") for line in lines), 7)
 
@@ -201,9 +201,9 @@ class Reltol(unittest.TestCase):
 
 
 class MaxStep(unittest.TestCase):
-    def test_deck_default_and_quarter(self):
+    def test_deck_default_and_half(self):
         default = convergence.deck_max_step(read("convergence_deck.txt"))
-        self.assertEqual((default, convergence.quarter(default)), ("2n", "0.5n"))
+        self.assertEqual((default, convergence.smaller_step(default)), ("2n", "1n"))
 
     def test_deck_without_max_step(self):
         self.assertIsNone(convergence.deck_max_step(".control\ntran 0.5n 8.5u 0 0.5n\n.endc\n"))

@@ -91,12 +91,17 @@ def gap_signals(**changes):
 def step_signals(settled=1.20, **changes):
     signals = {
         "env": line((0.2, 0), (0.205, 1)),
+        # 120 mV under 1.20 V after the first step, 1.29 V after the fall to 0.2 mA, 200 mV under
+        # 1.20 V after the second step and 1.31 V after the fall to zero
         "vout": total(line((0.2, 0), (0.6, 1.35), (0.8, settled), (4.0, settled), (4.2, 1.08), (5.0, 1.20),
-                           (6.0, 1.20), (6.2, 1.29), (7.0, 1.20)),
+                           (6.0, 1.20), (6.2, 1.29), (7.0, 1.20), (8.0, 1.20), (8.2, 1.00), (8.6, 1.20),
+                           (9.0, 1.20), (9.2, 1.31), (9.6, 1.20)),
                       triangle(-0.006, 0.006, (0.8, 4.0), (5.0, 6.0), (7.0, 8.0))),
-        "vrect": line((0.2, 0), (0.6, 2.6), (1.0, 1.6), (6.0, 1.6), (6.3, 2.4), (7.0, 1.6)),
+        "vrect": line((0.2, 0), (0.6, 2.6), (1.0, 1.6), (6.0, 1.6), (6.3, 2.4), (7.0, 1.6), (9.0, 1.6),
+                      (9.3, 2.9), (9.8, 1.6)),
         "rst_n": line((1.0, 0), (1.1, 1.2), (4.1, 1.2), (4.2, 0.9), (4.4, 1.2)),
-        "i_load": line((4.0, 0.2e-3), (4.01, 2e-3), (6.0, 2e-3), (6.01, 0.2e-3)),
+        "i_load": line((4.0, 0.2e-3), (4.01, 2e-3), (6.0, 2e-3), (6.01, 0.2e-3), (8.0, 0.2e-3), (8.01, 2e-3),
+                       (9.0, 2e-3), (9.01, 0)),
     }
     signals.update(changes)
     return signals
@@ -350,14 +355,14 @@ class CarrierGap(unittest.TestCase):
 class Step(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.figures = rail_figures.step(sample(step_signals(), 8))
+        cls.figures = rail_figures.step(sample(step_signals(), 10))
 
     def test_undershoot(self):
         self.assertAlmostEqual(self.figures["rail_before_step_v"], 1.200, delta=1e-4)
         self.assertAlmostEqual(self.figures["undershoot_mv"], 120, delta=1.2)
 
     def test_undershoot_from_own_level(self):
-        figures = rail_figures.step(sample(step_signals(settled=1.19), 8))
+        figures = rail_figures.step(sample(step_signals(settled=1.19), 10))
         self.assertAlmostEqual(figures["undershoot_mv"], 110, delta=1.1)
 
     def test_reset_minimum_after_step(self):
@@ -367,13 +372,37 @@ class Step(unittest.TestCase):
         self.assertAlmostEqual(self.figures["release_peak_v"], 1.29, delta=1e-6)
         self.assertAlmostEqual(self.figures["release_vrect_max_v"], 2.4, delta=1e-6)
 
+    def test_release_to_zero_peaks(self):
+        self.assertAlmostEqual(self.figures["release_zero_peak_v"], 1.31, delta=1e-6)
+        self.assertAlmostEqual(self.figures["release_zero_vrect_max_v"], 2.9, delta=1e-6)
+
+    def test_release_peaks_read_their_own_windows(self):
+        # the higher peak after the fall to 0.2 mA: each window still reads its own peak
+        signals = step_signals()
+        signals["vout"] = total(signals["vout"], bump(6.2, 0.05), bump(9.2, -0.05, 0.8))
+        signals["vrect"] = total(signals["vrect"], bump(6.3, 1.0), bump(9.3, -1.0, 1.2))
+        figures = rail_figures.step(sample(signals, 10))
+        self.assertAlmostEqual(figures["release_peak_v"], 1.34, delta=1e-6)
+        self.assertAlmostEqual(figures["release_zero_peak_v"], 1.26, delta=1e-6)
+        self.assertAlmostEqual(figures["release_vrect_max_v"], 3.4, delta=1e-6)
+        self.assertAlmostEqual(figures["release_zero_vrect_max_v"], 1.9, delta=1e-6)
+
+    def test_undershoot_is_the_first_steps(self):
+        # the second step dips to 1.00 V, deeper than the first step's 1.08 V
+        self.assertAlmostEqual(self.figures["undershoot_mv"], 120, delta=1.2)
+
+    def test_without_second_step_fails(self):
+        with self.assertRaisesRegex(rail_figures.FigureError, "second load step"):
+            rail_figures.step(sample(step_signals(
+                i_load=line((4.0, 0.2e-3), (4.01, 2e-3), (6.0, 2e-3), (6.01, 0.2e-3))), 10))
+
     def test_no_step_fails(self):
         with self.assertRaisesRegex(rail_figures.FigureError, "load step"):
-            rail_figures.step(sample(step_signals(i_load=constant(0.2e-3)), 8))
+            rail_figures.step(sample(step_signals(i_load=constant(0.2e-3)), 10))
 
     def test_step_without_release_fails(self):
         with self.assertRaisesRegex(rail_figures.FigureError, "load step"):
-            rail_figures.step(sample(step_signals(i_load=line((4.0, 0.2e-3), (4.01, 2e-3))), 8))
+            rail_figures.step(sample(step_signals(i_load=line((4.0, 0.2e-3), (4.01, 2e-3))), 10))
 
 
 # LINE
@@ -595,7 +624,7 @@ class Command(unittest.TestCase):
 
     def test_step_record_under_signoff_dir(self):
         with tempfile.TemporaryDirectory() as folder:
-            write(sample(step_signals(), 8), STEP, os.path.join(folder, "step.txt"))
+            write(sample(step_signals(), 10), STEP, os.path.join(folder, "step.txt"))
             result = run("step", "step.txt", environment=dict(os.environ, SIGNOFF_DIR=folder))
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertAlmostEqual(printed(result)["undershoot_mv"], 120, delta=1.2)

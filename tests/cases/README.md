@@ -22,3 +22,20 @@
 | mim_unknown_cell.spice | written by hand: an instance of trim_bank, which is defined nowhere |
 | mim_no_top.spice | written by hand: a deck without a babrect subcircuit |
 | mim_unparsable.spice | written by hand: a cap_cmim line with an unclosed brace |
+| run_times_known.txt | written by hand after the output folders of `signoff sim` and `signoff run --only drawn`, with fault folders as signoff's faults check lays them out: one file a line with its time in seconds from the start, from which the test builds the tree. frontend's longest run is its first by name and clamp's its last, and the inner signoff run of a fault is not counted, so the answers are 3 runs, 1091 s and 489 s for frontend and 2 runs, 2162 s and 1261 s for the faults |
+| run_times_log_missing.txt | written by hand: a run whose post.log.cmd has no post.log |
+| run_times_backwards.txt | written by hand: a run.log last written before its command |
+| run_times_not_started.txt | written by hand: a run folder that holds only cells.spice, beside a whole run |
+| frontend_post_known.txt | post log of a frontend run at tt, 2.5 V, 2 mA (signoff sim at fd3fb57), copied |
+| frontend_post_garbled.txt | frontend_post_known.txt with a letter after vrect_trough_v's number |
+| frontend_post_no_release.txt | frontend_post_known.txt without its t_release_us line |
+| convergence_known_chosen.txt, convergence_known_half_step.txt, convergence_known_tight.txt | written by hand after the stdout of `signoff sim` on the frontend testbench at tt, 2.5 V, 2 mA, with the gap point: one file for each variant, the half step's points carrying max_step=0.5n. Against convergence_limits.txt the answers are a margin of 4 and a change over margin of 0.0625 for t_rail_us (pass), 0.5 and 0.125 for vrect_max_v (fail), exactly 0.1 for rail_dev_pct (fail), no limit and a change of 1 for vrect_ripple_mv, and a missed limit for gap_rst_max_v |
+| convergence_missing_point_tight.txt | convergence_known_tight.txt without the gap point |
+| convergence_garbled.txt | convergence_known_chosen.txt with rail_v printed as 1.19x4 and no row lines |
+| convergence_no_run_line.txt | written by hand: only the closing line of `signoff sim` |
+| convergence_range_chosen.txt, convergence_range_tight.txt | written by hand after the stdout of `signoff sim` on the limiter_loop testbench at tt, where pm_deg is printed twice in one run (A..B); the tight case moves the greater value by 1 deg |
+| convergence_limits.txt, convergence_limits_included.txt | written by hand: rows in the form of the configuration's [[spec]] entries, the first file including the second, with two rows on t_rail_us (at most 12 and 20) and rail_v between 1.164 and 1.236 |
+| convergence_options_known.txt | written by hand: a configuration excerpt whose [spice] options hold reltol=1e-4 with abstol after it |
+| convergence_options_no_reltol.txt | written by hand: [spice] options without reltol |
+| convergence_options_twice.txt | written by hand: a second options line, under a [[bench]] |
+| convergence_deck.txt | written by hand after benches/step.sp: a .param line with max_step=2n and a tran line that uses it |
