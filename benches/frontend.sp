@@ -2,7 +2,7 @@ whole front end from carrier on
 .include benches/coil.inc
 .include cells/babrect.spice
 
-.param iload=1m gap_start=1 max_step=0.5n
+.param iload=1m gap_start=1 max_step=0.35n
 * A front end that has not released rst_n 20 us after carrier on has missed its start-up rows, so
 * a run ends at 21 us at the latest. With a carrier gap the reservoir empties and the front end
 * starts again when the carrier returns, so those runs may go on until the second release at
@@ -53,9 +53,9 @@ Ctimer timer 0 1p
 .save v(xcoil.xtank.env) v(vout) v(vrect) v(rst_n) i(Vcopy_meter) i(Vload_meter) v(timer)
 .control
 * The time step follows the local truncation error, about 50 points on each commutation edge of
-* the bridge. Between the edges the 0.5 ns ceiling holds: gear's numerical damping of the
-* series-tuned tank lowers the carrier current and vrect's ripple at larger steps (sign-off time
-* page in doc/).
+* the bridge. Between the edges the 0.35 ns ceiling holds: gear's numerical damping of the
+* series-tuned tank lowers the carrier current and vrect's ripple at larger steps. With 0.5 ns,
+* halving the ceiling moved vout_dip at tt and -20 C by 0.113 mV, just over a tenth of its margin.
 stop when v(timer) > $&stop_after
 tran 1n $&run_end 0 $&max_step
 wrdata frontend.txt v(xcoil.xtank.env) v(vout) v(vrect) v(rst_n) i(Vcopy_meter) i(Vload_meter)

@@ -36,6 +36,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SPICE_VALUE = re.compile(r"(" + NUMBER + r")(meg|[fpnumkgt])?", re.I)
 RUN_LINE = re.compile(r"(\S+) ([^\s:]+)((?: [^\s:=]+=[^\s:]+)*)( mismatch)?: (.*)")
 ROW_LINE = re.compile(r"row (\S+), ([^:]+):")
+UNPRINTED_LINE = re.compile(r"row (\S+), not measured: \d+ of \d+ runs gave no value: .*no line '\w+ = number' was printed")
 
 
 class ConvergenceError(Exception):
@@ -92,6 +93,14 @@ def parse_value(text, where):
 def failed_rows(text):
     return [match.group(1) for match in map(ROW_LINE.match, text.splitlines())
             if match and not match.group(2).startswith("met")]
+
+
+def unprinted_rows(text):
+    """Rows that signoff sim left not measured because the point printed no line for their figure.
+
+    A forced point (--at) puts every row of the bench on it, also a row whose figure only another
+    point prints, such as the quiescent current, which only the no-load point measures."""
+    return [match.group(1) for match in map(UNPRINTED_LINE.match, text.splitlines()) if match]
 
 
 # LIMITS
@@ -233,20 +242,27 @@ def simulate(config, bench, settings, out, log):
 
 
 def outcome(bench, variant, code, stdout, stderr, ignore):
-    """Parsed runs (or None) and the failures of one signoff sim."""
-    failures = []
+    """Parsed runs (or None), the failures and the notes of one signoff sim.
+
+    An exit of 1 whose only rows not met are rows without a printed figure at the point is no
+    failure; those rows are noted."""
+    failures, notes = [], []
+    unprinted = unprinted_rows(stdout)
+    if unprinted:
+        notes.append(f"{bench}: the {TITLES[variant]} run printed no figure for " + ", ".join(unprinted))
     if code != 0:
-        reason = "timed out" if code is None else f"exited {code}"
-        missed = failed_rows(stdout)
-        if missed:
-            reason += " with rows not met (" + ", ".join(missed) + ")"
-        elif stderr.strip():
-            reason += ": " + stderr.strip().splitlines()[-1]
-        failures.append(f"{bench}: signoff sim of the {TITLES[variant]} run {reason}")
+        missed = [row for row in failed_rows(stdout) if row not in unprinted]
+        if code != 1 or missed or not unprinted:
+            reason = "timed out" if code is None else f"exited {code}"
+            if missed:
+                reason += " with rows not met (" + ", ".join(missed) + ")"
+            elif stderr.strip():
+                reason += ": " + stderr.strip().splitlines()[-1]
+            failures.append(f"{bench}: signoff sim of the {TITLES[variant]} run {reason}")
     try:
-        return parse_runs(stdout, bench, ignore), failures
+        return parse_runs(stdout, bench, ignore), failures, notes
     except ConvergenceError as error:
-        return None, failures + [f"{error} ({TITLES[variant]} run)"]
+        return None, failures + [f"{error} ({TITLES[variant]} run)"], notes
 
 
 # RECORD
@@ -265,7 +281,7 @@ def table(rows):
     return "\n".join(lines + [rule])
 
 
-def record(rows, failures, steps, commit, netlists):
+def record(rows, failures, steps, commit, netlists, notes=()):
     header = ["bench", "point", "figure", "chosen", "half step", "tight", "margin", "largest change over margin",
               "verdict"]
     cells = [header]
@@ -314,6 +330,11 @@ def record(rows, failures, steps, commit, netlists):
         table(cells) if rows else "No bench gave a figure.",
         "",
     ]
+    if notes:
+        lines += ["Rows without a figure at these points", "--------------------------------------", "",
+                  "signoff sim judges every row of a bench at a forced point; these rows' figures are printed",
+                  "only at other points, so they are not measured here and are not counted as failures:", ""]
+        lines += [f"- {note}" for note in notes] + [""]
     if failures:
         lines += ["Failures", "--------", "", "The record is incomplete or a figure does not hold:", ""]
         lines += [f"- {failure}" for failure in failures] + [""]
@@ -395,20 +416,21 @@ def main():
     # COMPARISON
     # A variant whose output cannot be read stays in the comparison without points, so that every
     # figure of the bench shows it as missing.
-    rows, failures = [], []
+    rows, failures, notes = [], [], []
     for bench in arguments.benches:
         results = {}
         for variant in VARIANTS:
             if (bench, variant) in finished:
-                runs, found = outcome(bench, variant, *finished[bench, variant], ignore=("max_step",))
+                runs, found, noted = outcome(bench, variant, *finished[bench, variant], ignore=("max_step",))
                 results[variant] = runs or {}
                 failures += found
+                notes += noted
         found_rows, found = compare(bench, results, limits)
         rows += found_rows
         failures += found
 
     with open(os.path.join(ROOT, arguments.table), "w") as stream:
-        stream.write(record(rows, failures, steps, commit, extracted_cells(CONFIG)))
+        stream.write(record(rows, failures, steps, commit, extracted_cells(CONFIG), notes))
     print(f"convergence: {len(rows)} figures written to {arguments.table}", file=sys.stderr)
     for failure in failures:
         print(f"convergence: {failure}", file=sys.stderr)

@@ -169,14 +169,35 @@ class Range(unittest.TestCase):
 
 class Outcome(unittest.TestCase):
     def test_exit_code_is_stated(self):
-        runs, failures = convergence.outcome("frontend", "chosen", 1, read("convergence_known_chosen.txt"), "",
-                                             ("max_step",))
+        runs, failures, notes = convergence.outcome("frontend", "chosen", 1, read("convergence_known_chosen.txt"),
+                                                    "", ("max_step",))
         self.assertEqual(sorted(runs), [GAP_POINT, POINT])
         self.assertEqual(failures, ["frontend: signoff sim of the chosen run exited 1 with rows not met "
                                     "(carrier_gap_reset)"])
+        self.assertEqual(notes, [])
+
+    def test_unprinted_row_alone_is_a_note(self):
+        runs, failures, notes = convergence.outcome("frontend", "chosen", 1, read("convergence_unprinted.txt"), "",
+                                                    ("max_step",))
+        self.assertEqual(sorted(runs), [GAP_POINT, POINT])
+        self.assertEqual(failures, [])
+        self.assertEqual(notes, ["frontend: the chosen run printed no figure for quiescent"])
+
+    def test_unprinted_row_beside_a_missed_row(self):
+        text = read("convergence_unprinted.txt") + read("convergence_known_chosen.txt")
+        _, failures, notes = convergence.outcome("frontend", "chosen", 1, text.replace(
+            "frontend tt", "x frontend tt"), "", ("max_step",))
+        self.assertEqual(failures[0], "frontend: signoff sim of the chosen run exited 1 with rows not met "
+                                      "(carrier_gap_reset)")
+        self.assertEqual(notes, ["frontend: the chosen run printed no figure for quiescent"])
+
+    def test_unprinted_row_with_a_crash_still_fails(self):
+        _, failures, _ = convergence.outcome("frontend", "chosen", 2, read("convergence_unprinted.txt"),
+                                             "Traceback", ("max_step",))
+        self.assertEqual(failures, ["frontend: signoff sim of the chosen run exited 2: Traceback"])
 
     def test_time_out_and_no_output(self):
-        runs, failures = convergence.outcome("clamp", "tight", None, "", "timed out after 1 s", ())
+        runs, failures, notes = convergence.outcome("clamp", "tight", None, "", "timed out after 1 s", ())
         self.assertIsNone(runs)
         self.assertEqual(len(failures), 2)
 

@@ -39,3 +39,4 @@
 | convergence_options_no_reltol.txt | written by hand: [spice] options without reltol |
 | convergence_options_twice.txt | written by hand: a second options line, under a [[bench]] |
 | convergence_deck.txt | written by hand after benches/step.sp: a .param line with max_step=2n and a tran line that uses it |
+| convergence_unprinted.txt | written by hand after the stdout of `signoff sim` on the frontend testbench at tt, 2.5 V, 2 mA: the quiescent row not measured because the point prints no iq_ua line, every other row met, so the answer is no failure and one note |
