@@ -268,6 +268,36 @@ Misses at the crossings, listed in ``signoff/pending`` and not mended yet:
 - The frontend rows at ss_hot, ff_cold, sf_cold and ss_best_passives, and the step rows at
   ff_worst_passives, have no figure from this run.
 
+One point on the changed decks
+------------------------------
+
+The testbenches' run timer, step ceilings and merged step sequence changed the decks after the
+record above, on the same circuit. To show that ``make crossings`` still runs on them, each of its
+eight benches was run at one crossing, ff_cold (ff, 4.0 V, -20 C), with ``signoff sim
+crossings/babrect_crossings.toml BENCH --corner ff_cold``, alone on the machine with the decks of
+the sign-off time step (one to two runs at once), on the schematic leaves with the extracted
+rectifier and limiter. Every run finished; none was stopped by a time-out.
+
+==============  =================================================  ======================  ========
+Bench           Row and figure                                     Limit                   Run s
+==============  =================================================  ======================  ========
+rect            efficiency 73.45%                                  at least 60%            31
+clamp           clamp 3.058 V                                      at most 3.3 V           under 5
+limiter_loop    limiter_phase_margin 81.06 deg                     at least 45 deg         3
+bias_start      bias_startup 0.99999                               at least 0.95           under 5
+ldo_loop        loop_phase_margin 48.87 deg (2 mA)                 at least 45 deg         3 each
+line            line_rail 0.8896% and line_reset 1.1893 V (2 mA)   3% / at least 0.6 V     28, 29
+step            undershoot 150.44 mV, missed                       at most 150 mV          456
+step            release_overshoot 1.2805 V                         at most 1.32 V
+frontend        rail 0.799%, startup_rail 6.73 us, startup_reset   3%, 20 us, 20 us,       205
+                8.59 us, no_early_release 1.86 us, vout_peak       at least 0, 1.32 V
+                1.2035 V (2.5 V, 2 mA)
+==============  =================================================  ======================  ========
+
+The undershoot at ff_cold is the 150.4 mV of the record above, still over its limit and still on the
+pending list. The frontend point at ff_cold, which gave no figure in the record above, now met every
+row. The full record is made again with the rail side.
+
 Record after the mends, on the 0.5 nF reservoir
 -----------------------------------------------
 

@@ -104,6 +104,7 @@ from ``signoff sim`` runs at commits 9f5973d to 5ac5665, on the schematic unless
   followed only about half of the ripple, because its capacitance to vout and to the sink's drain
   is close to its capacitance to vrect, so the pass current swung with vrect. The row
   startup_monotonic read 14.1 mV at tt and 10.8 mV at ss_cold (limit 10 mV).
+
   - A 1000 um pass device in place of 600 um raised the gate's gain into the ripple and gave
     12.0 mV at ss_cold.
   - 2 pF of cap_cmim from vrect to the pass gate halved the rail ripple (5.8 mV at ss_cold), but it
@@ -116,7 +117,8 @@ from ``signoff sim`` runs at commits 9f5973d to 5ac5665, on the schematic unless
     thin, and the regulator's loop is rebuilt for the smaller output capacitor next.
 - The first limiter on the terminals stopped ngspice at 0.91 us with a time step too small at the
   coil node (frontend, tt, 2.5 V, no load), where the shunt drains swing below vss. The frontend and
-  amplitude testbenches now limit the step to 0.25 ns, as the step testbench does.
+  amplitude testbenches then limited the step to 0.25 ns, as the step testbench did. That ceiling
+  was lifted later (Testbenches, below).
 - The shunt pair carries more than the old shunt, because it sits ahead of the high-side PMOS and
   only the coil's resistance and the low side limit the current. Ammeters on the limiter's coil pins
   in the clamp testbench at 4.0 V (extracted, e04bd19) gave 44.5 mA peak in one device at the first
@@ -287,16 +289,40 @@ Testbenches
   step too small at the coil node, in ``make crossings``. It is a numerical failure of the
   integration with at most 0.5 ns steps: with 0.4 or 0.25 ns steps, or with 1 pF pads in place of
   the source model's 0.2 pF, the run finishes and the undershoot is 67.31 to 67.36 mV. The step
-  testbench now takes at most 0.25 ns steps, as the rect testbench does, which costs it about half
-  again in run time.
-- The coil source takes an amplitude step (amp2 from tup, back to amp from tdown, 20 ns edges),
-  which is off with its defaults. The amplitude testbench starts the front end at 2.5 V, steps to
-  4.0 V at 15 us, after the release of rst_n at every corner (14.1 us into the run at ss_cold and 2
-  mA), and back at 20 us, and ends at 25 us. One microsecond after each step the mean of vrect is
-  within 50 mV of its final level.
+  testbench then took at most 0.25 ns steps, as the rect testbench does, which cost it about half
+  again in run time. Later, with a 2 ns ceiling, the same crossing point finished (undershoot
+  148.75 mV, one ``signoff sim`` run of the crossings configuration); the step testbench keeps
+  0.25 ns for the tank's sake (below).
+- The coil source took an amplitude step at fixed times (amp2 from tup, back to amp from tdown, 20 ns
+  edges). It now takes its amplitude from a node (coil_tank), and the amplitude testbench steps that
+  node from the run timer: to 4.0 V 2 us after the release of rst_n and back 4.5 us later, with the
+  run ending 4.5 us after that. One microsecond after each step the mean of vrect was within 50 mV
+  of its final level.
 - A front-end run took 2 min 15 s of CPU at tt, over the 2-minute aim. About 70 poly resistors in
   series chains were merged into single devices, and the quiescent-current copy of the front end is
   only placed at the quiescent point.
+- CI at commit fd3fb57 used 20,900 CPU seconds, about 175 minutes on two cores. The frontend
+  testbench alone took 13,475 s in 44 runs of 25 us at 0.25 ns steps at most (131,020 points a
+  run, 386 a carrier cycle). The ceiling set 295 of those 386 points; without it a run still takes
+  about 204 a cycle, 120 of them on the bridge's commutation edges, which the circuit makes and no
+  change of the bench model removes. Looser tolerances stop the run with a time step too small at
+  the coil's series node at a commutation; trapezoidal integration, which took about 60% less time
+  where it finished, stopped 17 runs at every corner. Without the ceiling the step testbench read the undershoot
+  2.9 mV low at ss_cold (141.8 against 144.7 mV), because gear damps the series-tuned tank's
+  resonance at large steps and vrect's troughs rise. The fix: gear with reltol 1e-4 stays; the
+  ceilings follow the tank (0.25 ns for the step testbench and 0.35 ns for the frontend testbench,
+  where the next larger ceiling moved a figure by a tenth of its margin, and 0.5 ns for the
+  amplitude testbench); a run timer from the first release of rst_n ends each run after the window of its
+  latest row and places the step, amplitude and line sequences; the step testbench runs both
+  releases in one run; the figures' cycle mean reads only its own window. The runs and each lever's
+  gain are on the sign-off time page. CI still needs more than its budget, so the frontend testbench
+  and CI's time stay on the pending list.
+- The line testbench held its source at 1.70 V until 24 us and ran at most 1 ns steps (at 5 ns an
+  earlier circuit stopped on a time step too small at vrect at tt). Its sequence now starts 3.5 us
+  after the release of rst_n and runs at most 2 ns steps: at 5 ns, one mismatch sample at ff_hot
+  stopped at 7.9 us with a time step too small at vrect, at 2 ns every run at the three corners and
+  under mismatch at each finished. A run at tt took about 14 s, against 37 s before, alone in one
+  session.
 
 Drawn core
 ----------

@@ -291,3 +291,40 @@ is taken in two steps: the rectified side (reservoir, limiter, plates) first, th
        rows amplitude_rail (3%) and amplitude_reset (rst_n at least 0.6 V)
      - holds mended and rst_n stays released; the rail still falls 4.3 to 5.6% on the step back
        at 2 mA, so amplitude_rail is pending with three recorded attempts
+
+Fourth round
+------------
+
+The capacitor budget and the time of CI were planned again after the rectified side landed (60 pF
+reservoir, shunt pair on the coil terminals). F1 is the case that comes first, since nothing else
+can land while CI runs over its time; F2 to F10 belong to the rail side and are taken there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - CI on a two-core machine: the CI run at fd3fb57 used 20,900 CPU seconds, about 175 minutes
+       on two cores against CI's 120. The frontend testbench took 13,475 s in 44 runs of 25 us at
+       0.25 ns steps at most (386 points a carrier cycle).
+     - blocker
+     - A budget of 10,000 CPU seconds for the whole CI run. The cause of the small steps found: the
+       bridge's commutation edges set about 200 points a cycle, and the ceiling serves the
+       series-tuned tank, which gear damps at large steps; looser tolerances and trapezoidal
+       integration stop on a time step too small at the coil's series node. Ceilings from the
+       convergence record (0.25 ns step, 0.35 ns frontend, 0.5 ns amplitude, 2 ns line); a run
+       timer that ends each run after its latest row's window and places the step, amplitude and
+       line sequences; both releases of the step testbench in one run; a cycle mean that reads only
+       its window; two rows narrowed off the corner that already is their temperature, where a
+       locked row reads the same run. Each lever timed on one frontend run at tt (the sign-off time
+       page): 419 s to 208 s.
+     - CI's CPU line and per-bench table (the README); the convergence record; the sign-off time
+       page; ``make frontend``
+     - open: CI still needs more than 10,000 CPU seconds, and the frontend, step, amplitude and line
+       testbenches are over their allowances, each with three recorded attempts on the pending list

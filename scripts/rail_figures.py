@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Rail, reset and current figures from the frontend, step, line and amplitude benches' wrdata records."""
 
+import bisect
 import math
 import os
 import sys
@@ -59,7 +60,10 @@ def read_record(path, names):
 def mean_over(time, values, start, stop):
     """Time-weighted mean of a piecewise-linear record between start and stop."""
     total = 0.0
-    for index in range(len(time) - 1):
+    # Only the intervals that overlap [start, stop] add to the sum; bisect finds them in a sorted record.
+    first = max(bisect.bisect_right(time, start) - 1, 0)
+    last = min(bisect.bisect_left(time, stop), len(time) - 1)
+    for index in range(first, last):
         left, right = max(time[index], start), min(time[index + 1], stop)
         if right <= left:
             continue

@@ -693,5 +693,35 @@ class Command(unittest.TestCase):
         self.assertEqual(result.stdout, "")
 
 
+
+class MeanOver(unittest.TestCase):
+    """The time-weighted mean reads only the intervals inside its window, cut where the window cuts."""
+
+    # a ramp from 0 V at 0 to 4 V at 4 s, sampled unevenly, then flat at 4 V to 10 s
+    TIME = [0.0, 0.5, 2.0, 3.0, 4.0, 10.0]
+    VALUES = [0.0, 0.5, 2.0, 3.0, 4.0, 4.0]
+
+    def mean(self, start, stop):
+        return rail_figures.mean_over(self.TIME, self.VALUES, start, stop)
+
+    def test_window_cut_inside_intervals(self):
+        self.assertAlmostEqual(self.mean(1.0, 2.5), 1.75, places=12)
+
+    def test_window_on_sample_times(self):
+        self.assertAlmostEqual(self.mean(2.0, 3.0), 2.5, places=12)
+
+    def test_window_across_the_kink(self):
+        # 3 to 4 s averages 3.5 V, 4 to 7 s is 4 V: (3.5 + 12) / 4
+        self.assertAlmostEqual(self.mean(3.0, 7.0), 3.875, places=12)
+
+    def test_window_inside_one_interval(self):
+        self.assertAlmostEqual(self.mean(2.2, 2.4), 2.3, places=12)
+
+    def test_window_to_the_end(self):
+        self.assertAlmostEqual(self.mean(8.0, 10.0), 4.0, places=12)
+
+    def test_window_from_the_start(self):
+        self.assertAlmostEqual(self.mean(0.0, 4.0), 2.0, places=12)
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,0 +1,214 @@
+Sign-off time
+=============
+
+CI may run on a machine with two cores and must end there within 120 minutes, so the whole
+``.ci/run`` on a clean clone has a budget of 10,000 CPU seconds, build included, with an allowance
+per bench on the schematic leaves (the architecture document, Time): frontend 4,000, step 600,
+amplitude 300, line 400, every other bench and fault 400, build and layout 300, 6,000 in all. CI
+prints the CPU seconds of ``make test`` (user and system) beside its wall time, and under it a table
+per configuration from ``scripts/run_times.py``: each bench's runs, the wall seconds of its ngspice
+runs and post-processing in all (from the file times of signoff's logs) and its longest run. With
+one run per core the wall seconds of a run are its CPU seconds. The README keeps the table of the
+last CI run.
+
+Every figure on this page comes from the schematic of the bias, error amplifier, regulator and
+reset blocks with the extracted and folded rectifier and limiter, as in sign-off. Single runs were
+made outside CI on the circuit of commit fd3fb57 (the circuit has not changed since), with the
+decks named; the seconds are CPU seconds of one ngspice process. Where up to eight runs shared the
+eight cores of the machine the text says so, since such runs take 1.3 to 1.6 times as long (Runs in
+parallel, below); machines of the same kind also differ, so seconds are compared only within one
+session.
+
+The cause of the small steps
+----------------------------
+
+A 25 us frontend run at tt, 2.5 V and 2 mA took 131,020 time points (386 a carrier cycle) with the
+deck's 0.25 ns ceiling. Sorted by the phase of the carrier, 295 of the 386 points of a cycle were
+set by the ceiling. Without it (a 2 ns or a 5 ns ceiling) the same run took 69,052 and 68,914
+points, about 204 a cycle, in 218 and 227 s. About 120 of the 204 lie on the two commutation
+edges of the bridge: each time the coil terminals cross, the cross-coupled pairs change over within
+0.3 to 1.6 ns, and the local truncation error holds the step at 6 to 20 ps through the edge. The
+rest of the cycle takes steps of about 1 ns.
+
+The candidates named for the small steps were each removed in an 8 us run at tt, 2.5 V, 2 mA
+(gear, reltol 1e-4, 2 ns ceiling):
+
+================================================================  ===========  ======
+Run (8 us)                                                        Time points  CPU s
+================================================================  ===========  ======
+as built                                                          21,905       79
+shunt pair on the coil terminals removed                          22,758
+reservoir as one ideal 60 pF capacitor                            21,911
+2 pF pads in place of the source model's 0.2 pF                   20,505
+output capacitor as one instance with m=125                                    84.7 / 84.5
+gear of order 3 or 4 (maxord)                                     no change
+trtol 10 in place of 7                                            19,399
+itl4 30 in place of 10 (31,506 points tried, 9,462 rejected)      22,044       52 / 50
+trapezoidal integration                                           15,359       64
+trapezoidal integration with 2 pF pads                            14,197       53
+================================================================  ===========  ======
+
+So the points come from the bridge's own commutation, which the circuit does: not from the shunt
+pair, the reservoir's model, the pads or the coil model. 30% of the tried time points are
+rejected on truncation error, not on Newton failures (itl4 changes nothing). The rusage of a 3 us
+run gave 1,505 equations, 3.3 Newton iterations a point and 77% of the time in device loading
+(97 MOSFETs and 98 r3_cmc resistors).
+
+Looser tolerances stop a run with a time step too small at the coil's series node (lp or cp of
+the coil model), always at a commutation of the bridge, where Newton fails at every step the
+solver tries:
+
+=============================================================  ===========================
+Run (tt, 2.5 V, 2 mA, 2 ns ceiling unless named)               Stopped at
+=============================================================  ===========================
+gear, reltol 1e-3                                              0.94 us
+gear, chgtol 1e-13 / 1e-12                                     2.89 us / 1.94 us
+gear, chgtol 1e-13, rectifier from its schematic               1.68 us
+trapezoidal, reltol 2e-4                                       0.938 us
+the same with a piecewise-linear envelope (no min or max)      2.08 us
+the same with plain sinusoidal sources (no envelope)           1.38 us
+the same with 1 pF from each series node to vss                2.56 us
+the same with the limiter's shunt pair removed                 2.32 us
+the same with itl4 100                                         0.938 us
+the same with abstol 1e-9                                      1.12 us
+=============================================================  ===========================
+
+Neither the behavioural sources with their min and max kinks, nor the 20 ns envelope edges, nor
+the shunt pair's drains below vss, nor the pads mend it; each moves the instant, none removes the
+stop. The stop follows the bridge's commutation with the coil's current in an inductor, and no
+change of the bench's physical model that we tried made a looser tolerance safe. Gear with reltol
+1e-4 finished every run at every corner, and it stays.
+
+Trapezoidal integration was tried again without a ceiling (2 ns) on the frontend, step and
+amplitude benches at tt, ss_cold and ff_hot, with 20 mismatch samples at each corner (one run of
+``signoff sim`` outside CI on the decks of this step, with the frontend run timer). A mismatch run
+at tt, 2.5 V, 2 mA took about 65 s, against 167 s for the same point with gear in an earlier run
+of the same decks. But 17 runs stopped with a time step too small at the coil's series node,
+between 0.83 and 17.6 us, at tt as well (4.0 V, 3.0 V with 1 mA, and the carrier-gap run at 2.5 V),
+and the trial was ended there with eight runs not yet made. Trapezoidal integration is not used.
+
+What the decks do now
+---------------------
+
+- The ceiling does not serve the bridge's edges, which the truncation error already resolves, but
+  the series-tuned tank: gear's numerical damping of its resonance grows with the step, lowers the
+  carrier current and with it vrect's ripple, and the pass device's headroom at the troughs moves
+  the rail's figures. On the step testbench at ss_cold and 2.5 V (the merged sequence below, one
+  ``signoff sim`` run for each ceiling, two or three at once; vrect's peak to peak over the
+  microsecond before the step):
+
+  ==========  ===============  ================  =====================  ======
+  Ceiling     undershoot (mV)  release_peak (V)  vrect p-p before (mV)  CPU s
+  ==========  ===============  ================  =====================  ======
+  2 ns        141.83           1.27727           771                    188
+  1 ns        141.81           1.27714           771                    197
+  0.5 ns      143.64           1.27797           789                    215
+  0.25 ns     144.74           1.27741           799                    257
+  0.125 ns    145.02           1.27800           802                    432
+  ==========  ===============  ================  =====================  ======
+
+  The undershoot's margin there is about 5 mV, so a tenth of it is 0.5 mV: 0.25 ns is the largest
+  ceiling whose halving moves it by less (0.28 mV), and the step deck keeps 0.25 ns. The CI run at
+  fd3fb57 gave 144.73 mV at the same point with 0.25 ns. The amplitude deck takes 0.5 ns. The
+  frontend deck took 0.5 ns first: in the frontend run at tt, 2.5 V and 2 mA at fd3fb57 (the
+  architecture document, Time), 0.5 against 0.25 ns moved vout_dip by 0.10 mV (a tenth of its
+  margin is 0.14 mV) and vrect_max by 4 mV, while 1 ns moved vout_dip by 0.30 mV. But in the first
+  convergence record, at tt, 2.5 V, 2 mA and -20 C, halving 0.5 ns moved vout_dip by 0.113 mV where
+  a tenth of its margin was 0.110 mV, so the frontend deck takes 0.35 ns; halving that moves every
+  frontend figure by at most 0.059 of its margin (the convergence record). The convergence record
+  checks each ceiling at tt against its half. The line deck, which has no carrier, sets 2 ns, a
+  fifth of its 10 ns edges: with 5 ns one mismatch sample at ff_hot stopped on a time step too
+  small at vrect, with 2 ns
+  every run at the three corners and under mismatch finished. The rect deck keeps 0.25 ns, since
+  its efficiency is the mean of v i over 20 cycles read from its points, and the clamp deck 0.5 ns
+  for its highest point; both are short.
+- A run timer (a current source into 1 pF, counting microseconds as volts from the first release
+  of rst_n) ends each run after the window of its latest row, whatever the corner's start-up
+  time: the frontend run 4 us after the release (the last 40 carrier cycles are then 1 to 4 us
+  after it; a carrier-gap run after the release that follows the gap; the runs at 4.0 V and no load
+  go on to 21 us, because vrect's mean still settles there and vrect_wobble looks for a sustained
+  oscillation); a run that has not released rst_n 20 us after carrier on has missed its rows and
+  ends at 21 us. The step, amplitude and line sequences start from the timer, so that their
+  windows follow the release at every corner.
+- The step bench runs one load sequence in one run: 0.2 mA, 2 mA 3.5 us after the release, 0.2 mA
+  4 us later, 2 mA again 2 us after that, and zero 4 us later. The undershoot is read at the first
+  step, the release to 0.2 mA up to the second step, the release to zero to the end. This replaces
+  the separate runs with a release to zero.
+- The coil model takes its amplitude from a node (coil_tank), so that the amplitude bench steps it
+  from the run timer.
+- A start from the settled state was tried on the step bench (``.ic`` on vrect, vout and the
+  timer, carrier on at once): the tank starting from rest pulled the rail to 0.99 V at 1 us, the
+  rail recovered only after 3.5 us, and the undershoot read 32.9 mV against 139.9 mV from carrier
+  on. It is not used; every bench still starts from carrier on.
+- The figures of the frontend, step, line and amplitude benches come from
+  ``scripts/rail_figures.py``. Its cycle mean (vrect_wobble_mv, 160 windows of one carrier cycle
+  over the settled window) walked the whole record for every window. On the carrier-gap run at tt,
+  2.5 V and 2 mA of the convergence record (136,182 points to 30 us) the figures took 11.0 s alone;
+  the mean now reads only the samples inside its window (bisection in the sorted record), and the
+  same record takes 1.4 s, about 10 s less on each of the 44 frontend runs. Read again from five records of the
+  convergence record's chosen runs (the carrier-gap and -20 C frontend runs, one step, one amplitude
+  and one line run), every figure came out the same to the last digit printed.
+
+Levers on one frontend run
+--------------------------
+
+Each lever timed once on the frontend run at tt, 2.5 V and 2 mA (outside CI, the ``run.sp`` that
+signoff wrote for the convergence record's chosen run, edited for each row, one run at a time or two
+at once on an otherwise idle machine, all in one session):
+
+=========================================================  =======  ===========  =====  ========
+Run                                                        Ends at  Time points  CPU s  vout_dip
+=========================================================  =======  ===========  =====  ========
+25 us with a 0.25 ns ceiling (the deck of commit fd3fb57)  25 us    131,010      419    8.611 mV
+the run timer: 4 us after the release, 0.25 ns ceiling     14.9 us  77,963       256
+the run timer and a 0.35 ns ceiling (the deck now)         14.9 us  62,386       208    8.578 mV
+=========================================================  =======  ===========  =====  ========
+
+The figures on the 25 us record took 10.6 s before the change to the cycle mean above and 1.3 s
+after it. With every lever a frontend run at this point costs about half of what it did. A run
+still takes about 309 points a carrier cycle, and a run is still more than twice the 90 s that
+the frontend's allowance leaves each of its 44 runs.
+
+Attempts on each bench over its allowance
+-----------------------------------------
+
+- frontend (4,000 CPU seconds, 44 runs): (1) the ceiling from the tank, 0.35 ns, with the run timer
+  (the table above: 419 to 208 s a run at tt); (2) trapezoidal integration without a ceiling, which
+  stopped 17 runs on a time step too small at the coil's series node; (3) looser tolerances
+  (reltol 1e-3, chgtol, trtol 10, itl4 30), which stopped the run at a commutation or gained
+  nothing. Also the cycle mean of the figures (about 10 s a run) and the vrect_max_cold row, which
+  no longer runs a second time at ss_cold (-20 C), where the locked row vrect_max reads the same run.
+- step (600 CPU seconds): (1) the ceiling from 2 to 0.125 ns (the table above; 0.25 ns kept, 0.5 ns
+  would save 16% and moves the undershoot at ss_cold by 1.1 mV of its 5.3 mV margin); (2) a start
+  from the settled state, rejected (above); (3) both releases in one run with the run timer: at tt
+  the release-to-zero peak read 1.2964 against 1.2965 V at 2.5 V, 1.2877 against 1.2875 V at 4.0 V
+  and 1.3089 against 1.3094 V at 85 C, the first release and the undershoot the same, and three runs
+  a corner took about 21% less than five. The undershoot_hot row no longer runs a second time at
+  ff_hot (85 C), where the locked row undershoot reads the same run. A run at ff_cold and 2.5 V now
+  takes 455 s (139,589 points to 26 us, two runs at once).
+- amplitude (300 CPU seconds): (1) the run timer places both amplitude steps after the release at
+  every corner and ends the run 4.5 us after the step back; (2) a 0.5 ns ceiling in place of
+  0.25 ns: in the convergence record's runs the 0.25 ns run took 514 s against 354 s at 0.5 ns, with
+  every other run of the record at once, and moved the rail's extremes by at most 0.4 mV (the
+  unmet amplitude_rail figure from 5.09 to 5.06%); (3) trapezoidal
+  integration, which stopped on a time step too small at the coil's series node.
+- line (400 CPU seconds, 26 runs, 20 of them under mismatch): (1) the sequence starts 3.5 us after
+  the release in place of a fixed hold to 24 us, and (2) a 2 ns ceiling in place of 1 ns: 36 to 38 s
+  a run at tt, then 28 s with the timer at 1 ns, then 13 to 14 s at 2 ns, all in one earlier
+  session; (3) 5 ns, 6 s a run, stopped one mismatch sample at ff_hot with a time step too small at
+  vrect. In this session a run at tt took 29 s alone.
+
+Runs in parallel
+----------------
+
+signoff runs as many runs at once as the cores it is given, and they share the machine's 8 MB
+last-level cache and its memory. A frontend run at tt, 2.5 V and 2 mA cut to 5 us (outside CI,
+copies of the same ``run.sp``) took 70 s alone, 66 s each as two at once on two cores, and 89 to
+112 s each as eight at once on the eight cores. So the CPU seconds of a CI run on eight cores are
+about 1.3 to 1.6 times those of the same runs on two cores, and the CPU seconds counted on eight
+cores overstate the two-core time. The line testbench, with fewer devices, took 29 s alone and 30 to
+37 s each as eight at once.
+
+The same single runs also differ between machines of the same kind: the main job's run at 3.0 V and
+1 mA with a 2 ns ceiling took 89 s of CPU in one session and 179 s in a later one, alone each time,
+with the same figures to the last digit. Times on this page are compared only within one session.

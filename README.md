@@ -184,11 +184,34 @@ that everything that failed is on the pending list, which is not a sign-off.
 
     make layout       # draw the rectifier and the limiter into build/gds/
     make extracted    # extract both and fold their stripes into build/folded/
-    make frontend     # whole front end at typical (3.0 V peak, 1 mA) on the extracted core
+    make frontend     # one whole-front-end run at typical (3.0 V peak, 1 mA) on the extracted core
     make mim          # MIM area of the whole IP from the netlists, against the budget
     make rules        # our own measure of LU.b and the wide-metal spacing on the drawn cells
     make model        # the model's testbench in Icarus, then built and run under Verilator
     .ci/run           # the tests: own unit tests, MIM count, rule measure, model, then signoff run on every configuration
+
+`make frontend` runs the front end from carrier on until 4 us after the release of rst_n, with the
+sign-off decks' 0.35 ns step ceiling, and prints its figures. It ends with exit 0 when the rail
+settles within 2% and rst_n is released, and with a non-zero exit otherwise. Run alone on an
+otherwise idle 8-core machine with this commit's decks, it took 245 s of wall time and 246 s of CPU
+(user and system), over the 2-minute aim, which is on the pending list, ended with exit 0 and
+printed (schematic leaves with the extracted rectifier and limiter):
+
+    frontend_point tt iload=1m vdd=3.0: rail_v=1.1985, rail_dev_pct=0.28518, ...
+    Not a sign-off. Schematic of sg13g2_inv_1, regulator, bias, erramp, por; runs in build/frontend/spec
+    python3 scripts/frontend_summary.py build/frontend frontend_point
+    tt_iload_1m_vdd_3.0:
+      settled rail, mean of the last 40 carrier cycles                   1.1985 V
+      largest rail deviation from 1.20 V there, ripple included            0.29 %
+      highest rail from carrier on                                       1.2005 V
+      highest rectified node from carrier on                             2.7660 V
+      lowest rectified node over the settled window                      1.6790 V
+      rectified node, peak to peak over the settled window               1049.8 mV
+      peak to peak of its carrier-cycle mean                                0.0 mV
+      carrier on to rail within 2% for good                                8.43 us
+      carrier on to reset released                                        11.05 us
+      first release after the rail is within 2%                            2.62 us
+      largest rail dip below its running peak before the release            3.5 mV
 
 `.ci/run` calls `make test`, which runs `python3 -m unittest discover -s tests`, the MIM count
 (its last line is printed in CI and it fails on a plate over 75 x 75 um), the rule measure, the
@@ -223,3 +246,4 @@ Longer runs are make targets whose results are recorded in `doc/`:
     make optimum-load    # model's optimum loads, each checked on the transistors (doc/optimum_load.rst)
     make datasheet-plots # the datasheet's plots from runs at typical (doc/plots/)
     make crossings       # each block's shortest testbench at the crossings of the ranges (doc/crossings.rst)
+    make convergence     # each testbench at tt again at half its step ceiling and at a tenth of reltol (doc/convergence.rst)
