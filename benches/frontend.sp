@@ -4,14 +4,18 @@ whole front end from carrier on
 
 .param iload=1m gap_start=1 max_step=0.35n
 * A front end that has not released rst_n 20 us after carrier on has missed its start-up rows, so
-* a run ends at 21 us at the latest. With a carrier gap the reservoir empties and the front end
-* starts again when the carrier returns, so those runs may go on until the second release at
-* ss_cold.
-.csparam run_end={gap_start < 1 ? 36u : 21u}
+* a run ends at 21 us at the latest. With a carrier gap at 2 mA the reservoir empties and the front
+* end starts again when the carrier returns, so those runs may go on until the second release at
+* ss_cold. With a gap at no load rst_n stays released, and the run ends 4 us after the carrier's
+* return: in the CI run at b5c079b vrect's highest point after the return came 0.1 us after it at
+* tt and ff_hot, and from 4 us after it on no corner went above its highest point before the gap.
+.csparam run_end={gap_start < 1 ? (iload == 0 ? gap_start + 5u : 36u) : 21u}
 .csparam max_step={max_step}
-* Runs at 4.0 V and no load go on to their end, because vrect's mean still settles for several
-* microseconds after the release there and vrect_wobble looks for a sustained oscillation.
-.csparam stop_after={vdd == 4.0 && iload == 0 ? 100 : 4}
+* Runs at no load go on to their end. At 4.0 V vrect's mean still settles for several microseconds
+* after the release and vrect_wobble looks for a sustained oscillation. At 2.5 V the rail and the
+* front end's draw still settle: at tt the draw read 74.3 uA over the 40 cycles up to 4 us after the
+* release and 75.1 uA from 18 to 21 us, within 0.1 uA of its value at 25 us.
+.csparam stop_after={iload == 0 ? 100 : 4}
 .param timer_start={gap_start < 1 ? gap_start + 1.5u : 0}
 
 * SOURCES

@@ -323,6 +323,12 @@ Testbenches
   stopped at 7.9 us with a time step too small at vrect, at 2 ns every run at the three corners and
   under mismatch at each finished. A run at tt took about 14 s, against 37 s before, alone in one
   session.
+- The run timer first ended every run 4 us after the release of rst_n but those at 4.0 V and no
+  load. At 2.5 V and no load the front end's draw still settles then: the quiescent row read
+  74.25 uA at tt in the CI run at b5c079b, and the same run taken on to 25 us read 75.06 uA over its
+  last 40 cycles, 0.81 uA or 0.14 of the row's margin more. Every run at no load now goes on to
+  21 us (75.12 uA over 18 to 21 us), and a carrier-gap run at no load ends 4 us after the carrier's
+  return, where vrect has passed its highest point.
 
 Drawn core
 ----------

@@ -125,10 +125,17 @@ What the decks do now
 - A run timer (a current source into 1 pF, counting microseconds as volts from the first release
   of rst_n) ends each run after the window of its latest row, whatever the corner's start-up
   time: the frontend run 4 us after the release (the last 40 carrier cycles are then 1 to 4 us
-  after it; a carrier-gap run after the release that follows the gap; the runs at 4.0 V and no load
-  go on to 21 us, because vrect's mean still settles there and vrect_wobble looks for a sustained
-  oscillation); a run that has not released rst_n 20 us after carrier on has missed its rows and
-  ends at 21 us. The step, amplitude and line sequences start from the timer, so that their
+  after it; a carrier-gap run at 2 mA after the release that follows the gap). Runs at no load go
+  on to 21 us: at 4.0 V vrect's mean still settles there and vrect_wobble looks for a sustained
+  oscillation, and at 2.5 V the front end's draw still settles. In the CI run at b5c079b the
+  quiescent point at tt, ended 4 us after the release, read 74.25 uA; the same run taken on to
+  25 us alone read 74.3 uA over 11 to 14 us, 75.12 uA over 18 to 21 us and 75.06 uA over 22 to
+  25 us, so the window 4 us after the release read 0.81 uA low, 0.14 of the row's margin, and the
+  run goes on to 21 us again. A carrier-gap run at no load, where rst_n stays released, ends 4 us
+  after the carrier's return: in that CI run vrect's highest point after the return came 0.1 us
+  after it at tt and ff_hot, and from 4 us after it on no corner went above its highest point
+  before the gap, so the 36 us run read the same vrect_after_gap as a 21 us run. A run that has
+  not released rst_n 20 us after carrier on has missed its rows and ends at 21 us. The step, amplitude and line sequences start from the timer, so that their
   windows follow the release at every corner.
 - The step bench runs one load sequence in one run: 0.2 mA, 2 mA 3.5 us after the release, 0.2 mA
   4 us later, 2 mA again 2 us after that, and zero 4 us later. The undershoot is read at the first
@@ -145,9 +152,9 @@ What the decks do now
   over the settled window) walked the whole record for every window. On the carrier-gap run at tt,
   2.5 V and 2 mA of the convergence record (136,182 points to 30 us) the figures took 11.0 s alone;
   the mean now reads only the samples inside its window (bisection in the sorted record), and the
-  same record takes 1.4 s, about 10 s less on each of the 44 frontend runs. Read again from five records of the
-  convergence record's chosen runs (the carrier-gap and -20 C frontend runs, one step, one amplitude
-  and one line run), every figure came out the same to the last digit printed.
+  same record takes 1.4 s, about 10 s less on each of the 43 frontend runs. Read again from five
+  records of the convergence record's chosen runs (the carrier-gap and -20 C frontend runs, one
+  step, one amplitude and one line run), every figure came out the same to the last digit printed.
 
 Levers on one frontend run
 --------------------------
@@ -167,12 +174,12 @@ the run timer and a 0.35 ns ceiling (the deck now)         14.9 us  62,386      
 The figures on the 25 us record took 10.6 s before the change to the cycle mean above and 1.3 s
 after it. With every lever a frontend run at this point costs about half of what it did. A run
 still takes about 309 points a carrier cycle, and a run is still more than twice the 90 s that
-the frontend's allowance leaves each of its 44 runs.
+the frontend's allowance leaves each of its 43 runs.
 
 Attempts on each bench over its allowance
 -----------------------------------------
 
-- frontend (4,000 CPU seconds, 44 runs): (1) the ceiling from the tank, 0.35 ns, with the run timer
+- frontend (4,000 CPU seconds, 43 runs): (1) the ceiling from the tank, 0.35 ns, with the run timer
   (the table above: 419 to 208 s a run at tt); (2) trapezoidal integration without a ceiling, which
   stopped 17 runs on a time step too small at the coil's series node; (3) looser tolerances
   (reltol 1e-3, chgtol, trtol 10, itl4 30), which stopped the run at a commutation or gained
@@ -212,3 +219,25 @@ cores overstate the two-core time. The line testbench, with fewer devices, took 
 The same single runs also differ between machines of the same kind: the main job's run at 3.0 V and
 1 mA with a 2 ns ceiling took 89 s of CPU in one session and 179 s in a later one, alone each time,
 with the same figures to the last digit. Times on this page are compared only within one session.
+
+The CI runs of this step
+------------------------
+
+The CI run at b5c079b on a clean clone with an empty HOME, on 8 cores, was green: babrect.toml
+found every row met but startup_monotonic and amplitude_rail, as at fd3fb57, and caught both of
+its planted faults, and core.toml failed only on the five leaf rows. It took 3697 s of wall time
+and 27,576 CPU seconds of user time, with 94 s of system time: frontend 18,223 s in 43 runs, step
+5,279 s in 8, amplitude 1,964 s in 6, line 1,050 s in 26, the model 274 s and every other bench
+under 200 s (wall seconds of the runs, one run a core). Its record showed:
+
+- the runs at 2.5 V and no load cost about twice as much a time point as the others (655 s for
+  59,810 points at tt, 873 s for 79,775 at ss_cold), because the quiescent copy of the front end
+  is placed at that point at every corner, while the quiescent row reads it at tt alone; the deck
+  cannot tell the corners apart (the corners and that row are locked, with no parameter of their
+  own), so the copy stays;
+- the carrier-gap runs at 4.0 V and no load ran to 36 us (808 to 870 s) for one row that reads
+  vrect's highest point, which is reached 0.1 us after the carrier's return or before the gap:
+  they now end 4 us after the return (above);
+- the quiescent row read 0.81 uA low on the shortened run (above): the runs at no load go on to
+  21 us again.
+

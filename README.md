@@ -28,16 +28,11 @@ vref   o---------------+---------+----[soft start]--------- fb -------+------+
 
 ## Results
 
-The whole-front-end figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-25
-at commit 3789198, simulated in ngspice 45 with the kit's models. In it `signoff run
-signoff/babrect.toml` found every row met but the two own rows on the pending list (spec OPEN) and
-failed on one planted fault: the Miller capacitor returned to vss broke the loop so far that the
-line testbench gave no figure at two corners, which signoff does not count as a catch. That fault
-was replaced by a slip in the regulator's feedback divider at commit 146ca7e, which changes no
-circuit of the design. `make test` stops at the first configuration that fails, so that run did not
-reach `signoff/core.toml`; the drawn-leaves figures come from `signoff run signoff/core.toml` on a
-clone of commit bc74709, whose rectifier and limiter are the same, which ended SIGNOFF OPEN with
-only the five leaf rows failing. In both configurations the rectifier and the limiter are
+The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-26 at commit
+b5c079b, simulated in ngspice 45 with the kit's models. In it `signoff run signoff/babrect.toml`
+found every row met but the two own rows on the pending list (spec OPEN) and caught both of its
+planted faults, and `signoff run signoff/core.toml` caught its one and ended SIGNOFF OPEN with
+only the five leaf rows failing; neither is a sign-off. In both configurations the rectifier and the limiter are
 simulated from their extracted layout (Magic, capacitance only, gate stripes folded back into
 devices); the bias, error amplifier, regulator and reset blocks, the 60 pF reservoir and the 1 nF
 output capacitor are schematic, with estimated wire loads (kit cparasitic). The Status column is
@@ -69,46 +64,46 @@ Whole front end (`signoff/babrect.toml`). Rows after the published case are our 
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Whole front end at typical: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1986 | V | tt iload=1m | met on the schematic |
-| Whole front end: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1986 | V | tt iload=1m | met on the schematic |
+| Whole front end at typical: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1985 | V | tt iload=1m | met on the schematic |
+| Whole front end: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1981 | V | ss_cold iload=1m | met on the schematic |
 | Rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 72.52 | % | ff_hot vdd=2.5 | met on the schematic |
 | Rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 75.8 | % | tt vdd=2.5 | met on the schematic (stretch) |
-| Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak | at most 3 | 0.62743 | % | ff_hot iload=2m vdd=2.5 | met on the schematic |
-| Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA | at most 3 | 1.7699 | % | tt iload=2m vdd=2.5 sample 15 | met on the schematic |
-| Rail undershoot for a 0.2 to 2 mA step with 10 ns edges | at most 150 | 144.73 | mV | ss_cold vdd=2.5 | met on the schematic |
+| Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak | at most 3 | 0.64285 | % | ff_hot iload=2m vdd=2.5 | met on the schematic |
+| Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA | at most 3 | 1.7992 | % | tt iload=2m vdd=2.5 sample 15 | met on the schematic |
+| Rail undershoot for a 0.2 to 2 mA step with 10 ns edges | at most 150 | 144.74 | mV | ss_cold vdd=2.5 | met on the schematic |
 | Regulator loop phase margin at no load and 2 mA | at least 45 | 47.2 | deg | ff_hot iload=0 | met on the schematic |
-| Highest rectified node from carrier on, 4.0 V peak, no load | at most 3.3 | 3.0903 | V | ff_hot iload=0 vdd=4.0 | met on the schematic |
+| Highest rectified node from carrier on, 4.0 V peak, no load | at most 3.3 | 3.0902 | V | ff_hot iload=0 vdd=4.0 | met on the schematic |
 | Limiter loop phase margin while clamping | at least 45 | 66.49 | deg | ss_cold | met on the schematic |
 | Carrier on to rail within 2% for good | at most 20 | 12.367 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
-| Carrier on to reset released | at most 20 | 15.615 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
-| First reset release after the rail is within 2% for good | at least 0 | 1.9223 | us | ff_hot iload=2m vdd=2.5 | met on the schematic |
+| Carrier on to reset released | at most 20 | 15.618 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
+| First reset release after the rail is within 2% for good | at least 0 | 1.9227 | us | ff_hot iload=2m vdd=2.5 | met on the schematic |
 | Carrier on to reset released under mismatch, 2.5 V peak, 2 mA | at most 20 | 11.419 | us | tt iload=2m vdd=2.5 sample 20 | met on the schematic |
-| No early release under mismatch, 2.5 V peak, 2 mA | at least 0 | 0.67214 | us | tt iload=2m vdd=2.5 sample 15 | met on the schematic |
+| No early release under mismatch, 2.5 V peak, 2 mA | at least 0 | 0.67291 | us | tt iload=2m vdd=2.5 sample 15 | met on the schematic |
 | Bias current after a slow and a fast supply ramp, over its forced operating value | at least 0.95 | 0.99998 |  | tt | met on the schematic |
-| Quiescent current at 2.5 V peak, no load, limiter off | at most 80 | 75.811 | uA | tt iload=0 vdd=2.5 | met on the schematic |
+| Quiescent current at 2.5 V peak, no load, limiter off | at most 80 | 74.247 | uA | tt iload=0 vdd=2.5 | met on the schematic |
 | Real-number model against transistors on the rectified voltage | at most 5 | 4.652 | % | tt | met on the schematic |
 | Model against the published cross-coupled case: power, efficiency and both optimum loads | at most 5 | 1.264 | % | tt | met |
 | Highest rail from carrier on; it feeds thin-oxide logic | at most 1.32 | 1.2176 | V | ff_hot iload=0 vdd=2.5 | met on the schematic |
-| Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation) | at most 20 | 2.1589 | mV | ss_cold iload=0 vdd=4.0 | met on the schematic |
-| Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA | at most 0.3 | -0.00015351 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
-| Reset release after the gap, counted from the rail's return through 1.13 V | at least 2 | 2.9242 | us | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation) | at most 20 | 4.7595 | mV | ss_cold iload=0 vdd=4.0 | met on the schematic |
+| Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA | at most 0.3 | -0.00015361 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Reset release after the gap, counted from the rail's return through 1.13 V | at least 2 | 2.9176 | us | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
 | Lowest rst_n after the 0.2 to 2 mA step and the release; it must stay released | at least 0.6 | 1.0536 | V | ss_cold vdd=2.5 | met on the schematic |
 | Highest rail after the load falls from 2 to 0.2 mA | at most 1.32 | 1.3037 | V | ff_hot vdd=2.5 | met on the schematic |
-| Highest rail after the load falls from 2 mA to zero | at most 1.32 | 1.3111 | V | ff_hot irelease=0 vdd=2.5 | met on the schematic |
-| Highest vrect after the load falls from 2 mA to zero | at most 3.3 | 3.0171 | V | ff_hot irelease=0 vdd=4.0 | met on the schematic |
+| Highest rail after the load falls from 2 mA to zero | at most 1.32 | 1.3114 | V | ff_hot vdd=2.5 | met on the schematic |
+| Highest vrect after the load falls from 2 mA to zero | at most 3.3 | 3.0163 | V | ff_hot vdd=4.0 | met on the schematic |
 | Highest rail after the carrier returns from the gap | at most 1.32 | 1.2041 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
-| Highest rectified node from carrier on at -20 C, 4.0 V peak, no load (first clamp before the limiter's own bias is up) | at most 3.3 | 3.0457 | V | ff_hot iload=0 temp=-20 vdd=4.0 | met on the schematic |
+| Highest rectified node from carrier on at -20 C, 4.0 V peak, no load (first clamp before the limiter's own bias is up) | at most 3.3 | 3.0456 | V | ff_hot iload=0 temp=-20 vdd=4.0 | met on the schematic |
 | Highest rectified node from carrier on through the return from a 1 us carrier gap at 16 us, 4.0 V peak, no load | at most 3.3 | 3.1297 | V | ff_hot gap_start=16u iload=0 vdd=4.0 | met on the schematic |
 | Clamp level under mismatch, 4.0 V behind 36 Ohm; 3.3 V less the 0.16 V by which the front end's vrect peak exceeds this level at ff_hot | at most 3.13 | 2.8132 | V | tt sample 20 | met on the schematic |
 | Limiter loop phase margin while clamping, under mismatch | at least 45 | 71.31 | deg | tt sample 3 | met on the schematic |
 | Clamp level, 4.0 V behind 36 Ohm; at least the sense divider's own 2.70 V (4.5 times vref), at most 3.13 V as under mismatch | at least 2.7, at most 3.13 | 2.7778 | V | ss_cold | met on the schematic |
-| Rail undershoot for the 0.2 to 2 mA step at 85 C, 2.5 V peak | at most 150 | 144.13 | mV | ss_cold temp=85 vdd=2.5 | met on the schematic |
-| Largest fall of the rail below its running peak from carrier on to the first release of rst_n | at most 10 | 11.644 | mV | ff_hot iload=2m vdd=2.5 | missed on the schematic |
-| Rail deviation from 1.20 V while vrect ramps over 1.7 to 3.3 V at 0.16 V/us and steps by 0.3 V in 10 ns | at most 3 | 0.93581 | % | ss_cold iload=2m | met on the schematic |
+| Rail undershoot for the 0.2 to 2 mA step at 85 C, 2.5 V peak | at most 150 | 144.12 | mV | ss_cold temp=85 vdd=2.5 | met on the schematic |
+| Largest fall of the rail below its running peak from carrier on to the first release of rst_n | at most 10 | 11.617 | mV | ff_hot iload=2m vdd=2.5 | missed on the schematic |
+| Rail deviation from 1.20 V while vrect ramps over 1.7 to 3.3 V at 0.16 V/us and steps by 0.3 V in 10 ns | at most 3 | 0.93631 | % | ss_cold iload=2m | met on the schematic |
 | Lowest rst_n over the same line sequence; it must stay released | at least 0.6 | 1.1888 | V | ss_cold iload=2m | met on the schematic |
-| Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot | at most 0.2 | 0.056261 | V | tt iload=2m sample 12 | met on the schematic |
-| Rail deviation from 1.20 V while the coil amplitude steps from 2.5 to 4.0 V and back with 20 ns edges | at most 3 | 5.5671 | % | ss_cold iload=2m | missed on the schematic |
-| Lowest rst_n over the same amplitude steps; it must stay released | at least 0.6 | 1.1332 | V | ss_cold iload=2m | met on the schematic |
+| Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot | at most 0.2 | 0.056254 | V | tt iload=2m sample 12 | met on the schematic |
+| Rail deviation from 1.20 V while the coil amplitude steps from 2.5 to 4.0 V and back with 20 ns edges | at most 3 | 5.607 | % | ss_cold iload=2m | missed on the schematic |
+| Lowest rst_n over the same amplitude steps; it must stay released | at least 0.6 | 1.1327 | V | ss_cold iload=2m | met on the schematic |
 
 Two own rows are missed and stay on the pending list with three recorded attempts each (design
 notes): the rail after the coil amplitude steps from 4.0 back to 2.5 V at 2 mA (amplitude_rail),
@@ -122,10 +117,50 @@ the transistors) are not in CI; their record is in `doc/crossings.rst`. There th
 its limit at three cold or fast-passive crossings, and some runs gave no figure; both are listed in
 `signoff/pending`.
 
-The CI run at 3789198 took 3123 s of wall time on 8 cores up to its stop after the whole front
-end, against 1780 s for a whole run before the reservoir shrank, because the shunt pair on the coil
-terminals needs time steps of 0.25 ns at most. Everything still open is listed with its reason in
-`signoff/pending`, which CI prints.
+### Run time
+
+CI must end within 120 minutes on a machine with two cores, so the whole `.ci/run` has a budget of
+10,000 CPU seconds (the architecture document, Time); the record of what was tried is in
+`doc/sign_off_time.rst`. The CI run at b5c079b on a clean clone with an empty HOME, on 8 cores,
+took 3697 s of wall time and 27,576 CPU seconds of user time (94 s of system time), so CI is still
+over its budget; that is on the pending list, with the benches over their allowances. Runs at once
+on eight cores cost 1.3 to 1.6 times the CPU seconds of the same runs on two, and machines of this
+kind differ in speed: the same main-job run took 89 s of CPU in an earlier session and 179 s in the
+session of this CI run, with the same figures, so its 27,576 s and the 20,900 s of the CI run at
+fd3fb57 do not compare. Within one session, one frontend run at tt, 2.5 V and 2 mA took 419 s on the
+deck of fd3fb57 and 208 s on this one. The run's own tables, wall seconds of the runs of each bench from signoff's logs (with one run per
+core, their CPU seconds):
+
+`signoff/babrect.toml`:
+
+| Bench | Runs | Wall seconds | Longest (wall s) | Longest run |
+|---|---|---|---|---|
+| frontend | 43 | 18223.2 | 873.2 | ss_cold_iload_0_vdd_2.5 |
+| step | 8 | 5279.4 | 822.2 | ss_cold_vdd_4.0 |
+| amplitude | 6 | 1964.0 | 394.1 | ss_cold_iload_2m |
+| line | 26 | 1050.0 | 54.4 | tt_iload_2m_sample_10 |
+| model | 1 | 274.1 | 274.1 | tt |
+| rect | 3 | 161.8 | 57.3 | ff_hot_vdd_2.5 |
+| fault runs | 2 | 69.6 | 57.0 | faults/regulator_divider_short |
+| limiter_loop | 23 | 60.7 | 3.3 | tt_sample_19 |
+| ldo_loop | 6 | 47.8 | 25.3 | ss_cold_iload_0 |
+| bias_start | 3 | 18.1 | 6.5 | tt |
+| layout, DRC, LVS, extraction | 6 | 2.4 | 1.3 | cells/limiter/extract.log |
+| published | 1 | 2.0 | 2.0 | tt |
+| all runs | 128 | 27153.1 | 873.2 | spec/frontend/ss_cold_iload_0_vdd_2.5 |
+
+`signoff/core.toml`:
+
+| Bench | Runs | Wall seconds | Longest (wall s) | Longest run |
+|---|---|---|---|---|
+| clamp | 3 | 185.8 | 67.6 | tt_vdd_4.0 |
+| rect | 3 | 113.4 | 42.7 | ff_hot_vdd_2.5 |
+| layout, DRC, LVS, extraction | 9 | 30.9 | 11.5 | drc/extra.log |
+| limiter_loop | 3 | 20.9 | 9.7 | ff_hot |
+| fault runs | 1 | 3.7 | 3.7 | faults/rectifier_gate_via |
+| all runs | 19 | 354.7 | 67.6 | spec/clamp/tt_vdd_4.0 |
+
+Everything still open is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Blocks
 
