@@ -48,7 +48,7 @@ name it in the Where column.
 Electrical characteristics
 --------------------------
 
-The figures come from the CI run of ``.ci/run`` on a clean clone on 2026-12-26 at commit b5c079b.
+The figures come from the CI run of ``.ci/run`` on a clean clone on 2026-12-26 at commit 9e69a85.
 In it ``signoff run signoff/babrect.toml`` found every row met but the two own rows on the pending
 list and caught both planted faults, and ``signoff run signoff/core.toml`` ended SIGNOFF OPEN with
 only the five leaf rows failing. Neither is a sign-off. The tables are printed
@@ -105,7 +105,7 @@ First reset release after the rail is within 2% for good                        
 Carrier on to reset released under mismatch, 2.5 V peak, 2 mA                                                                                      startup_reset_mismatch         at most 20                     11.419       us    tt iload=2m vdd=2.5 sample 20          8.581    mixed   met on the schematic
 No early release under mismatch, 2.5 V peak, 2 mA                                                                                                  no_early_release_mismatch      at least 0                     0.67291      us    tt iload=2m vdd=2.5 sample 15          0.6729   mixed   met on the schematic
 Bias current after a slow and a fast supply ramp, over its forced operating value                                                                  bias_startup                   at least 0.95                  0.99998            tt                                     0.04998  mixed   met on the schematic
-Quiescent current at 2.5 V peak, no load, limiter off                                                                                              quiescent                      at most 80                     74.247       uA    tt iload=0 vdd=2.5                     5.753    mixed   met on the schematic
+Quiescent current at 2.5 V peak, no load, limiter off                                                                                              quiescent                      at most 80                     75.113       uA    tt iload=0 vdd=2.5                     4.887    mixed   met on the schematic
 Real-number model against transistors on the rectified voltage                                                                                     model_agreement                at most 5                      4.652        %     tt                                     0.348    model   met on the schematic
 Model against the published cross-coupled case: power, efficiency and both optimum loads                                                           published_case                 at most 5                      1.264        %     tt                                     3.736    model   met
 Highest rail from carrier on; it feeds thin-oxide logic                                                                                            vout_peak                      at most 1.32                   1.2176       V     ff_hot iload=0 vdd=2.5                 0.1024   mixed   met on the schematic

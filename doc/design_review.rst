@@ -323,8 +323,11 @@ can land while CI runs over its time; F2 to F10 belong to the rail side and are 
        line sequences; both releases of the step testbench in one run; a cycle mean that reads only
        its window; two rows narrowed off the corner that already is their temperature, where a
        locked row reads the same run. Each lever timed on one frontend run at tt (the sign-off time
-       page): 419 s to 208 s.
+       page): 419 s to 208 s. The runs at no load end at 21 us, since the quiescent draw still
+       settles 4 us after the release, and a carrier-gap run at no load 4 us after the carrier's
+       return.
      - CI's CPU line and per-bench table (the README); the convergence record; the sign-off time
        page; ``make frontend``
-     - open: CI still needs more than 10,000 CPU seconds, and the frontend, step, amplitude and line
-       testbenches are over their allowances, each with three recorded attempts on the pending list
+     - open: the CI run at 9e69a85 on a clean clone was green with the verdicts of fd3fb57 but took
+       26,110 CPU seconds on 8 cores, and the frontend, step, amplitude and line testbenches are over
+       their allowances, each with three recorded attempts on the pending list

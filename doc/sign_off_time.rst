@@ -118,8 +118,7 @@ What the decks do now
   frontend figure by at most 0.059 of its margin (the convergence record). The convergence record
   checks each ceiling at tt against its half. The line deck, which has no carrier, sets 2 ns, a
   fifth of its 10 ns edges: with 5 ns one mismatch sample at ff_hot stopped on a time step too
-  small at vrect, with 2 ns
-  every run at the three corners and under mismatch finished. The rect deck keeps 0.25 ns, since
+  small at vrect, with 2 ns every run at the three corners and under mismatch finished. The rect deck keeps 0.25 ns, since
   its efficiency is the mean of v i over 20 cycles read from its points, and the clamp deck 0.5 ns
   for its highest point; both are short.
 - A run timer (a current source into 1 pF, counting microseconds as volts from the first release
@@ -134,9 +133,11 @@ What the decks do now
   run goes on to 21 us again. A carrier-gap run at no load, where rst_n stays released, ends 4 us
   after the carrier's return: in that CI run vrect's highest point after the return came 0.1 us
   after it at tt and ff_hot, and from 4 us after it on no corner went above its highest point
-  before the gap, so the 36 us run read the same vrect_after_gap as a 21 us run. A run that has
-  not released rst_n 20 us after carrier on has missed its rows and ends at 21 us. The step, amplitude and line sequences start from the timer, so that their
-  windows follow the release at every corner.
+  before the gap, so a 21 us run reads the same vrect_after_gap (at tt, outside CI, 3.0472 V, as
+  the 36 us run in CI). Neither change touches the points of the convergence record (2.5 V and
+  2 mA), which was made before them. A run that has not released rst_n 20 us after carrier on has
+  missed its rows and ends at 21 us. The step, amplitude and line sequences start from the timer,
+  so that their windows follow the release at every corner.
 - The step bench runs one load sequence in one run: 0.2 mA, 2 mA 3.5 us after the release, 0.2 mA
   4 us later, 2 mA again 2 us after that, and zero 4 us later. The undershoot is read at the first
   step, the release to 0.2 mA up to the second step, the release to zero to the end. This replaces
@@ -240,4 +241,24 @@ under 200 s (wall seconds of the runs, one run a core). Its record showed:
   they now end 4 us after the return (above);
 - the quiescent row read 0.81 uA low on the shortened run (above): the runs at no load go on to
   21 us again.
+
+The CI run at 9e69a85, with those two changes, on a clean clone with an empty HOME and on 8 cores,
+was green with the same verdicts (the same two rows missed, every planted fault caught) and the
+same figures but the quiescent current, 75.113 uA against 74.247 uA. It took 3529 s of wall time
+and 26,110 CPU seconds of user time, with 84 s of system time: frontend 16,635 s in 43 runs (the
+longest 889 s, ss_cold at 2.5 V and no load), step 5,340 s in 8, amplitude 2,185 s in 6, line
+915 s in 26, the model 273 s, every other bench under 200 s, and the core configuration 372 s.
+The README keeps its tables.
+
+Where the time stands
+---------------------
+
+CI is still more than twice over its budget of 10,000 CPU seconds, and it was not run on two cores
+(``taskset -c 0,1``): at about 18,000 CPU seconds there, from the factor above, it would take
+about 2.5 hours. The frontend (4,000), step (600), amplitude (300) and line (400) testbenches are
+each over their allowances after three recorded attempts, and are on the pending list with their
+figures; so is the main job, at 245 s against its 2 minutes. The bridge's commutation edges set
+about 200 points a carrier cycle and the tank's damping sets the ceiling; the levers left are in
+the circuit and the bench model (fewer devices in the front end's run, or a coil model that gear
+does not damp), and the quiescent copy at the corners where no row reads it.
 

@@ -29,7 +29,7 @@ vref   o---------------+---------+----[soft start]--------- fb -------+------+
 ## Results
 
 The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-26 at commit
-b5c079b, simulated in ngspice 45 with the kit's models. In it `signoff run signoff/babrect.toml`
+9e69a85, simulated in ngspice 45 with the kit's models. In it `signoff run signoff/babrect.toml`
 found every row met but the two own rows on the pending list (spec OPEN) and caught both of its
 planted faults, and `signoff run signoff/core.toml` caught its one and ended SIGNOFF OPEN with
 only the five leaf rows failing; neither is a sign-off. In both configurations the rectifier and the limiter are
@@ -80,7 +80,7 @@ Whole front end (`signoff/babrect.toml`). Rows after the published case are our 
 | Carrier on to reset released under mismatch, 2.5 V peak, 2 mA | at most 20 | 11.419 | us | tt iload=2m vdd=2.5 sample 20 | met on the schematic |
 | No early release under mismatch, 2.5 V peak, 2 mA | at least 0 | 0.67291 | us | tt iload=2m vdd=2.5 sample 15 | met on the schematic |
 | Bias current after a slow and a fast supply ramp, over its forced operating value | at least 0.95 | 0.99998 |  | tt | met on the schematic |
-| Quiescent current at 2.5 V peak, no load, limiter off | at most 80 | 74.247 | uA | tt iload=0 vdd=2.5 | met on the schematic |
+| Quiescent current at 2.5 V peak, no load, limiter off | at most 80 | 75.113 | uA | tt iload=0 vdd=2.5 | met on the schematic |
 | Real-number model against transistors on the rectified voltage | at most 5 | 4.652 | % | tt | met on the schematic |
 | Model against the published cross-coupled case: power, efficiency and both optimum loads | at most 5 | 1.264 | % | tt | met |
 | Highest rail from carrier on; it feeds thin-oxide logic | at most 1.32 | 1.2176 | V | ff_hot iload=0 vdd=2.5 | met on the schematic |
@@ -121,44 +121,44 @@ its limit at three cold or fast-passive crossings, and some runs gave no figure;
 
 CI must end within 120 minutes on a machine with two cores, so the whole `.ci/run` has a budget of
 10,000 CPU seconds (the architecture document, Time); the record of what was tried is in
-`doc/sign_off_time.rst`. The CI run at b5c079b on a clean clone with an empty HOME, on 8 cores,
-took 3697 s of wall time and 27,576 CPU seconds of user time (94 s of system time), so CI is still
+`doc/sign_off_time.rst`. The CI run at 9e69a85 on a clean clone with an empty HOME, on 8 cores,
+took 3529 s of wall time and 26,110 CPU seconds of user time (84 s of system time), so CI is still
 over its budget; that is on the pending list, with the benches over their allowances. Runs at once
 on eight cores cost 1.3 to 1.6 times the CPU seconds of the same runs on two, and machines of this
 kind differ in speed: the same main-job run took 89 s of CPU in an earlier session and 179 s in the
-session of this CI run, with the same figures, so its 27,576 s and the 20,900 s of the CI run at
+session of this CI run, with the same figures, so its 26,110 s and the 20,900 s of the CI run at
 fd3fb57 do not compare. Within one session, one frontend run at tt, 2.5 V and 2 mA took 419 s on the
-deck of fd3fb57 and 208 s on this one. The run's own tables, wall seconds of the runs of each bench from signoff's logs (with one run per
-core, their CPU seconds):
+deck of fd3fb57 and 208 s on this one. The run's own tables give the wall seconds of each bench's
+runs from signoff's logs (with one run per core, their CPU seconds):
 
 `signoff/babrect.toml`:
 
 | Bench | Runs | Wall seconds | Longest (wall s) | Longest run |
 |---|---|---|---|---|
-| frontend | 43 | 18223.2 | 873.2 | ss_cold_iload_0_vdd_2.5 |
-| step | 8 | 5279.4 | 822.2 | ss_cold_vdd_4.0 |
-| amplitude | 6 | 1964.0 | 394.1 | ss_cold_iload_2m |
-| line | 26 | 1050.0 | 54.4 | tt_iload_2m_sample_10 |
-| model | 1 | 274.1 | 274.1 | tt |
-| rect | 3 | 161.8 | 57.3 | ff_hot_vdd_2.5 |
-| fault runs | 2 | 69.6 | 57.0 | faults/regulator_divider_short |
-| limiter_loop | 23 | 60.7 | 3.3 | tt_sample_19 |
-| ldo_loop | 6 | 47.8 | 25.3 | ss_cold_iload_0 |
-| bias_start | 3 | 18.1 | 6.5 | tt |
-| layout, DRC, LVS, extraction | 6 | 2.4 | 1.3 | cells/limiter/extract.log |
-| published | 1 | 2.0 | 2.0 | tt |
-| all runs | 128 | 27153.1 | 873.2 | spec/frontend/ss_cold_iload_0_vdd_2.5 |
+| frontend | 43 | 16635.2 | 888.6 | ss_cold_iload_0_vdd_2.5 |
+| step | 8 | 5339.7 | 846.0 | ss_cold_vdd_4.0 |
+| amplitude | 6 | 2185.2 | 451.2 | ss_cold_iload_2m |
+| line | 26 | 915.1 | 46.0 | ss_cold_iload_2m |
+| model | 1 | 272.7 | 272.7 | tt |
+| rect | 3 | 99.0 | 33.9 | tt_vdd_2.5 |
+| fault runs | 2 | 73.4 | 60.1 | faults/regulator_divider_short |
+| limiter_loop | 23 | 63.9 | 3.8 | tt_sample_19 |
+| ldo_loop | 6 | 45.8 | 23.9 | ss_cold_iload_0 |
+| bias_start | 3 | 19.4 | 6.9 | ss_cold |
+| layout, DRC, LVS, extraction | 6 | 2.3 | 1.3 | cells/limiter/extract.log |
+| published | 1 | 1.9 | 1.9 | tt |
+| all runs | 128 | 25653.6 | 888.6 | spec/frontend/ss_cold_iload_0_vdd_2.5 |
 
 `signoff/core.toml`:
 
 | Bench | Runs | Wall seconds | Longest (wall s) | Longest run |
 |---|---|---|---|---|
-| clamp | 3 | 185.8 | 67.6 | tt_vdd_4.0 |
-| rect | 3 | 113.4 | 42.7 | ff_hot_vdd_2.5 |
-| layout, DRC, LVS, extraction | 9 | 30.9 | 11.5 | drc/extra.log |
-| limiter_loop | 3 | 20.9 | 9.7 | ff_hot |
-| fault runs | 1 | 3.7 | 3.7 | faults/rectifier_gate_via |
-| all runs | 19 | 354.7 | 67.6 | spec/clamp/tt_vdd_4.0 |
+| clamp | 3 | 195.8 | 68.5 | tt_vdd_4.0 |
+| rect | 3 | 119.8 | 42.6 | tt_vdd_2.5 |
+| layout, DRC, LVS, extraction | 9 | 35.9 | 15.1 | drc/extra.log |
+| limiter_loop | 3 | 16.3 | 9.3 | ff_hot |
+| fault runs | 1 | 4.1 | 4.1 | faults/rectifier_gate_via |
+| all runs | 19 | 371.9 | 68.5 | spec/clamp/tt_vdd_4.0 |
 
 Everything still open is listed with its reason in `signoff/pending`, which CI prints.
 
