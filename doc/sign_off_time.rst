@@ -257,7 +257,7 @@ CI is still more than twice over its budget of 10,000 CPU seconds, and it was no
 (``taskset -c 0,1``): at about 18,000 CPU seconds there, from the factor above, it would take
 about 2.5 hours. The frontend (4,000), step (600), amplitude (300) and line (400) testbenches are
 each over their allowances after three recorded attempts, and are on the pending list with their
-figures; so is the main job, at 245 s against its 2 minutes. The bridge's commutation edges set
+figures; so is the main job, at 236 s against its 2 minutes. The bridge's commutation edges set
 about 200 points a carrier cycle and the tank's damping sets the ceiling; the levers left are in
 the circuit and the bench model (fewer devices in the front end's run, or a coil model that gear
 does not damp), and the quiescent copy at the corners where no row reads it.

@@ -227,10 +227,10 @@ that everything that failed is on the pending list, which is not a sign-off.
 
 `make frontend` runs the front end from carrier on until 4 us after the release of rst_n, with the
 sign-off decks' 0.35 ns step ceiling, and prints its figures. It ends with exit 0 when the rail
-settles within 2% and rst_n is released, and with a non-zero exit otherwise. Run alone on an
-otherwise idle 8-core machine with this commit's decks, it took 245 s of wall time and 246 s of CPU
-(user and system), over the 2-minute aim, which is on the pending list, ended with exit 0 and
-printed (schematic leaves with the extracted rectifier and limiter):
+settles within 2% and rst_n is released, and with a non-zero exit otherwise. On a clean clone of
+commit 4963d4e with an empty HOME, alone on an otherwise idle 8-core machine, it took 236 s of wall
+time and 239 s of CPU (user and system), over the 2-minute aim, which is on the pending list, ended
+with exit 0 and printed (schematic leaves with the extracted rectifier and limiter):
 
     frontend_point tt iload=1m vdd=3.0: rail_v=1.1985, rail_dev_pct=0.28518, ...
     Not a sign-off. Schematic of sg13g2_inv_1, regulator, bias, erramp, por; runs in build/frontend/spec
