@@ -13,8 +13,8 @@ whole front end from carrier on
 .csparam max_step={max_step}
 * Runs at no load go on to their end. At 4.0 V vrect's mean still settles for several microseconds
 * after the release and vrect_wobble looks for a sustained oscillation. At 2.5 V the rail and the
-* front end's draw still settle: at tt the draw read 74.3 uA over the 40 cycles up to 4 us after the
-* release and 75.1 uA from 18 to 21 us, within 0.1 uA of its value at 25 us.
+* front end's draw still settle: at tt the draw read 74.25 uA over the 40 cycles up to 4 us after
+* the release (CI run at b5c079b) and 75.1 uA from 18 to 21 us, within 0.1 uA of its value at 25 us.
 .csparam stop_after={iload == 0 ? 100 : 4}
 .param timer_start={gap_start < 1 ? gap_start + 1.5u : 0}
 

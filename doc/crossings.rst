@@ -275,8 +275,9 @@ The testbenches' run timer, step ceilings and merged step sequence changed the d
 record above, on the same circuit. To show that ``make crossings`` still runs on them, each of its
 eight benches was run at one crossing, ff_cold (ff, 4.0 V, -20 C), with ``signoff sim
 crossings/babrect_crossings.toml BENCH --corner ff_cold``, alone on the machine with the decks of
-the sign-off time step (one to two runs at once), on the schematic leaves with the extracted
-rectifier and limiter. Every run finished; none was stopped by a time-out.
+commit b5c079b (one to two runs at once; the later change to the runs at no load touches none of
+these points), on the schematic leaves with the extracted rectifier and limiter. Every run finished;
+none was stopped by a time-out.
 
 ==============  =================================================  ======================  ========
 Bench           Row and figure                                     Limit                   Run s

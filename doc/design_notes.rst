@@ -291,8 +291,10 @@ Testbenches
   the source model's 0.2 pF, the run finishes and the undershoot is 67.31 to 67.36 mV. The step
   testbench then took at most 0.25 ns steps, as the rect testbench does, which cost it about half
   again in run time. Later, with a 2 ns ceiling, the same crossing point finished (undershoot
-  148.75 mV, one ``signoff sim`` run of the crossings configuration); the step testbench keeps
-  0.25 ns for the tank's sake (below).
+  148.75 mV, one ``signoff sim`` run of the crossings configuration outside CI, schematic leaves with the
+  extracted rectifier and limiter, on a deck with a 2 ns ceiling before commit 8a6a6ac); the step
+  testbench keeps 0.25 ns for the tank's sake (below), and at 0.25 ns the same point gave 150.44 mV
+  (crossings record).
 - The coil source took an amplitude step at fixed times (amp2 from tup, back to amp from tdown, 20 ns
   edges). It now takes its amplitude from a node (coil_tank), and the amplitude testbench steps that
   node from the run timer: to 4.0 V 2 us after the release of rst_n and back 4.5 us later, with the
@@ -307,16 +309,16 @@ Testbenches
   about 204 a cycle, 120 of them on the bridge's commutation edges, which the circuit makes and no
   change of the bench model removes. Looser tolerances stop the run with a time step too small at
   the coil's series node at a commutation; trapezoidal integration, which took about 60% less time
-  where it finished, stopped 17 runs at every corner. Without the ceiling the step testbench read the undershoot
-  2.9 mV low at ss_cold (141.8 against 144.7 mV), because gear damps the series-tuned tank's
-  resonance at large steps and vrect's troughs rise. The fix: gear with reltol 1e-4 stays; the
-  ceilings follow the tank (0.25 ns for the step testbench and 0.35 ns for the frontend testbench,
-  where the next larger ceiling moved a figure by a tenth of its margin, and 0.5 ns for the
-  amplitude testbench); a run timer from the first release of rst_n ends each run after the window of its
-  latest row and places the step, amplitude and line sequences; the step testbench runs both
-  releases in one run; the figures' cycle mean reads only its own window. The runs and each lever's
-  gain are on the sign-off time page. CI still needs more than its budget, so the frontend testbench
-  and CI's time stay on the pending list.
+  where it finished, stopped 17 runs at every corner. Without the ceiling the step testbench read
+  the undershoot 2.9 mV low at ss_cold (141.8 against 144.7 mV), because gear damps the series-tuned
+  tank's resonance at large steps and vrect's troughs rise. The fix: gear with reltol 1e-4 stays;
+  the ceilings follow the tank (0.25 ns for the step testbench and 0.35 ns for the frontend
+  testbench, where the next larger ceiling moved a figure by a tenth of its margin, and 0.5 ns for
+  the amplitude testbench); a run timer from the first release of rst_n ends each run after the
+  window of its latest row and places the step, amplitude and line sequences; the step testbench
+  runs both releases in one run; the figures' cycle mean reads only its own window. The runs and
+  each lever's gain are on the sign-off time page. CI still needs more than its budget, so the
+  frontend testbench and CI's time stay on the pending list.
 - The line testbench held its source at 1.70 V until 24 us and ran at most 1 ns steps (at 5 ns an
   earlier circuit stopped on a time step too small at vrect at tt). Its sequence now starts 3.5 us
   after the release of rst_n and runs at most 2 ns steps: at 5 ns, one mismatch sample at ff_hot

@@ -118,9 +118,9 @@ What the decks do now
   frontend figure by at most 0.059 of its margin (the convergence record). The convergence record
   checks each ceiling at tt against its half. The line deck, which has no carrier, sets 2 ns, a
   fifth of its 10 ns edges: with 5 ns one mismatch sample at ff_hot stopped on a time step too
-  small at vrect, with 2 ns every run at the three corners and under mismatch finished. The rect deck keeps 0.25 ns, since
-  its efficiency is the mean of v i over 20 cycles read from its points, and the clamp deck 0.5 ns
-  for its highest point; both are short.
+  small at vrect, with 2 ns every run at the three corners and under mismatch finished. The rect deck
+  keeps 0.25 ns, since its efficiency is the mean of v i over 20 cycles read from its points, and
+  the clamp deck 0.5 ns for its highest point; both are short.
 - A run timer (a current source into 1 pF, counting microseconds as volts from the first release
   of rst_n) ends each run after the window of its latest row, whatever the corner's start-up
   time: the frontend run 4 us after the release (the last 40 carrier cycles are then 1 to 4 us

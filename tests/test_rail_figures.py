@@ -693,7 +693,6 @@ class Command(unittest.TestCase):
         self.assertEqual(result.stdout, "")
 
 
-
 class MeanOver(unittest.TestCase):
     """The time-weighted mean reads only the intervals inside its window, cut where the window cuts."""
 
@@ -722,6 +721,7 @@ class MeanOver(unittest.TestCase):
 
     def test_window_from_the_start(self):
         self.assertAlmostEqual(self.mean(0.0, 4.0), 2.0, places=12)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -32,10 +32,10 @@ The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-
 9e69a85, simulated in ngspice 45 with the kit's models. In it `signoff run signoff/babrect.toml`
 found every row met but the two own rows on the pending list (spec OPEN) and caught both of its
 planted faults, and `signoff run signoff/core.toml` caught its one and ended SIGNOFF OPEN with
-only the five leaf rows failing; neither is a sign-off. In both configurations the rectifier and the limiter are
-simulated from their extracted layout (Magic, capacitance only, gate stripes folded back into
-devices); the bias, error amplifier, regulator and reset blocks, the 60 pF reservoir and the 1 nF
-output capacitor are schematic, with estimated wire loads (kit cparasitic). The Status column is
+only the five leaf rows failing; neither is a sign-off. In both configurations the rectifier and the
+limiter are simulated from their extracted layout (Magic, capacitance only, gate stripes folded back
+into devices); the bias, error amplifier, regulator and reset blocks, the 60 pF reservoir and the
+1 nF output capacitor are schematic, with estimated wire loads (kit cparasitic). The Status column is
 signoff's own: "met" where every listed cell in the testbench is extracted, "met on the schematic"
 where listed schematic blocks take part as well. The core configuration holds one row on each
 leaf; the five rows on leaves that are not drawn yet fail for want of a layout and are pending.
