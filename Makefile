@@ -25,6 +25,8 @@ layout:
 
 # Magic gives one device per gate stripe, which slows every front-end run several times and stops
 # some on a time step too small; the stripes are folded back into their devices, capacitors kept.
+# Each resistor drawn as bars in series is folded into eight sections, the joints' capacitance
+# shared between the section's ends by resistance.
 extracted: layout
 	$(SIGNOFF) extract layout/extract.toml rectifier limiter
 	$(PYTHON) scripts/fold_stripes.py build/extracted/rectifier.spice build/folded/rectifier.spice

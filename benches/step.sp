@@ -30,10 +30,11 @@ Bload load 0 I=(0.2m + 1.8m*min(1, max(0, (v(timer)-3.5)/0.01)) - 1.8m*min(1, ma
 
 .save v(xcoil.xtank.env) v(vout) v(vrect) v(rst_n) i(Vload_meter) v(timer)
 .control
-* The time step follows the local truncation error, under a 0.25 ns ceiling. Gear damps the
-* series-tuned tank's resonance at larger steps, and the undershoot follows vrect's troughs: at
-* ss_cold it read 141.8, 141.8, 143.6, 144.7 and 145.0 mV with 2, 1, 0.5, 0.25 and 0.125 ns, so
-* 0.25 ns is the largest ceiling that halving moves by less than a tenth of the margin there. The
+* The time step follows the local truncation error, under a 0.25 ns ceiling. The undershoot follows
+* vrect's troughs, which move at larger steps: at ss_cold it read 141.8, 141.8, 143.6, 144.7 and
+* 145.0 mV with 2, 1, 0.5, 0.25 and 0.125 ns, so 0.25 ns is the largest ceiling that halving moves
+* by less than a tenth of the margin there. With the tank written in a frame that turns at its
+* resonance, where gear has no resonance to damp, 0.5 ns moved it as much (sign-off time page). The
 * run ends 4 us after the load falls to zero, or at 37 us.
 stop when v(timer) > 17.5
 tran 1n 37u 0 $&max_step

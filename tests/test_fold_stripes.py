@@ -126,5 +126,112 @@ class Inputs(unittest.TestCase):
                 self.assertEqual(len(devices(handle.read())), 1)
 
 
+def resistors(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X") and " rhigh " in line]
+
+
+def capacitors(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("C"):
+            name, one, two, size = line.split()
+            found[tuple(sorted((one, two)))] = found.get(tuple(sorted((one, two))), 0.0) + fold_stripes.value(size)
+    return found
+
+
+def bars(lengths, first="a", last="b"):
+    nodes = [first] + [f"j{index}" for index in range(1, len(lengths))] + [last]
+    return [f"X{index} {nodes[index]} {nodes[index + 1]} vss rhigh l={length}u w=0.5u b=0"
+            for index, length in enumerate(lengths)]
+
+
+class ResistorBars(unittest.TestCase):
+    def setUp(self):
+        self.sections = fold_stripes.SECTIONS
+
+    def tearDown(self):
+        fold_stripes.SECTIONS = self.sections
+
+    def test_eight_bars_four_sections(self):
+        fold_stripes.SECTIONS = 4
+        text, count, sections = fold_stripes.fold_resistors(netlist(*bars([100] * 8)))
+        self.assertEqual((count, sections), (8, 4))
+        found = resistors(text)
+        self.assertEqual(len(found), 4)
+        self.assertEqual([fields[5] for fields in found], ["l=200u"] * 4)
+        ends = [node for fields in found for node in fields[1:3]]
+        self.assertEqual((ends.count("a"), ends.count("b")), (1, 1))
+        self.assertEqual(sorted(node for node in set(ends) if node.startswith("j")), ["j2", "j4", "j6"])
+
+    def test_no_more_sections_than_bars(self):
+        text, count, sections = fold_stripes.fold_resistors(netlist(*bars([100, 200, 300])))
+        self.assertEqual((count, sections), (0, 0))
+        self.assertEqual(len(resistors(text)), 3)
+
+    def test_summed_length_in_one_section(self):
+        fold_stripes.SECTIONS = 1
+        text, count, sections = fold_stripes.fold_resistors(netlist(*bars([100, 300, 50])))
+        self.assertEqual((count, sections), (3, 1))
+        [fields] = resistors(text)
+        self.assertEqual(sorted(fields[1:3]), ["a", "b"])
+        self.assertEqual(fields[3:5], ["vss", "rhigh"])
+        self.assertAlmostEqual(fold_stripes.value(fields[5].partition("=")[2]), 450e-6)
+        self.assertIn("w=0.5u", fields)
+
+    def test_joint_capacitance_goes_to_the_ends_by_resistance(self):
+        # the joint j1 lies 100 um from a and 300 um from b, so a gets three quarters
+        fold_stripes.SECTIONS = 1
+        for lines in (bars([100, 300]), list(reversed(bars([100, 300])))):
+            text, _, _ = fold_stripes.fold_resistors(netlist(*lines, "C0 j1 x 4f", "C1 a x 1f"))
+            found = capacitors(text)
+            self.assertAlmostEqual(found[("a", "x")], 1e-15 + 3e-15)
+            self.assertAlmostEqual(found[("b", "x")], 1e-15)
+            self.assertNotIn("j1", text)
+        # the same joint seen from the other end
+        text, _, _ = fold_stripes.fold_resistors(netlist(*bars([300, 100]), "C0 j1 x 4f"))
+        found = capacitors(text)
+        self.assertAlmostEqual(found[("a", "x")], 1e-15)
+        self.assertAlmostEqual(found[("b", "x")], 3e-15)
+
+    def test_capacitance_between_joints(self):
+        fold_stripes.SECTIONS = 1
+        text, _, _ = fold_stripes.fold_resistors(netlist(*bars([100, 100, 200]), "C0 j1 j2 8f", "C1 j2 vss 2f"))
+        found = capacitors(text)
+        # j1 at a quarter and j2 at a half: only the parts that land on a and b apart stay
+        self.assertAlmostEqual(found[("a", "b")], 8e-15 * (0.75 * 0.5 + 0.25 * 0.5))
+        self.assertAlmostEqual(found[("a", "vss")], 1e-15)
+        self.assertAlmostEqual(found[("b", "vss")], 1e-15)
+
+    def test_joint_used_elsewhere_is_kept(self):
+        fold_stripes.SECTIONS = 1
+        lines = bars([100, 100, 100]) + [f"X9 j2 j1 vss vss sg13_hv_nmos {STRIPE}"]
+        text, count, sections = fold_stripes.fold_resistors(netlist(*lines))
+        self.assertEqual((count, sections), (0, 0))
+        self.assertEqual(len(resistors(text)), 3)
+        # a port is never a joint
+        text, count, _ = fold_stripes.fold_resistors(
+            "* cell\n.subckt cell a b j1 vss\n" + "\n".join(bars([100, 100])) + "\n.ends cell\n")
+        self.assertEqual(count, 0)
+
+    def test_other_widths_or_models_stay_apart(self):
+        lines = bars([100, 100])
+        lines[1] = lines[1].replace("w=0.5u", "w=1u")
+        text, count, _ = fold_stripes.fold_resistors(netlist(*lines))
+        self.assertEqual(count, 0)
+        lines = bars([100, 100])
+        lines[1] = lines[1].replace("rhigh", "rppd")
+        self.assertEqual(fold_stripes.fold_resistors(netlist(*lines))[1], 0)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(fold_stripes.FoldError):
+            fold_stripes.fold_resistors(netlist("X0 a j1 vss rhigh l=100u w=0.5u junk", *bars([100], "j1", "b")))
+        with self.assertRaises(fold_stripes.FoldError):
+            fold_stripes.fold_resistors(netlist("X0 a j1 vss rhigh w=0.5u", *bars([100], "j1", "b")))
+        with self.assertRaises(fold_stripes.FoldError):
+            fold_stripes.fold_resistors(netlist(*bars([100, 100]), "C0 j1 x"))
+        with self.assertRaises(fold_stripes.FoldError):
+            fold_stripes.fold_resistors(netlist(*bars([100, 100]), "C0 j1 x 1q"))
+
+
 if __name__ == "__main__":
     unittest.main()
