@@ -310,14 +310,18 @@ Testbenches
   change of the bench model removes. Looser tolerances stop the run with a time step too small at
   the coil's series node at a commutation; trapezoidal integration, which took about 60% less time
   where it finished, stopped 17 runs at every corner. Without the ceiling the step testbench read
-  the undershoot 2.9 mV low at ss_cold (141.8 against 144.7 mV), because gear damps the series-tuned
-  tank's resonance at large steps and vrect's troughs rise. The fix: gear with reltol 1e-4 stays;
-  the ceilings follow the tank (0.25 ns for the step testbench and 0.35 ns for the frontend
+  the undershoot 2.9 mV low at ss_cold (141.8 against 144.7 mV), because vrect's troughs rise at
+  large steps. This was first put down to gear's damping of the series-tuned tank, but the coil
+  written in a frame that turns at the tank's resonance, which gear cannot damp, moved the
+  undershoot as much (sign-off time page). The fix: gear with reltol 1e-4 stays; the ceilings
+  follow the convergence record (0.25 ns for the step testbench and 0.35 ns for the frontend
   testbench, where the next larger ceiling moved a figure by a tenth of its margin, and 0.5 ns for
   the amplitude testbench); a run timer from the first release of rst_n ends each run after the
   window of its latest row and places the step, amplitude and line sequences; the step testbench
-  runs both releases in one run; the figures' cycle mean reads only its own window. The runs and
-  each lever's gain are on the sign-off time page. CI still needs more than its budget, so the
+  runs both releases in one run; the figures' cycle mean reads only its own window; the extracted
+  limiter's 86 resistor bars are folded into 40 resistors, eight sections for each long one, which
+  takes 14% off a front-end run and moves its figures by a hundredth of their margins (layout
+  page). The runs and each lever's gain are on the sign-off time page. CI still needs more than its budget, so the
   frontend testbench and CI's time stay on the pending list.
 - The line testbench held its source at 1.70 V until 24 us and ran at most 1 ns steps (at 5 ns an
   earlier circuit stopped on a time step too small at vrect at tt). Its sequence now starts 3.5 us

@@ -315,8 +315,9 @@ can land while CI runs over its time; F2 to F10 belong to the rail side and are 
        0.25 ns steps at most (386 points a carrier cycle).
      - blocker
      - A budget of 10,000 CPU seconds for the whole CI run. The cause of the small steps found: the
-       bridge's commutation edges set about 200 points a cycle, and the ceiling serves the
-       series-tuned tank, which gear damps at large steps; looser tolerances and trapezoidal
+       bridge's commutation edges set about 200 points a cycle, and the ceiling serves vrect's
+       peaks and troughs within the cycle (not gear's damping of the tank: the coil in a frame
+       that turns at its resonance moves them as much); looser tolerances and trapezoidal
        integration stop on a time step too small at the coil's series node. Ceilings from the
        convergence record (0.25 ns step, 0.35 ns frontend, 0.5 ns amplitude, 2 ns line); a run
        timer that ends each run after its latest row's window and places the step, amplitude and

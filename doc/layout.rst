@@ -22,7 +22,8 @@ schematic. Every port is labelled on metal in the top cell.
      - 342.9 x 353.6
      - 22 MOS PCells for 17 devices (one nmosHV, ng 96, holds the shunt pair), 86 rhigh segments,
        8 cmim
-     - 140 MOS stripes, 17 devices after folding, 86 rhigh, 8 cap_cmim
+     - 140 MOS stripes, 17 devices after folding, 86 rhigh bars, 40 rhigh after folding,
+       8 cap_cmim
 
 Floorplan
 ---------
@@ -136,6 +137,44 @@ The clamp testbench on both netlists gave 2.962 and 2.962 V at tt and 2.908 and 
 ss_cold. At ff_hot the raw run stopped at 6.95 us, and the folded one gave 3.021 V. The limiter
 margin was 89.6 against 89.4 deg at tt. All these runs were made on a machine shared with other
 simulations, so the times compare the two netlists and not the budget.
+
+Magic also gives each bar of a serpentine resistor as a device of its own: the limiter's six
+rhigh resistors are 86 bars (40 in the hold resistor, 16, 14 and 8 in three others, 4 in each of
+the last two), each a resistor model with its own ends, and the joints between them carry their
+coupling capacitance. ``scripts/fold_stripes.py`` folds a resistor of more than eight bars into
+eight sections of about equal length; a joint inside a section gives its capacitance to the
+section's two ends in the proportion of the resistance on either side, and a joint between
+sections stays a node. So the line's distributed capacitance stays distributed, and the carrier
+that the coil terminals couple onto the sense and hold resistors still enters along them. The
+three longest resistors become 24 sections, the other three keep their 16 bars: 40 resistors in
+place of 86. One ``signoff sim`` of the clamp testbench at tt and 4.0 V on each netlist (commit
+1d4bd7d with the number of sections varied, one run at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limiter resistors
+     - vrect_max_v (V)
+     - CPU of the run (s)
+   * - every bar (86)
+     - 3.0571
+     - 51.8
+   * - eight sections (40)
+     - 3.0542
+     - 38.8
+   * - four sections (24)
+     - 3.0462
+     -
+   * - two sections (12)
+     - 3.023
+     - 34.1
+
+The error falls as the square of the number of sections; eight sections move the figure by 2.9 mV,
+a hundredth of its 243 mV margin. On the whole front end at tt, 2.5 V and 2 mA (copies of the
+``run.sp`` that signoff wrote, the two netlists run at once on an otherwise idle machine) a run took
+161 s with every bar and 138 s with eight sections, and the figures moved by at most a hundredth
+of their margins: vout_dip_mv 8.5777 against 8.5635, t_release_us 10.3859 against 10.3835,
+vrect_max_v 2.41133 against 2.41109, rail_dev_pct 0.5848 against 0.5838.
 
 Extracted against schematic
 ---------------------------

@@ -90,12 +90,14 @@ and the trial was ended there with eight runs not yet made. Trapezoidal integrat
 What the decks do now
 ---------------------
 
-- The ceiling does not serve the bridge's edges, which the truncation error already resolves, but
-  the series-tuned tank: gear's numerical damping of its resonance grows with the step, lowers the
-  carrier current and with it vrect's ripple, and the pass device's headroom at the troughs moves
-  the rail's figures. On the step testbench at ss_cold and 2.5 V (the merged sequence below, one
-  ``signoff sim`` run for each ceiling, two or three at once; vrect's peak to peak over the
-  microsecond before the step):
+- The ceiling does not serve the bridge's edges, which the truncation error already resolves.
+  Between the edges vrect's peaks and troughs move with the step, and with the troughs the pass
+  device's headroom, the rail's dips and the undershoot. An earlier version of this page put that
+  down to gear's numerical damping of the series-tuned tank; the coil written in a frame that turns
+  at the tank's resonance, where gear has no resonance to damp, moves the same figures as much
+  (The coil in a turning frame, below), so the tank's damping is not the cause. On the step
+  testbench at ss_cold and 2.5 V (the merged sequence below, one ``signoff sim`` run for each
+  ceiling, two or three at once; vrect's peak to peak over the microsecond before the step):
 
   ==========  ===============  ================  =====================  ======
   Ceiling     undershoot (mV)  release_peak (V)  vrect p-p before (mV)  CPU s
@@ -157,6 +159,61 @@ What the decks do now
   records of the convergence record's chosen runs (the carrier-gap and -20 C frontend runs, one
   step, one amplitude and one line run), every figure came out the same to the last digit printed.
 
+The coil in a turning frame
+--------------------------
+
+A coil model that gear does not damp was tried as a lever on the ceiling. Each leg of the coil is
+a series R, L and C (rcoil/2, lcoil/2, 2 ctune). With a = i sqrt(L) and b = v_C sqrt(C) its
+equations are da/dt = u / sqrt(L) - w0 b and db/dt = w0 a, where u = v_src - R i - v_coil and
+w0 = 1 / sqrt(L C). In the frame that turns at w0, (a, b) = R(w0 t) (p, q), they become
+dp/dt = cos(w0 t) u / sqrt(L) and dq/dt = -sin(w0 t) u / sqrt(L), with i = (p cos(w0 t) -
+q sin(w0 t)) / sqrt(L): the same circuit, exactly, but p and q hold the carrier's amplitude and
+move only as fast as the envelope, so gear has no resonance to damp. The model was written with
+behavioural sources and two 0.5 nF state capacitors a leg (1 V for 1 mA) and put in place of the
+coil's subcircuit in copies of the ``run.sp`` that signoff wrote (outside CI, five runs at once,
+all in one session). Leg p (leg n is the same with src_n and coil_n; envelope, sources, pads and
+taps as in ``benches/coil.inc``)::
+
+    .param w0={1/sqrt(lcoil*ctune)} lleg={lcoil/2} rleg={rcoil/2} kst=1000
+    Bip ip 0 V=(v(pp)*cos(w0*time) - v(qp)*sin(w0*time))/kst
+    Bup up 0 V=v(src_p) - rleg*v(ip) - v(coil_p)
+    Cpp pp 0 {lleg/kst}
+    Bpp 0 pp I=cos(w0*time)*v(up)
+    Cqp qp 0 {lleg/kst}
+    Bqp 0 qp I=-sin(w0*time)*v(up)
+    Bcp 0 coil_p I=v(ip)
+
+The frontend at tt, 2.5 V and 2 mA, run to 5 us, on the netlist of commit 4ece32f (vrect's highest
+point after 4 us, vrect's and the rail's time-weighted means from 4.5 to 5 us):
+
+==========================  ===========  =====  ==============  ===========  ==========
+Run (5 us)                  Time points  CPU s  vrect max (V)   vrect (V)    vout (V)
+==========================  ===========  =====  ==============  ===========  ==========
+coil, 0.125 ns              47,755       101    2.4102          1.73085      0.33103
+turning frame, 0.125 ns     47,723       100    2.4103          1.73093      0.33107
+coil, 0.35 ns               24,747       61     2.4073          1.73053      0.33272
+turning frame, 0.35 ns      24,698       57     2.4085          1.73137      0.33240
+turning frame, 2 ns         19,289       46     2.3961          1.73447      0.33214
+==========================  ===========  =====  ==============  ===========  ==========
+
+The step testbench at ss_cold and 2.5 V, the whole sequence, on the netlist of commit 1d4bd7d:
+
+==========================  ===============  =========================  =====
+Run                         undershoot (mV)  release_zero_vrect_max (V)  CPU s
+==========================  ===============  =========================  =====
+coil, 0.25 ns               144.711          2.41492                    350
+coil, 0.5 ns                143.658          2.42204                    265
+turning frame, 0.25 ns      144.640          2.42729                    347
+turning frame, 0.5 ns       143.422          2.42620                    264
+turning frame, 1 ns         140.996          2.42145                    252
+==========================  ===============  =========================  =====
+
+At equal ceilings the two models agree (the undershoot within 0.07 mV at 0.25 ns), and the turning
+frame moves the undershoot as much as the coil does when the ceiling doubles (1.2 against 1.1 mV,
+a fifth of the margin at ss_cold). So the ceiling serves the bridge's conduction within the cycle,
+not the tank, and the turning frame takes no point off a run at the ceilings that the figures
+need. It is not used.
+
 Levers on one frontend run
 --------------------------
 
@@ -173,19 +230,39 @@ the run timer and a 0.35 ns ceiling (the deck now)         14.9 us  62,386      
 =========================================================  =======  ===========  =====  ========
 
 The figures on the 25 us record took 10.6 s before the change to the cycle mean above and 1.3 s
-after it. With every lever a frontend run at this point costs about half of what it did. A run
+after it.
+
+In a later session the same run (copies of the ``run.sp`` that signoff wrote, two at once on an
+otherwise idle machine) took 161 s with the netlist of commit 4ece32f and 138 s with the limiter's
+resistor bars folded into eight sections (commit 1d4bd7d; the layout page, Extraction and
+folding), 14% less, with every figure within a hundredth of its margin. A perf profile of a 0.8 us
+run of the same deck with the resistors in four sections gave about 55% of the time in the kit's
+PSP model (44% in its own code, the rest in the mathematical library), 1.4% in the resistor model
+and 31% in ngspice itself (the matrix, the linear elements, the behavioural sources and reading
+the netlist). The 97 MOS devices of the design set the cost of a time point.
+
+A larger ceiling at no load, where the rail carries no load current, was tried at tt on an
+intermediate netlist (the limiter's resistors in four sections; six runs at once): with 1 ns in
+place of 0.35 ns the run at 3.0 V and 1 mA took 131 against 145 s, at 4.0 V and no load 180
+against 218 s, and at 2.5 V and no load 343 against 401 s; vrect_max moved by 2.7 mV at 4.0 V, but
+the quiescent current at 2.5 V read 75.71 against 74.94 uA, 0.77 uA or 0.15 of its margin. It is
+not used. With every lever a frontend run at this point costs about half of what it did. A run
 still takes about 309 points a carrier cycle, and a run is still more than twice the 90 s that
 the frontend's allowance leaves each of its 43 runs.
 
 Attempts on each bench over its allowance
 -----------------------------------------
 
-- frontend (4,000 CPU seconds, 43 runs): (1) the ceiling from the tank, 0.35 ns, with the run timer
+- frontend (4,000 CPU seconds, 43 runs): (1) a 0.35 ns ceiling from the convergence record, with the run timer
   (the table above: 419 to 208 s a run at tt); (2) trapezoidal integration without a ceiling, which
   stopped 17 runs on a time step too small at the coil's series node; (3) looser tolerances
   (reltol 1e-3, chgtol, trtol 10, itl4 30), which stopped the run at a commutation or gained
   nothing. Also the cycle mean of the figures (about 10 s a run) and the vrect_max_cold row, which
   no longer runs a second time at ss_cold (-20 C), where the locked row vrect_max reads the same run.
+  In a later session: (4) the limiter's resistor bars folded into eight sections, kept (14% less a
+  run, above); (5) the coil in a turning frame, which takes no point off a run at the ceiling that
+  the figures need; (6) a 1 ns ceiling at no load, which moved the quiescent current by 0.15 of its
+  margin.
 - step (600 CPU seconds): (1) the ceiling from 2 to 0.125 ns (the table above; 0.25 ns kept, 0.5 ns
   would save 16% and moves the undershoot at ss_cold by 1.1 mV of its 5.3 mV margin); (2) a start
   from the settled state, rejected (above); (3) both releases in one run with the run timer: at tt
@@ -193,7 +270,9 @@ Attempts on each bench over its allowance
   and 1.3089 against 1.3094 V at 85 C, the first release and the undershoot the same, and three runs
   a corner took about 21% less than five. The undershoot_hot row no longer runs a second time at
   ff_hot (85 C), where the locked row undershoot reads the same run. A run at ff_cold and 2.5 V now
-  takes 455 s (139,589 points to 26 us, two runs at once).
+  takes 455 s (139,589 points to 26 us, two runs at once). In a later session: (4) the coil in a
+  turning frame at 0.5 and 1 ns, which moved the undershoot as much as the coil does (above); the
+  folded resistor bars apply here too (350 s for the run at ss_cold and 2.5 V, five at once).
 - amplitude (300 CPU seconds): (1) the run timer places both amplitude steps after the release at
   every corner and ends the run 4.5 us after the step back; (2) a 0.5 ns ceiling in place of
   0.25 ns: in the convergence record's runs the 0.25 ns run took 514 s against 354 s at 0.5 ns, with

@@ -186,8 +186,9 @@ crossings of the ranges in `doc/crossings.rst`.
 The rectifier and the limiter are drawn by one KLayout script over the kit's PCells,
 `layout/draw_core.py`; the other blocks, the reservoir and the output capacitor stay schematic.
 `make layout` writes `build/gds/rectifier.gds` and `build/gds/limiter.gds`, and `make extracted`
-extracts both with Magic (capacitance only) and folds the gate stripes back into devices
-(`scripts/fold_stripes.py`). Both configurations in `signoff/` simulate that folded extraction.
+extracts both with Magic (capacitance only) and folds the gate stripes back into devices and each
+resistor of more than eight bars into eight sections (`scripts/fold_stripes.py`). Both
+configurations in `signoff/` simulate that folded extraction.
 The limiter's shunt pair, one device from each coil terminal to vss, is one row of two-finger
 units ordered A B B A in its own substrate-tie ring, so both devices share one centroid.
 The pictures beside the script come from `make layout-pictures`.
@@ -218,7 +219,7 @@ extraction. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. S
 that everything that failed is on the pending list, which is not a sign-off.
 
     make layout       # draw the rectifier and the limiter into build/gds/
-    make extracted    # extract both and fold their stripes into build/folded/
+    make extracted    # extract both and fold their stripes and resistor bars into build/folded/
     make frontend     # one whole-front-end run at typical (3.0 V peak, 1 mA) on the extracted core
     make mim          # MIM area of the whole IP from the netlists, against the budget
     make rules        # our own measure of LU.b and the wide-metal spacing on the drawn cells
