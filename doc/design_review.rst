@@ -326,9 +326,11 @@ can land while CI runs over its time; F2 to F10 belong to the rail side and are 
        locked row reads the same run. Each lever timed on one frontend run at tt (the sign-off time
        page): 419 s to 208 s. The runs at no load end at 21 us, since the quiescent draw still
        settles 4 us after the release, and a carrier-gap run at no load 4 us after the carrier's
-       return.
+       return. The extracted limiter's resistor bars folded into eight sections a resistor (14% off
+       a run).
      - CI's CPU line and per-bench table (the README); the convergence record; the sign-off time
        page; ``make frontend``
-     - open: the CI run at 9e69a85 on a clean clone was green with the verdicts of fd3fb57 but took
-       26,110 CPU seconds on 8 cores, and the frontend, step, amplitude and line testbenches are over
-       their allowances, each with three recorded attempts on the pending list
+     - open: the CI run at 1d4bd7d on a clean clone, held to two cores, was green with the verdicts
+       of fd3fb57 in 107 minutes, within CI's 120, but took 12,631 CPU seconds against the budget of
+       10,000, and the frontend, step, amplitude and line testbenches are over their allowances,
+       each with its recorded attempts on the pending list

@@ -329,15 +329,44 @@ longest 889 s, ss_cold at 2.5 V and no load), step 5,340 s in 8, amplitude 2,185
 915 s in 26, the model 273 s, every other bench under 200 s, and the core configuration 372 s.
 The README keeps its tables.
 
+The CI run at 1d4bd7d, with the limiter's resistor bars folded into eight sections, was made on a
+clean clone with an empty HOME and held to two cores (``env CI=true taskset -c 0,1 bash .ci/run``,
+alone on the machine), as a two-core CI machine would run it. It was green with the same verdicts:
+startup_monotonic (11.601 mV at ff_hot, 2.5 V, 2 mA) and amplitude_rail (5.575% at ss_cold, 2 mA)
+missed and pending, every planted fault caught, and core.toml failing only on the five leaf rows.
+It took 6447 s of wall time (107 minutes) and 12,631 CPU seconds of user time, with 62 s of system
+time: frontend 7,924 s in 43 runs (the longest 442 s, tt at 2.5 V and no load, which carries the
+quiescent copy), step 2,527 s in 8, amplitude 1,059 s in 6, line 533 s in 26, the model 133 s, the
+fault runs 128 s, every other bench under 60 s, and the core configuration 182 s. The figures of
+the rows at the corners moved by the folding as the layout page shows (the undershoot 144.71
+against 144.74 mV at ss_cold, startup_monotonic 11.601 against 11.617 mV at ff_hot); the worst
+mismatch samples changed more (rail_mismatch 1.581% in sample 9 against 1.799% in sample 15,
+no_early_release_mismatch 1.449 against 0.673 us), since the limiter now holds 40 resistors in
+place of 86 and the seeded draws follow the devices' order, so every sample after the limiter
+draws differently. The README keeps its tables. The convergence record was made again at commit
+e2d7f89 (the decks and netlists of 1d4bd7d): halving the ceiling or cutting reltol tenfold moves
+every frontend figure by at most 0.0595 of its margin and every step figure by at most 0.030, and
+amplitude_rail still misses its limit there.
+
+On eight cores the CI run at 9e69a85 took 26,110 CPU seconds; the folding takes about 14% off a
+run, so the same runs on two cores cost about 1.8 times less. That is more than the 1.3 to 1.6
+measured on single runs above; those were made in another session, and machines of this kind
+differ in speed between sessions (the same frontend run took 208 s in that session and 161 s in
+this one), so the factor is not known better than that.
+
 Where the time stands
 ---------------------
 
-CI is still more than twice over its budget of 10,000 CPU seconds, and it was not run on two cores
-(``taskset -c 0,1``): at about 18,000 CPU seconds there, from the factor above, it would take
-about 2.5 hours. The frontend (4,000), step (600), amplitude (300) and line (400) testbenches are
-each over their allowances after three recorded attempts, and are on the pending list with their
-figures; so is the main job, at 236 s against its 2 minutes. The bridge's commutation edges set
-about 200 points a carrier cycle and the tank's damping sets the ceiling; the levers left are in
-the circuit and the bench model (fewer devices in the front end's run, or a coil model that gear
-does not damp), and the quiescent copy at the corners where no row reads it.
-
+CI now ends within 120 minutes on two cores, in 107 minutes, but it takes 12,631 CPU seconds, over
+its budget of 10,000 and far over the 6,000 that the allowances leave before every leaf is
+extracted and the macro added. The frontend (7,924 against 4,000 CPU seconds), step (2,527 against
+600), amplitude (1,059 against 300) and line (533 against 400) testbenches are each over their
+allowances after their recorded attempts, and are on the pending list with their figures. The
+bridge's commutation edges set about 200 points a carrier cycle, the rectifier's conduction within
+the cycle sets the ceiling, and the kit's PSP model of the design's 97 MOS devices sets the cost of
+a point: a run at tt, 2.5 V and 2 mA still takes about 140 s, against the 90 s that the frontend's
+allowance leaves each of its 43 runs. The levers left change the circuit or the runs that the rows
+need: fewer devices in the front end, a shorter start-up (at tt, 2.5 V and 2 mA the rail starts
+to rise 3 us after carrier on and rst_n is released 10.4 us after it, so every run from carrier on
+simulates about 140 carrier cycles before its first window), and the quiescent copy at the corners
+where no row reads it.

@@ -29,12 +29,12 @@ vref   o---------------+---------+----[soft start]--------- fb -------+------+
 ## Results
 
 The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-26 at commit
-9e69a85, simulated in ngspice 45 with the kit's models. In it `signoff run signoff/babrect.toml`
+1d4bd7d, on two cores, simulated in ngspice 45 with the kit's models. In it `signoff run signoff/babrect.toml`
 found every row met but the two own rows on the pending list (spec OPEN) and caught both of its
 planted faults, and `signoff run signoff/core.toml` caught its one and ended SIGNOFF OPEN with
 only the five leaf rows failing; neither is a sign-off. In both configurations the rectifier and the
 limiter are simulated from their extracted layout (Magic, capacitance only, gate stripes folded back
-into devices); the bias, error amplifier, regulator and reset blocks, the 60 pF reservoir and the
+into devices, long resistors into eight sections); the bias, error amplifier, regulator and reset blocks, the 60 pF reservoir and the
 1 nF output capacitor are schematic, with estimated wire loads (kit cparasitic). The Status column is
 signoff's own: "met" where every listed cell in the testbench is extracted, "met on the schematic"
 where listed schematic blocks take part as well. The core configuration holds one row on each
@@ -50,10 +50,10 @@ Drawn leaves (`signoff/core.toml`; DRC, LVS and extraction passed on the rectifi
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Extracted rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 72.52 | % | ff_hot vdd=2.5 | met |
-| Extracted rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 75.8 | % | tt vdd=2.5 | met (stretch) |
-| Highest rectified node from carrier on, 4.0 V peak, no load, extracted bridge and limiter | at most 3.3 | 3.1047 | V | ff_hot vdd=4.0 | met |
-| Extracted limiter loop phase margin while clamping | at least 45 | 66.49 | deg | ss_cold | met |
+| Extracted rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 72.51 | % | ff_hot vdd=2.5 | met |
+| Extracted rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 75.79 | % | tt vdd=2.5 | met (stretch) |
+| Highest rectified node from carrier on, 4.0 V peak, no load, extracted bridge and limiter | at most 3.3 | 3.1023 | V | ff_hot vdd=4.0 | met |
+| Extracted limiter loop phase margin while clamping | at least 45 | 66.46 | deg | ss_cold | met |
 | Regulator loop phase margin at no load and 2 mA, extracted error amplifier | at least 45 |  | deg |  | not measured |
 | Rail deviation from 1.20 V, ripple included, 2.5 V peak, 2 mA, extracted regulator | at most 3 |  | % |  | not measured |
 | First reset release after the rail is within 2% for good, 2 mA, extracted reset block | at least 0 |  | us |  | not measured |
@@ -66,44 +66,44 @@ Whole front end (`signoff/babrect.toml`). Rows after the published case are our 
 |---|---|---|---|---|---|
 | Whole front end at typical: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1985 | V | tt iload=1m | met on the schematic |
 | Whole front end: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1981 | V | ss_cold iload=1m | met on the schematic |
-| Rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 72.52 | % | ff_hot vdd=2.5 | met on the schematic |
-| Rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 75.8 | % | tt vdd=2.5 | met on the schematic (stretch) |
-| Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak | at most 3 | 0.64285 | % | ff_hot iload=2m vdd=2.5 | met on the schematic |
-| Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA | at most 3 | 1.7992 | % | tt iload=2m vdd=2.5 sample 15 | met on the schematic |
-| Rail undershoot for a 0.2 to 2 mA step with 10 ns edges | at most 150 | 144.74 | mV | ss_cold vdd=2.5 | met on the schematic |
+| Rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 72.51 | % | ff_hot vdd=2.5 | met on the schematic |
+| Rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 75.79 | % | tt vdd=2.5 | met on the schematic (stretch) |
+| Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak | at most 3 | 0.64221 | % | ff_hot iload=2m vdd=2.5 | met on the schematic |
+| Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA | at most 3 | 1.5812 | % | tt iload=2m vdd=2.5 sample 9 | met on the schematic |
+| Rail undershoot for a 0.2 to 2 mA step with 10 ns edges | at most 150 | 144.71 | mV | ss_cold vdd=2.5 | met on the schematic |
 | Regulator loop phase margin at no load and 2 mA | at least 45 | 47.2 | deg | ff_hot iload=0 | met on the schematic |
-| Highest rectified node from carrier on, 4.0 V peak, no load | at most 3.3 | 3.0902 | V | ff_hot iload=0 vdd=4.0 | met on the schematic |
-| Limiter loop phase margin while clamping | at least 45 | 66.49 | deg | ss_cold | met on the schematic |
-| Carrier on to rail within 2% for good | at most 20 | 12.367 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
-| Carrier on to reset released | at most 20 | 15.618 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
-| First reset release after the rail is within 2% for good | at least 0 | 1.9227 | us | ff_hot iload=2m vdd=2.5 | met on the schematic |
-| Carrier on to reset released under mismatch, 2.5 V peak, 2 mA | at most 20 | 11.419 | us | tt iload=2m vdd=2.5 sample 20 | met on the schematic |
-| No early release under mismatch, 2.5 V peak, 2 mA | at least 0 | 0.67291 | us | tt iload=2m vdd=2.5 sample 15 | met on the schematic |
+| Highest rectified node from carrier on, 4.0 V peak, no load | at most 3.3 | 3.0876 | V | ff_hot iload=0 vdd=4.0 | met on the schematic |
+| Limiter loop phase margin while clamping | at least 45 | 66.46 | deg | ss_cold | met on the schematic |
+| Carrier on to rail within 2% for good | at most 20 | 12.368 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
+| Carrier on to reset released | at most 20 | 15.621 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
+| First reset release after the rail is within 2% for good | at least 0 | 1.9226 | us | ff_hot iload=2m vdd=2.5 | met on the schematic |
+| Carrier on to reset released under mismatch, 2.5 V peak, 2 mA | at most 20 | 11.072 | us | tt iload=2m vdd=2.5 sample 3 | met on the schematic |
+| No early release under mismatch, 2.5 V peak, 2 mA | at least 0 | 1.449 | us | tt iload=2m vdd=2.5 sample 9 | met on the schematic |
 | Bias current after a slow and a fast supply ramp, over its forced operating value | at least 0.95 | 0.99998 |  | tt | met on the schematic |
-| Quiescent current at 2.5 V peak, no load, limiter off | at most 80 | 75.113 | uA | tt iload=0 vdd=2.5 | met on the schematic |
-| Real-number model against transistors on the rectified voltage | at most 5 | 4.652 | % | tt | met on the schematic |
+| Quiescent current at 2.5 V peak, no load, limiter off | at most 80 | 75.07 | uA | tt iload=0 vdd=2.5 | met on the schematic |
+| Real-number model against transistors on the rectified voltage | at most 5 | 4.655 | % | tt | met on the schematic |
 | Model against the published cross-coupled case: power, efficiency and both optimum loads | at most 5 | 1.264 | % | tt | met |
 | Highest rail from carrier on; it feeds thin-oxide logic | at most 1.32 | 1.2176 | V | ff_hot iload=0 vdd=2.5 | met on the schematic |
-| Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation) | at most 20 | 4.7595 | mV | ss_cold iload=0 vdd=4.0 | met on the schematic |
-| Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA | at most 0.3 | -0.00015361 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
-| Reset release after the gap, counted from the rail's return through 1.13 V | at least 2 | 2.9176 | us | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation) | at most 20 | 4.6052 | mV | ss_cold iload=0 vdd=4.0 | met on the schematic |
+| Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA | at most 0.3 | -0.00015362 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Reset release after the gap, counted from the rail's return through 1.13 V | at least 2 | 2.9453 | us | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
 | Lowest rst_n after the 0.2 to 2 mA step and the release; it must stay released | at least 0.6 | 1.0536 | V | ss_cold vdd=2.5 | met on the schematic |
 | Highest rail after the load falls from 2 to 0.2 mA | at most 1.32 | 1.3037 | V | ff_hot vdd=2.5 | met on the schematic |
 | Highest rail after the load falls from 2 mA to zero | at most 1.32 | 1.3114 | V | ff_hot vdd=2.5 | met on the schematic |
 | Highest vrect after the load falls from 2 mA to zero | at most 3.3 | 3.0163 | V | ff_hot vdd=4.0 | met on the schematic |
 | Highest rail after the carrier returns from the gap | at most 1.32 | 1.2041 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
-| Highest rectified node from carrier on at -20 C, 4.0 V peak, no load (first clamp before the limiter's own bias is up) | at most 3.3 | 3.0456 | V | ff_hot iload=0 temp=-20 vdd=4.0 | met on the schematic |
-| Highest rectified node from carrier on through the return from a 1 us carrier gap at 16 us, 4.0 V peak, no load | at most 3.3 | 3.1297 | V | ff_hot gap_start=16u iload=0 vdd=4.0 | met on the schematic |
-| Clamp level under mismatch, 4.0 V behind 36 Ohm; 3.3 V less the 0.16 V by which the front end's vrect peak exceeds this level at ff_hot | at most 3.13 | 2.8132 | V | tt sample 20 | met on the schematic |
-| Limiter loop phase margin while clamping, under mismatch | at least 45 | 71.31 | deg | tt sample 3 | met on the schematic |
-| Clamp level, 4.0 V behind 36 Ohm; at least the sense divider's own 2.70 V (4.5 times vref), at most 3.13 V as under mismatch | at least 2.7, at most 3.13 | 2.7778 | V | ss_cold | met on the schematic |
+| Highest rectified node from carrier on at -20 C, 4.0 V peak, no load (first clamp before the limiter's own bias is up) | at most 3.3 | 3.0429 | V | ff_hot iload=0 temp=-20 vdd=4.0 | met on the schematic |
+| Highest rectified node from carrier on through the return from a 1 us carrier gap at 16 us, 4.0 V peak, no load | at most 3.3 | 3.1295 | V | ff_hot gap_start=16u iload=0 vdd=4.0 | met on the schematic |
+| Clamp level under mismatch, 4.0 V behind 36 Ohm; 3.3 V less the 0.16 V by which the front end's vrect peak exceeds this level at ff_hot | at most 3.13 | 2.7989 | V | tt sample 15 | met on the schematic |
+| Limiter loop phase margin while clamping, under mismatch | at least 45 | 71.26 | deg | tt sample 12 | met on the schematic |
+| Clamp level, 4.0 V behind 36 Ohm; at least the sense divider's own 2.70 V (4.5 times vref), at most 3.13 V as under mismatch | at least 2.7, at most 3.13 | 2.7773 | V | ss_cold | met on the schematic |
 | Rail undershoot for the 0.2 to 2 mA step at 85 C, 2.5 V peak | at most 150 | 144.12 | mV | ss_cold temp=85 vdd=2.5 | met on the schematic |
-| Largest fall of the rail below its running peak from carrier on to the first release of rst_n | at most 10 | 11.617 | mV | ff_hot iload=2m vdd=2.5 | missed on the schematic |
+| Largest fall of the rail below its running peak from carrier on to the first release of rst_n | at most 10 | 11.601 | mV | ff_hot iload=2m vdd=2.5 | missed on the schematic |
 | Rail deviation from 1.20 V while vrect ramps over 1.7 to 3.3 V at 0.16 V/us and steps by 0.3 V in 10 ns | at most 3 | 0.93631 | % | ss_cold iload=2m | met on the schematic |
 | Lowest rst_n over the same line sequence; it must stay released | at least 0.6 | 1.1888 | V | ss_cold iload=2m | met on the schematic |
 | Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot | at most 0.2 | 0.056254 | V | tt iload=2m sample 12 | met on the schematic |
-| Rail deviation from 1.20 V while the coil amplitude steps from 2.5 to 4.0 V and back with 20 ns edges | at most 3 | 5.607 | % | ss_cold iload=2m | missed on the schematic |
-| Lowest rst_n over the same amplitude steps; it must stay released | at least 0.6 | 1.1327 | V | ss_cold iload=2m | met on the schematic |
+| Rail deviation from 1.20 V while the coil amplitude steps from 2.5 to 4.0 V and back with 20 ns edges | at most 3 | 5.5752 | % | ss_cold iload=2m | missed on the schematic |
+| Lowest rst_n over the same amplitude steps; it must stay released | at least 0.6 | 1.1331 | V | ss_cold iload=2m | met on the schematic |
 
 Two own rows are missed and stay on the pending list with three recorded attempts each (design
 notes): the rail after the coil amplitude steps from 4.0 back to 2.5 V at 2 mA (amplitude_rail),
@@ -121,44 +121,46 @@ its limit at three cold or fast-passive crossings, and some runs gave no figure;
 
 CI must end within 120 minutes on a machine with two cores, so the whole `.ci/run` has a budget of
 10,000 CPU seconds (the architecture document, Time); the record of what was tried is in
-`doc/sign_off_time.rst`. The CI run at 9e69a85 on a clean clone with an empty HOME, on 8 cores,
-took 3529 s of wall time and 26,110 CPU seconds of user time (84 s of system time), so CI is still
-over its budget; that is on the pending list, with the benches over their allowances. Runs at once
-on eight cores cost 1.3 to 1.6 times the CPU seconds of the same runs on two, and machines of this
-kind differ in speed: the same main-job run took 89 s of CPU in an earlier session and 179 s in the
-session of this CI run, with the same figures, so its 26,110 s and the 20,900 s of the CI run at
-fd3fb57 do not compare. Within one session, one frontend run at tt, 2.5 V and 2 mA took 419 s on the
-deck of fd3fb57 and 208 s on this one. The run's own tables give the wall seconds of each bench's
-runs from signoff's logs (with one run per core, their CPU seconds):
+`doc/sign_off_time.rst`. The CI run at 1d4bd7d on a clean clone with an empty HOME, held to two
+cores (`taskset -c 0,1`), ended green in 6447 s of wall time (107 minutes) with 12,631 CPU seconds
+of user time and 62 s of system time. So CI now ends within its 120 minutes on two cores, but it is
+still over its budget of 10,000 CPU seconds, and the frontend, step, amplitude and line testbenches
+are over their allowances; that is on the pending list, with the room that the leaves and the macro
+will need. The run's own tables give the wall seconds of each bench's runs from signoff's logs
+(with one run per core, their CPU seconds):
 
 `signoff/babrect.toml`:
 
 | Bench | Runs | Wall seconds | Longest (wall s) | Longest run |
 |---|---|---|---|---|
-| frontend | 43 | 16635.2 | 888.6 | ss_cold_iload_0_vdd_2.5 |
-| step | 8 | 5339.7 | 846.0 | ss_cold_vdd_4.0 |
-| amplitude | 6 | 2185.2 | 451.2 | ss_cold_iload_2m |
-| line | 26 | 915.1 | 46.0 | ss_cold_iload_2m |
-| model | 1 | 272.7 | 272.7 | tt |
-| rect | 3 | 99.0 | 33.9 | tt_vdd_2.5 |
-| fault runs | 2 | 73.4 | 60.1 | faults/regulator_divider_short |
-| limiter_loop | 23 | 63.9 | 3.8 | tt_sample_19 |
-| ldo_loop | 6 | 45.8 | 23.9 | ss_cold_iload_0 |
-| bias_start | 3 | 19.4 | 6.9 | ss_cold |
-| layout, DRC, LVS, extraction | 6 | 2.3 | 1.3 | cells/limiter/extract.log |
-| published | 1 | 1.9 | 1.9 | tt |
-| all runs | 128 | 25653.6 | 888.6 | spec/frontend/ss_cold_iload_0_vdd_2.5 |
+| frontend | 43 | 7924.1 | 442.2 | tt_iload_0_vdd_2.5 |
+| step | 8 | 2526.7 | 423.0 | ss_cold_vdd_4.0 |
+| amplitude | 6 | 1059.3 | 213.1 | ss_cold_iload_2m |
+| line | 26 | 533.1 | 24.4 | tt_iload_2m_sample_5 |
+| model | 1 | 132.9 | 132.9 | tt |
+| fault runs | 2 | 127.9 | 117.1 | faults/regulator_divider_short |
+| rect | 3 | 56.2 | 20.7 | ss_cold_vdd_2.5 |
+| ldo_loop | 6 | 35.2 | 18.3 | ss_cold_iload_0 |
+| limiter_loop | 23 | 31.8 | 2.2 | tt_sample_15 |
+| bias_start | 3 | 14.0 | 5.4 | tt |
+| layout, DRC, LVS, extraction | 6 | 1.9 | 0.9 | cells/limiter/extract.log |
+| published | 1 | 1.1 | 1.1 | tt |
+| all runs | 128 | 12444.1 | 442.2 | spec/frontend/tt_iload_0_vdd_2.5 |
 
 `signoff/core.toml`:
 
 | Bench | Runs | Wall seconds | Longest (wall s) | Longest run |
 |---|---|---|---|---|
-| clamp | 3 | 195.8 | 68.5 | tt_vdd_4.0 |
-| rect | 3 | 119.8 | 42.6 | tt_vdd_2.5 |
-| layout, DRC, LVS, extraction | 9 | 35.9 | 15.1 | drc/extra.log |
-| limiter_loop | 3 | 16.3 | 9.3 | ff_hot |
-| fault runs | 1 | 4.1 | 4.1 | faults/rectifier_gate_via |
-| all runs | 19 | 371.9 | 68.5 | spec/clamp/tt_vdd_4.0 |
+| clamp | 3 | 94.0 | 31.9 | ss_cold_vdd_4.0 |
+| rect | 3 | 59.6 | 22.5 | tt_vdd_2.5 |
+| layout, DRC, LVS, extraction | 9 | 22.4 | 6.9 | drc/extra.log |
+| limiter_loop | 3 | 3.7 | 1.5 | ss_cold |
+| fault runs | 1 | 2.7 | 2.7 | faults/rectifier_gate_via |
+| all runs | 19 | 182.3 | 31.9 | spec/clamp/ss_cold_vdd_4.0 |
+
+The CI run at 9e69a85, before the limiter's resistor bars were folded, took 3529 s and 26,110 CPU
+seconds on eight cores; runs at once on eight cores cost 1.3 to 1.6 times their CPU seconds on two
+(sign-off time page), so the two totals do not compare.
 
 Everything still open is listed with its reason in `signoff/pending`, which CI prints.
 
