@@ -361,7 +361,8 @@ CI now ends within 120 minutes on two cores, in 107 minutes, but it takes 12,631
 its budget of 10,000 and far over the 6,000 that the allowances leave before every leaf is
 extracted and the macro added. The frontend (7,924 against 4,000 CPU seconds), step (2,527 against
 600), amplitude (1,059 against 300) and line (533 against 400) testbenches are each over their
-allowances after their recorded attempts, and are on the pending list with their figures. The
+allowances after their recorded attempts, and are on the pending list with their figures; so is
+the main job, ``make frontend``, at 160 s on a clean clone of d169c7b against its 2 minutes. The
 bridge's commutation edges set about 200 points a carrier cycle, the rectifier's conduction within
 the cycle sets the ceiling, and the kit's PSP model of the design's 97 MOS devices sets the cost of
 a point: a run at tt, 2.5 V and 2 mA still takes about 140 s, against the 90 s that the frontend's

@@ -231,20 +231,20 @@ that everything that failed is on the pending list, which is not a sign-off.
 `make frontend` runs the front end from carrier on until 4 us after the release of rst_n, with the
 sign-off decks' 0.35 ns step ceiling, and prints its figures. It ends with exit 0 when the rail
 settles within 2% and rst_n is released, and with a non-zero exit otherwise. On a clean clone of
-commit 4963d4e with an empty HOME, alone on an otherwise idle 8-core machine, it took 236 s of wall
-time and 239 s of CPU (user and system), over the 2-minute aim, which is on the pending list, ended
+commit d169c7b with an empty HOME, alone on an otherwise idle 8-core machine, it took 160 s of wall
+time and 162 s of CPU (user and system), over the 2-minute aim, which is on the pending list, ended
 with exit 0 and printed (schematic leaves with the extracted rectifier and limiter):
 
-    frontend_point tt iload=1m vdd=3.0: rail_v=1.1985, rail_dev_pct=0.28518, ...
+    frontend_point tt iload=1m vdd=3.0: rail_v=1.1985, rail_dev_pct=0.2853, ...
     Not a sign-off. Schematic of sg13g2_inv_1, regulator, bias, erramp, por; runs in build/frontend/spec
     python3 scripts/frontend_summary.py build/frontend frontend_point
     tt_iload_1m_vdd_3.0:
       settled rail, mean of the last 40 carrier cycles                   1.1985 V
       largest rail deviation from 1.20 V there, ripple included            0.29 %
       highest rail from carrier on                                       1.2005 V
-      highest rectified node from carrier on                             2.7660 V
-      lowest rectified node over the settled window                      1.6790 V
-      rectified node, peak to peak over the settled window               1049.8 mV
+      highest rectified node from carrier on                             2.7658 V
+      lowest rectified node over the settled window                      1.6796 V
+      rectified node, peak to peak over the settled window               1049.0 mV
       peak to peak of its carrier-cycle mean                                0.0 mV
       carrier on to rail within 2% for good                                8.43 us
       carrier on to reset released                                        11.05 us
