@@ -321,8 +321,8 @@ Testbenches
   runs both releases in one run; the figures' cycle mean reads only its own window; the extracted
   limiter's 86 resistor bars are folded into 40 resistors, eight sections for each long one, which
   takes 14% off a front-end run and moves its figures by a hundredth of their margins (layout
-  page). The runs and each lever's gain are on the sign-off time page. CI still needs more than its budget, so the
-  frontend testbench and CI's time stay on the pending list.
+  page). The runs and each lever's gain are on the sign-off time page. CI still needs more than
+  its budget, so the frontend testbench and CI's time stay on the pending list.
 - The line testbench held its source at 1.70 V until 24 us and ran at most 1 ns steps (at 5 ns an
   earlier circuit stopped on a time step too small at vrect at tt). Its sequence now starts 3.5 us
   after the release of rst_n and runs at most 2 ns steps: at 5 ns, one mismatch sample at ff_hot

@@ -253,8 +253,8 @@ the frontend's allowance leaves each of its 43 runs.
 Attempts on each bench over its allowance
 -----------------------------------------
 
-- frontend (4,000 CPU seconds, 43 runs): (1) a 0.35 ns ceiling from the convergence record, with the run timer
-  (the table above: 419 to 208 s a run at tt); (2) trapezoidal integration without a ceiling, which
+- frontend (4,000 CPU seconds, 43 runs): (1) a 0.35 ns ceiling from the convergence record, with
+  the run timer (the table above: 419 to 208 s a run at tt); (2) trapezoidal integration without a ceiling, which
   stopped 17 runs on a time step too small at the coil's series node; (3) looser tolerances
   (reltol 1e-3, chgtol, trtol 10, itl4 30), which stopped the run at a commutation or gained
   nothing. Also the cycle mean of the figures (about 10 s a run) and the vrect_max_cold row, which
