@@ -254,10 +254,10 @@ Attempts on each bench over its allowance
 -----------------------------------------
 
 - frontend (4,000 CPU seconds, 43 runs): (1) a 0.35 ns ceiling from the convergence record, with
-  the run timer (the table above: 419 to 208 s a run at tt); (2) trapezoidal integration without a ceiling, which
-  stopped 17 runs on a time step too small at the coil's series node; (3) looser tolerances
-  (reltol 1e-3, chgtol, trtol 10, itl4 30), which stopped the run at a commutation or gained
-  nothing. Also the cycle mean of the figures (about 10 s a run) and the vrect_max_cold row, which
+  the run timer (the table above: 419 to 208 s a run at tt); (2) trapezoidal integration without a
+  ceiling, which stopped 17 runs on a time step too small at the coil's series node; (3) looser
+  tolerances (reltol 1e-3, chgtol, trtol 10, itl4 30), which stopped the run at a commutation or
+  gained nothing. Also the cycle mean of the figures (about 10 s a run) and the vrect_max_cold row, which
   no longer runs a second time at ss_cold (-20 C), where the locked row vrect_max reads the same run.
   In a later session: (4) the limiter's resistor bars folded into eight sections, kept (14% less a
   run, above); (5) the coil in a turning frame, which takes no point off a run at the ceiling that
