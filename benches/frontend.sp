@@ -58,9 +58,9 @@ Ctimer timer 0 1p
 .control
 * The time step follows the local truncation error, about 50 points on each commutation edge of
 * the bridge. Between the edges the 0.35 ns ceiling holds: vrect's peaks and troughs and the rail's
-* dips move at larger steps, and as much with the tank written in a frame that turns at its
-* resonance, so it is not gear's damping of the tank (sign-off time page). With 0.5 ns, halving
-* the ceiling moved vout_dip at tt and -20 C by 0.113 mV, just over a tenth of its margin.
+* dips move at larger steps, and still move with the tank written in a frame that turns at its
+* resonance, so it is not mainly gear's damping of the tank (sign-off time page). With 0.5 ns,
+* halving the ceiling moved vout_dip at tt and -20 C by 0.113 mV, just over a tenth of its margin.
 stop when v(timer) > $&stop_after
 tran 1n $&run_end 0 $&max_step
 wrdata frontend.txt v(xcoil.xtank.env) v(vout) v(vrect) v(rst_n) i(Vcopy_meter) i(Vload_meter)

@@ -299,6 +299,32 @@ The undershoot at ff_cold is the 150.4 mV of the record above, still over its li
 pending list. The frontend point at ff_cold, which gave no figure in the record above, now met every
 row. The full record is made again with the rail side.
 
+The folded limiter at the crossings
+-----------------------------------
+
+The extracted limiter's resistor bars are now folded into eight sections a resistor (the layout
+page, Extraction and folding). The two testbenches of the limiter alone were run at every crossing
+on the netlists of commit 1d55dfe (``signoff sim crossings/babrect_crossings.toml clamp`` and
+``limiter_loop``, ``--samples 0``, nine corners at once, alone on the machine), on the schematic
+bias with the extracted rectifier and limiter; the figures in brackets are those of the record
+above at 5fd6d8f, with every bar. Every figure meets its row. The frontend, step, amplitude and
+line testbenches were not run again at the crossings after the folding.
+
+=================  ==========================  =========================
+Crossing           clamp vrect peak (V)        limiter margin (deg)
+=================  ==========================  =========================
+ss_hot             3.0649 (3.067)              62.16 (62.17)
+ff_cold            3.0556 (3.058)              81.07 (81.06)
+sf_cold            3.0377 (3.041)              71.37 (71.39)
+sf_hot             3.0827 (3.085)              65.61 (65.63)
+fs_cold            3.0316 (3.034)              79.34 (79.34)
+fs_hot             3.0769 (3.079)              74.07 (74.07)
+ff_hot_low         3.1023 (3.105)              76.07 (76.06)
+ss_best_passives   3.1182 (3.102)              64.92 (64.96)
+ff_worst_passives  3.0600 (3.062)              77.29 (77.28)
+limit              at most 3.3                 at least 45
+=================  ==========================  =========================
+
 Record after the mends, on the 0.5 nF reservoir
 -----------------------------------------------
 

@@ -144,10 +144,10 @@ the last two), each a resistor model with its own ends, and the joints between t
 coupling capacitance. ``scripts/fold_stripes.py`` folds a resistor of more than eight bars into
 eight sections of about equal length; a joint inside a section gives its capacitance to the
 section's two ends in the proportion of the resistance on either side, and a joint between
-sections stays a node. So the line's distributed capacitance stays distributed, and the carrier
-that the coil terminals couple onto the sense and hold resistors still enters along them. The
-three longest resistors become 24 sections, the other three keep their 16 bars: 40 resistors in
-place of 86. One ``signoff sim`` of the clamp testbench at tt and 4.0 V on each netlist (commit
+sections stays a node, so the line's distributed capacitance stays distributed. The part of a
+capacitance that would land on one node at both ends drops out: 1.1 fF of the limiter's 2.96 pF.
+The three longest resistors become 24 sections, the other three keep their 16 bars: 40 resistors
+in place of 86. One ``signoff sim`` of the clamp testbench at tt and 4.0 V on each netlist (commit
 1d4bd7d with the number of sections varied, one run at a time):
 
 .. list-table::

@@ -237,9 +237,9 @@ otherwise idle machine) took 161 s with the netlist of commit 4ece32f and 138 s 
 resistor bars folded into eight sections (commit 1d4bd7d; the layout page, Extraction and
 folding), 14% less, with every figure within a hundredth of its margin. A perf profile of a 0.8 us
 run of the same deck with the resistors in four sections gave about 55% of the time in the kit's
-PSP model (44% in its own code, the rest in the mathematical library), 1.4% in the resistor model
-and 31% in ngspice itself (the matrix, the linear elements, the behavioural sources and reading
-the netlist). The 97 MOS devices of the design set the cost of a time point.
+PSP model (44% in its own code, most of the rest in the mathematical library that it calls), 1.4%
+in the resistor model and 31% in ngspice itself (the matrix, the linear elements, the behavioural
+sources and reading the netlist). The 97 MOS devices of the design set the cost of a time point.
 
 A larger ceiling at no load, where the rail carries no load current, was tried at tt on an
 intermediate netlist (the limiter's resistors in four sections; six runs at once): with 1 ns in

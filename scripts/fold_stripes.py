@@ -42,20 +42,26 @@ def join_continuations(lines):
     return joined
 
 
+def parse_parameters(fields, needed, kind, name, line):
+    """key=value fields of one device; a field without '=' or a missing needed key fails."""
+    parameters = {}
+    for field in fields:
+        key, separator, text = field.partition("=")
+        if not separator:
+            raise FoldError(f"unparsed {kind} parameter {field!r} in: {line}")
+        parameters[key.lower()] = text
+    for key in needed:
+        if key not in parameters:
+            raise FoldError(f"{name} has no {key}: {line}")
+    return parameters
+
+
 def parse_mos(line):
     fields = line.split()
     if len(fields) < 6 or fields[5] not in MOS_MODELS:
         return None
     name, drain, gate, source, body, model = fields[:6]
-    parameters = {}
-    for field in fields[6:]:
-        key, separator, text = field.partition("=")
-        if not separator:
-            raise FoldError(f"unparsed MOS parameter {field!r} in: {line}")
-        parameters[key.lower()] = text
-    for key in ("w", "l") + AREAS:
-        if key not in parameters:
-            raise FoldError(f"{name} has no {key}: {line}")
+    parameters = parse_parameters(fields[6:], ("w", "l") + AREAS, "MOS", name, line)
     return {"name": name, "drain": drain, "gate": gate, "source": source, "body": body,
             "model": model, "parameters": parameters}
 
@@ -133,15 +139,7 @@ def parse_resistor(line):
     if len(fields) < 5 or fields[4] not in RESISTOR_MODELS:
         return None
     name, plus, minus, body, model = fields[:5]
-    parameters = {}
-    for field in fields[5:]:
-        key, separator, text = field.partition("=")
-        if not separator:
-            raise FoldError(f"unparsed resistor parameter {field!r} in: {line}")
-        parameters[key.lower()] = text
-    for key in ("w", "l"):
-        if key not in parameters:
-            raise FoldError(f"{name} has no {key}: {line}")
+    parameters = parse_parameters(fields[5:], ("w", "l"), "resistor", name, line)
     return {"name": name, "nodes": (plus, minus), "body": body, "model": model, "parameters": parameters,
             "length": value(parameters["l"])}
 
@@ -152,7 +150,10 @@ def bar_key(bar):
 
 
 def fold_resistors(text):
-    """Resistor bars joined in series by a net that nothing else touches become one resistor."""
+    """Resistor bars joined in series by nets that nothing else touches become SECTIONS resistors.
+
+    A chain of SECTIONS bars or fewer stays as it is. The part of a joint's capacitance that would
+    land on the same node at both ends (between two joints of one section) drops out."""
     lines = text.splitlines()
     ports, uses, bars = set(), {}, {}
     for index, line in enumerate(lines):
