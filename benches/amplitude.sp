@@ -7,7 +7,7 @@ whole front end through a step of the coil amplitude from 2.5 to 4.0 V and back
 
 * SOURCES
 * The testbench sets its own amplitudes. The step up comes 2 us after the release of rst_n, and
-* each level is held 4.5 us so that vrect settles. The edges take 20 ns.
+* 4.0 V is held 4.5 us so that vrect settles before the step back. The edges take 20 ns.
 Blevel level 0 V=2.5 + 1.5*(min(1, max(0, (v(timer)-2)/0.02)) - min(1, max(0, (v(timer)-6.5)/0.02)))
 Xcoil coil_p coil_n level coil_tank
 Vref vref_src 0 {vref}
@@ -30,8 +30,10 @@ Bload vout 0 I={iload}*min(1, max(0, v(vout))/0.6)
 .save v(level) v(vrect) v(vout) v(rst_n) v(timer)
 .control
 * The time step follows the local truncation error, with the frontend testbench's 0.5 ns ceiling.
-* The run ends 4.5 us after the step back, or at 26 us if rst_n is never released.
-stop when v(timer) > 11
+* The run ends 3 us after the step back, or at 26 us if rst_n is never released. In the CI run at
+* 1d4bd7d every extreme of the rail and vrect came within 1.61 us of the step back, and those
+* records cut 2.5 us after it give the same figures.
+stop when v(timer) > 9.5
 tran 1n 26u 0 $&max_step
 wrdata amplitude.txt v(level) v(vrect) v(vout) v(rst_n)
 .endc

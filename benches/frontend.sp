@@ -2,7 +2,7 @@ whole front end from carrier on
 .include benches/coil.inc
 .include cells/babrect.spice
 
-.param iload=1m gap_start=1 max_step=0.35n
+.param iload=1m gap_start=1 max_step=0.35n first_clamp=0
 * A front end that has not released rst_n 20 us after carrier on has missed its start-up rows, so
 * a run ends at 21 us at the latest. With a carrier gap at 2 mA the reservoir empties and the front
 * end starts again when the carrier returns, so those runs may go on until the second release at
@@ -11,11 +11,19 @@ whole front end from carrier on
 * tt and ff_hot, and from 4 us after it on no corner went above its highest point before the gap.
 .csparam run_end={gap_start < 1 ? (iload == 0 ? gap_start + 5u : 36u) : 21u}
 .csparam max_step={max_step}
+* Runs under load end 3.2 us after the release, so their last 40 carrier cycles lie 0.25 to 3.2 us
+* after it. Read from the records of the CI run at 1d4bd7d cut there, against 1 to 4 us, every
+* figure that a row reads there moved by at most 0.031 of its margin (rail_dev_pct at ss_cold, 2.5 V
+* and 2 mA, 0.577 to 0.652%, the earlier window reading higher), the gap rows' figures by at most
+* 0.002 of theirs.
 * Runs at no load go on to their end. At 4.0 V vrect's mean still settles for several microseconds
 * after the release and vrect_wobble looks for a sustained oscillation. At 2.5 V the rail and the
 * front end's draw still settle: at tt the draw read 74.25 uA over the 40 cycles up to 4 us after
 * the release (CI run at b5c079b) and 75.1 uA from 18 to 21 us, within 0.1 uA of its value at 25 us.
-.csparam stop_after={iload == 0 ? 100 : 4}
+* A run for the first clamp alone (first_clamp=1, the vrect_max_cold row at -20 C) ends like a run
+* under load: in the CI run at 1d4bd7d vrect's highest point came 2.4 and 3.4 us after carrier on,
+* 6 and 8 us before the release.
+.csparam stop_after={first_clamp == 1 || iload != 0 ? 3.2 : 100}
 .param timer_start={gap_start < 1 ? gap_start + 1.5u : 0}
 
 * SOURCES
@@ -49,7 +57,7 @@ Vcopy_meter vrect_copy 0 0
 * RUN TIMER
 * Counts microseconds as volts from the first release of rst_n (in a run with a gap, the first
 * after the carrier's return) and keeps counting. The run stops once it reads stop_after, so the
-* last 40 carrier cycles of the record lie 1 to 4 us after that release. It only reads rst_n.
+* last 40 carrier cycles of the record lie 0.25 to 3.2 us after that release. It only reads rst_n.
 Vtimer_start timer_start 0 {timer_start}
 Btimer 0 timer I=((v(rst_n) > 0.6 && time > v(timer_start)) || v(timer) > 0.01) ? 1u : 0
 Ctimer timer 0 1p

@@ -1,8 +1,11 @@
 regulator on a moving rectified node
 .include cells/capacitor_arrays.spice
 
-.param iload=2m max_step=2n
+.param iload=2m max_step=2n quiet_only=0
 .csparam max_step={max_step}
+* A run for the comparator on the settled rail alone (quiet_only=1, the comparator_settled_mismatch
+* row) ends 0.2 us into the ramp, once the source has passed 1.72 V and the 3 us before it are in.
+.csparam stop_at={quiet_only == 1 ? 3.7 : 39.5}
 
 * SOURCES
 * Power-up to 1.70 V and a hold until 3.5 us after the release of rst_n, so that the rail has
@@ -41,7 +44,7 @@ XCW2 vout 0 cparasitic c=200f
 * At most 2 ns steps, a fifth of the 10 ns edges of the 0.3 V steps; the time step follows the
 * local truncation error below that. With 5 ns one mismatch sample at ff_hot stopped on a time step
 * too small at vrect. The run ends 3 us after the last step, or at 60 us.
-stop when v(timer) > 39.5
+stop when v(timer) > $&stop_at
 tran 2n 60u 0 $&max_step
 * scripts/rail_figures.py line judges the rail from 0.2 us after the first release of rst_n, and
 * the comparator over the 3 us before the source leaves 1.70 V.

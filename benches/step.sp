@@ -2,8 +2,11 @@ load step and release on the settled rail
 .include benches/coil.inc
 .include cells/babrect.spice
 
-.param max_step=0.25n
+.param max_step=0.25n undershoot_only=0
 .csparam max_step={max_step}
+* A run for the undershoot alone (undershoot_only=1, the undershoot_hot row at 85 C) ends 2 us after
+* the first step; in the CI run at 1d4bd7d the rail's lowest point came 0.08 to 0.37 us after it.
+.csparam stop_at={undershoot_only == 1 ? 5.5 : 15}
 
 * SOURCES
 Xcoil coil_p coil_n coil_source amp={vdd}
@@ -35,8 +38,11 @@ Bload load 0 I=(0.2m + 1.8m*min(1, max(0, (v(timer)-3.5)/0.01)) - 1.8m*min(1, ma
 * 145.0 mV with 2, 1, 0.5, 0.25 and 0.125 ns, so 0.25 ns is the largest ceiling that halving moves
 * by less than a tenth of the margin there. With the tank written in a frame that turns at its
 * resonance, where gear has no resonance to damp, 0.5 ns moved it as much (sign-off time page). The
-* run ends 4 us after the load falls to zero, or at 37 us.
-stop when v(timer) > 17.5
+* run ends 1.5 us after the load falls to zero, or at 37 us. In the CI run at 1d4bd7d the rail's
+* highest point came 0.12 to 0.23 us after the fall and vrect's 0.08 to 3.95 us after it (at 2.5 V
+* it creeps up as the reservoir charges to its no-load level); cut 1.5 us after the fall, those
+* records move release_zero_vrect_max by at most 0.004 of its margin and no other figure.
+stop when v(timer) > $&stop_at
 tran 1n 37u 0 $&max_step
 wrdata step.txt v(xcoil.xtank.env) v(vout) v(vrect) v(rst_n) i(Vload_meter)
 .endc

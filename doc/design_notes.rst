@@ -335,6 +335,13 @@ Testbenches
   last 40 cycles, 0.81 uA or 0.14 of the row's margin more. Every run at no load now goes on to
   21 us (75.12 uA over 18 to 21 us), and a carrier-gap run at no load ends 4 us after the carrier's
   return, where vrect has passed its highest point.
+- Runs still ended well after the window of the latest row that reads them. They now end there:
+  frontend runs under load 3.2 us after the release (every row's figure within 0.031 of its margin
+  of the 4 us run), the runs at -20 C that serve the first clamp alone likewise, step runs 1.5 us
+  after the fall to zero and the 85 C runs that serve the undershoot alone 2 us after the step,
+  amplitude runs 3 us after the step back, and the line testbench's mismatch samples, which serve
+  the settled comparator alone, 0.2 us into the ramp (sign-off time page, Runs that end with their
+  rows).
 
 Drawn core
 ----------

@@ -125,8 +125,9 @@ What the decks do now
   the clamp deck 0.5 ns for its highest point; both are short.
 - A run timer (a current source into 1 pF, counting microseconds as volts from the first release
   of rst_n) ends each run after the window of its latest row, whatever the corner's start-up
-  time: the frontend run 4 us after the release (the last 40 carrier cycles are then 1 to 4 us
-  after it; a carrier-gap run at 2 mA after the release that follows the gap). Runs at no load go
+  time: the frontend run 3.2 us after the release (the last 40 carrier cycles are then 0.25 to
+  3.2 us after it; a carrier-gap run at 2 mA after the release that follows the gap; up to commit
+  90dcb15 it ended 4 us after the release, Runs that end with their rows, below). Runs at no load go
   on to 21 us: at 4.0 V vrect's mean still settles there and vrect_wobble looks for a sustained
   oscillation, and at 2.5 V the front end's draw still settles. In the CI run at b5c079b the
   quiescent point at tt, ended 4 us after the release, read 74.25 uA; the same run taken on to
@@ -141,9 +142,10 @@ What the decks do now
   missed its rows and ends at 21 us. The step, amplitude and line sequences start from the timer,
   so that their windows follow the release at every corner.
 - The step bench runs one load sequence in one run: 0.2 mA, 2 mA 3.5 us after the release, 0.2 mA
-  4 us later, 2 mA again 2 us after that, and zero 4 us later. The undershoot is read at the first
-  step, the release to 0.2 mA up to the second step, the release to zero to the end. This replaces
-  the separate runs with a release to zero.
+  4 us later, 2 mA again 2 us after that, and zero 4 us later, and the run ends 1.5 us after the
+  fall to zero (4 us up to commit 90dcb15). The undershoot is read at the first step, the release to
+  0.2 mA up to the second step, the release to zero to the end. This replaces the separate runs with
+  a release to zero.
 - The coil model takes its amplitude from a node (coil_tank), so that the amplitude bench steps it
   from the run timer.
 - A start from the settled state was tried on the step bench (``.ic`` on vrect, vout and the
@@ -284,6 +286,57 @@ Attempts on each bench over its allowance
   a run at tt, then 28 s with the timer at 1 ns, then 13 to 14 s at 2 ns, all in one earlier
   session; (3) 5 ns, 6 s a run, stopped one mismatch sample at ff_hot with a time step too small at
   vrect. In this session a run at tt took 29 s alone.
+
+Runs that end with their rows
+-----------------------------
+
+Every run still starts from carrier on. After commit 90dcb15 each run ends after the window of
+the latest row that reads it (the architecture document, Time, the second lever). A run that stops
+earlier computes the same points up to its stop, so the records of the CI run at 1d4bd7d, cut where
+the new runs end, are the new runs' records; each change was read on them:
+
+- Frontend runs under load end 3.2 us after the first release of rst_n in place of 4 us, so their
+  settled window, the last 40 carrier cycles, lies 0.25 to 3.2 us after the release. On the 32
+  records under load (the corners, the 1 mA runs, the 20 mismatch samples and the carrier-gap runs,
+  cut 3.2 us after the release that their timer counts from), every figure that a row reads moved
+  by at most 0.031 of its margin: rail_dev_pct at ss_cold, 2.5 V and 2 mA, 0.577 to 0.652%, the
+  earlier window reading higher; rail_v by 0.012 of its margin, vout_peak by 0.0012, the start-up
+  figures not at all, and the gap rows' figures by at most 0.002 of theirs. vrect_wobble moves more
+  (19.1 to 28.3 mV at ff_hot and 1 mA), but its row reads only the runs at 4.0 V and no load, which
+  go on to 21 us as before.
+- The runs for vrect_max_cold (4.0 V, no load, -20 C, at tt and ff_hot) carry a condition of their
+  own, first_clamp, and end like a run under load. The row reads vrect's highest point from carrier
+  on, which came 2.4 and 3.4 us after carrier on, 6 and 8 us before the release.
+- The step runs end 1.5 us after the fall to zero in place of 4 us. The rail's highest point after
+  the fall came 0.12 to 0.23 us after it and vrect's 0.08 to 3.95 us after it: at 2.5 V vrect creeps
+  up as the reservoir charges to its level at no load. Cut 1.5 us after the fall, the records moved
+  release_zero_vrect_max by at most 0.004 of its margin (2.4070 to 2.4036 V at tt and 85 C) and no
+  other figure.
+- The runs for undershoot_hot (2.5 V, 85 C, at tt and ss_cold) carry undershoot_only and end 2 us
+  after the first step; the rail's lowest point after the step came 0.08 to 0.37 us after it. The
+  figure script then gives the undershoot and the rail before the step alone. A run of the whole
+  sequence in which the load never falls gives the same two figures, and the rows that read the
+  rest of the sequence get no figure from it and fail.
+- The amplitude runs end 3 us after the step back in place of 4.5 us. Every extreme of the rail and
+  of vrect came within 1.61 us of the step back, and the records cut 2.5 us after it give the same
+  figures.
+- The 20 mismatch samples of the line testbench serve one row, comparator_settled_mismatch, which
+  reads the overshoot comparator over the 3 us before the ramp. They carry quiet_only and end 0.2 us
+  into the ramp, about 15 us after carrier on in place of 51 us; cut there, the records give the
+  same figure in every sample. The figure script then gives the settled comparator alone, and a
+  line run whose source stays under 3.2 V gets no rail figures, so its rows fail.
+
+Not taken:
+
+- The carrier gap in the runs at 4.0 V and no load. Placed at 21 us, after the window of the other
+  rows there, one run would serve them and vrect_after_gap, three runs fewer (651 s in the CI run at
+  1d4bd7d). But that reads an easier case: at tt vrect's highest point after the return was
+  2.9917 V with the gap at 21 us (``signoff sim`` at tt outside CI), against 3.0351 V with the gap at
+  16 us, where vrect's mean is still settling. Placed at 16 us, it would move vrect_wobble's window
+  to 13 to 16 us, where the gap runs read 5.4 to 15.4 mV of settling (limit 20 mV) against 0.02 to
+  4.6 mV at 18 to 21 us. The gap keeps its own runs at 16 us.
+- The carrier from 0 in place of 0.5 us: the first 0.5 us of a frontend run at tt, 2.5 V and 2 mA
+  took 2.4 s of about 150 s (1,435 points at the ceiling; alone, outside CI), 1.6%. Not changed.
 
 Runs in parallel
 ----------------

@@ -233,17 +233,26 @@ def step(record):
     time, vout, vrect, reset, load = (record[name] for name in ("time", "vout", "vrect", "rst_n", "i_load"))
     rises = crossings(time, load, 1.1e-3, rising=True)
     falls = crossings(time, load, 1.1e-3, rising=False)
-    if not rises or not [moment for moment in falls if moment > rises[0]]:
-        raise FigureError("load step or release not found in the record")
+    if not rises:
+        raise FigureError("load step not found in the record")
     step_at = rises[0]
+    start, stop = steady_window(time, step_at - 5e-9)
+    before = mean_over(time, vout, start, stop)
+    if not [moment for moment in falls if moment > step_at]:
+        # A run for the undershoot alone ends after the first step; the rows that read the rest of
+        # the sequence get no figure from it and fail.
+        print("rail_figures: the load does not fall after the first step; only the undershoot is given",
+              file=sys.stderr)
+        return {
+            "rail_before_step_v": before,
+            "undershoot_mv": 1e3 * (before - extreme(time, vout, step_at, time[-1], min)),
+        }
     release_at = min(moment for moment in falls if moment > step_at)
     again = [moment for moment in rises if moment > release_at]
     to_zero = [moment for moment in falls if again and moment > again[0]]
     if not to_zero:
         raise FigureError("second load step or its fall to zero not found in the record")
     again_at, zero_at = again[0], to_zero[0]
-    start, stop = steady_window(time, step_at - 5e-9)
-    before = mean_over(time, vout, start, stop)
     lowest = extreme(time, vout, step_at, release_at, min)
     return {
         "rail_before_step_v": before,
@@ -267,21 +276,30 @@ def line(record):
     if not releases:
         raise FigureError("reset not released in the record")
     starts = crossings(time, source, LINE_LOW_V + RAMP_START_V, rising=True)
-    if not starts or max(source) < LINE_HIGH_V:
-        raise FigureError(f"no line ramp from {LINE_LOW_V} V to above {LINE_HIGH_V} V in the record")
+    if not starts:
+        raise FigureError(f"no line ramp from {LINE_LOW_V} V in the record")
     settled, ramp = releases[0] + SETTLE_S, starts[0]
     if settled > ramp - QUIET_S:
         raise FigureError(f"rail not settled {QUIET_S * 1e6:.3g} us before the ramp "
                           f"(released at {releases[0] * 1e6:.3g} us, ramp at {ramp * 1e6:.3g} us)")
-    highest, lowest, deviation, reset_low = rail_after(time, vout, reset, settled)
-    return {
+    figures = {
         "line_settled_us": 1e6 * settled,
+        "pull_settled_max_v": extreme(time, pull, ramp - QUIET_S, ramp, max),
+    }
+    if max(source) < LINE_HIGH_V:
+        # A run for the comparator on the settled rail alone ends once the ramp has begun; the rows
+        # that read the line sequence get no figure from it and fail.
+        print(f"rail_figures: the source stays under {LINE_HIGH_V} V; only the settled comparator is given",
+              file=sys.stderr)
+        return figures
+    highest, lowest, deviation, reset_low = rail_after(time, vout, reset, settled)
+    figures.update({
         "line_vout_max_v": highest,
         "line_vout_min_v": lowest,
         "line_dev_pct": deviation,
         "line_rst_min_v": reset_low,
-        "pull_settled_max_v": extreme(time, pull, ramp - QUIET_S, ramp, max),
-    }
+    })
+    return figures
 
 
 # AMPLITUDE

@@ -400,9 +400,20 @@ class Step(unittest.TestCase):
         with self.assertRaisesRegex(rail_figures.FigureError, "load step"):
             rail_figures.step(sample(step_signals(i_load=constant(0.2e-3)), 10))
 
-    def test_step_without_release_fails(self):
-        with self.assertRaisesRegex(rail_figures.FigureError, "load step"):
-            rail_figures.step(sample(step_signals(i_load=line((4.0, 0.2e-3), (4.01, 2e-3))), 10))
+    def test_record_ending_after_first_step_gives_undershoot_only(self):
+        # the undershoot testbench's short run: the record ends 1 us after the step
+        figures = rail_figures.step(sample(step_signals(), 5))
+        self.assertAlmostEqual(figures["rail_before_step_v"], 1.200, delta=1e-4)
+        self.assertAlmostEqual(figures["undershoot_mv"], 120, delta=1.2)
+        self.assertNotIn("release_peak_v", figures)
+        self.assertNotIn("release_zero_peak_v", figures)
+        self.assertNotIn("rst_min_v", figures)
+
+    def test_step_without_release_gives_undershoot_only(self):
+        figures = rail_figures.step(sample(step_signals(i_load=line((4.0, 0.2e-3), (4.01, 2e-3))), 10))
+        self.assertEqual(set(figures), {"rail_before_step_v", "undershoot_mv"})
+        # the rail's lowest point after the step, 1.00 V at 8.2 us, now lies in the undershoot's window
+        self.assertAlmostEqual(figures["undershoot_mv"], 200, delta=2)
 
 
 # LINE
@@ -446,10 +457,23 @@ class Line(unittest.TestCase):
         with self.assertRaisesRegex(rail_figures.FigureError, "no line ramp"):
             rail_figures.line(sample(line_signals(source=flat), 60))
 
-    def test_low_ramp_fails(self):
+    def test_low_ramp_gives_settled_comparator_only(self):
         low = line((0, 0), (1, 1.7), (24, 1.7), (34, 2.5), (60, 2.5))
+        figures = rail_figures.line(sample(line_signals(source=low), 60))
+        self.assertEqual(set(figures), {"line_settled_us", "pull_settled_max_v"})
+        self.assertAlmostEqual(figures["pull_settled_max_v"], 0.30, delta=1e-3)
+
+    def test_record_ending_in_ramp_gives_settled_comparator_only(self):
+        # the comparator's short run: the record ends 0.3 us into the ramp
+        figures = rail_figures.line(sample(line_signals(), 24.3))
+        self.assertAlmostEqual(figures["pull_settled_max_v"], 0.30, delta=1e-3)
+        self.assertAlmostEqual(figures["line_settled_us"], 9.55 + 0.2, delta=1e-3)
+        self.assertNotIn("line_dev_pct", figures)
+        self.assertNotIn("line_rst_min_v", figures)
+
+    def test_record_ending_before_ramp_fails(self):
         with self.assertRaisesRegex(rail_figures.FigureError, "no line ramp"):
-            rail_figures.line(sample(line_signals(source=low), 60))
+            rail_figures.line(sample(line_signals(), 23.9))
 
 
 # AMPLITUDE

@@ -228,7 +228,7 @@ that everything that failed is on the pending list, which is not a sign-off.
     make model        # the model's testbench in Icarus, then built and run under Verilator
     .ci/run           # the tests: own unit tests, MIM count, rule measure, model, then signoff run on every configuration
 
-`make frontend` runs the front end from carrier on until 4 us after the release of rst_n, with the
+`make frontend` runs the front end from carrier on until 3.2 us after the release of rst_n, with the
 sign-off decks' 0.35 ns step ceiling, and prints its figures. It ends with exit 0 when the rail
 settles within 2% and rst_n is released, and with a non-zero exit otherwise. On a clean clone of
 commit d169c7b with an empty HOME, alone on an otherwise idle 8-core machine, it took 160 s of wall
