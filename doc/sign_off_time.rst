@@ -255,16 +255,17 @@ the frontend's allowance leaves each of its 43 runs.
 Attempts on each bench over its allowance
 -----------------------------------------
 
-- frontend (4,000 CPU seconds, 43 runs): (1) a 0.35 ns ceiling from the convergence record, with
-  the run timer (the table above: 419 to 208 s a run at tt); (2) trapezoidal integration without a
+- frontend (4,000 CPU seconds, 43 runs): (1) a 0.35 ns ceiling from the convergence record, with the
+  run timer (the table above: 419 to 208 s a run at tt); (2) trapezoidal integration without a
   ceiling, which stopped 17 runs on a time step too small at the coil's series node; (3) looser
   tolerances (reltol 1e-3, chgtol, trtol 10, itl4 30), which stopped the run at a commutation or
-  gained nothing. Also the cycle mean of the figures (about 10 s a run) and the vrect_max_cold row, which
-  no longer runs a second time at ss_cold (-20 C), where the locked row vrect_max reads the same run.
-  In a later session: (4) the limiter's resistor bars folded into eight sections, kept (14% less a
-  run, above); (5) the coil in a turning frame, which takes no point off a run at the ceiling that
-  the figures need; (6) a 1 ns ceiling at no load, which moved the quiescent current by 0.15 of its
-  margin.
+  gained nothing. Also the cycle mean of the figures (about 10 s a run) and the vrect_max_cold row,
+  which no longer runs a second time at ss_cold (-20 C), where the locked row vrect_max reads the
+  same run. In a later session: (4) the limiter's resistor bars folded into eight sections, kept
+  (14% less a run, above); (5) the coil in a turning frame, which takes no point off a run at the
+  ceiling that the figures need; (6) a 1 ns ceiling at no load, which moved the quiescent current by
+  0.15 of its margin. In a later session: (7) runs under load and the first-clamp runs end 3.2 us
+  after the release (Runs that end with their rows, below): 6,721 s in the CI run at a477dac.
 - step (600 CPU seconds): (1) the ceiling from 2 to 0.125 ns (the table above; 0.25 ns kept, 0.5 ns
   would save 16% and moves the undershoot at ss_cold by 1.1 mV of its 5.3 mV margin); (2) a start
   from the settled state, rejected (above); (3) both releases in one run with the run timer: at tt
@@ -274,18 +275,22 @@ Attempts on each bench over its allowance
   ff_hot (85 C), where the locked row undershoot reads the same run. A run at ff_cold and 2.5 V now
   takes 455 s (139,589 points to 26 us, two runs at once). In a later session: (4) the coil in a
   turning frame at 0.5 and 1 ns, which moved the undershoot as much as the coil does (above); the
-  folded resistor bars apply here too (350 s for the run at ss_cold and 2.5 V, five at once).
+  folded resistor bars apply here too (350 s for the run at ss_cold and 2.5 V, five at once). In a
+  later session: (5) the runs end 1.5 us after the fall to zero, and the undershoot_hot runs 2 us
+  after the step (below): 1,862 s in the CI run at a477dac.
 - amplitude (300 CPU seconds): (1) the run timer places both amplitude steps after the release at
   every corner and ends the run 4.5 us after the step back; (2) a 0.5 ns ceiling in place of
   0.25 ns: in the convergence record's runs the 0.25 ns run took 514 s against 354 s at 0.5 ns, with
   every other run of the record at once, and moved the rail's extremes by at most 0.4 mV (the
   unmet amplitude_rail figure from 5.09 to 5.06%); (3) trapezoidal
-  integration, which stopped on a time step too small at the coil's series node.
+  integration, which stopped on a time step too small at the coil's series node. In a later
+  session: (4) the runs end 3 us after the step back (below): 895 s in the CI run at a477dac.
 - line (400 CPU seconds, 26 runs, 20 of them under mismatch): (1) the sequence starts 3.5 us after
   the release in place of a fixed hold to 24 us, and (2) a 2 ns ceiling in place of 1 ns: 36 to 38 s
   a run at tt, then 28 s with the timer at 1 ns, then 13 to 14 s at 2 ns, all in one earlier
   session; (3) 5 ns, 6 s a run, stopped one mismatch sample at ff_hot with a time step too small at
-  vrect. In this session a run at tt took 29 s alone.
+  vrect. In this session a run at tt took 29 s alone. In a later session: (4) the mismatch
+  samples end 0.2 us into the ramp (below): 244 s in the CI run at a477dac, within the allowance.
 
 Runs that end with their rows
 -----------------------------
@@ -330,11 +335,11 @@ Not taken:
 
 - The carrier gap in the runs at 4.0 V and no load. Placed at 21 us, after the window of the other
   rows there, one run would serve them and vrect_after_gap, three runs fewer (651 s in the CI run at
-  1d4bd7d). But that reads an easier case: at tt vrect's highest point after the return was
-  2.9917 V with the gap at 21 us (``signoff sim`` at tt outside CI), against 3.0351 V with the gap at
-  16 us, where vrect's mean is still settling. Placed at 16 us, it would move vrect_wobble's window
-  to 13 to 16 us, where the gap runs read 5.4 to 15.4 mV of settling (limit 20 mV) against 0.02 to
-  4.6 mV at 18 to 21 us. The gap keeps its own runs at 16 us.
+  1d4bd7d). But that reads an easier case: at tt vrect's highest point after the return was 2.9917 V
+  with the gap at 21 us (``signoff sim`` at tt outside CI), against 3.0351 V with the gap at 16 us,
+  where vrect's mean is still settling. Placed at 16 us, it would move vrect_wobble's window to 13
+  to 16 us, where the gap runs read 5.4 to 15.4 mV of settling (limit 20 mV) against 0.02 to 4.6 mV
+  at 18 to 21 us. The gap keeps its own runs at 16 us.
 - The carrier from 0 in place of 0.5 us: the first 0.5 us of a frontend run at tt, 2.5 V and 2 mA
   took 2.4 s of about 150 s (1,435 points at the ceiling; alone, outside CI), 1.6%. Not changed.
 
@@ -401,6 +406,19 @@ e2d7f89 (the decks and netlists of 1d4bd7d): halving the ceiling or cutting relt
 every frontend figure by at most 0.0595 of its margin and every step figure by at most 0.030, and
 amplitude_rail still misses its limit there.
 
+The CI run at a477dac, with the runs ending after their rows (above), was made the same way: on a
+clean clone with an empty HOME, held to two cores and alone on the machine. It was green with the
+same verdicts: startup_monotonic (11.601 mV) and amplitude_rail (5.575%) missed and pending, every
+planted fault caught, core.toml failing only on the five leaf rows. It took 5253 s of wall time (88
+minutes) and 10,272 CPU seconds of user time, with 52 s of system time: frontend 6,721 s in 43 runs
+(the longest 398 s, tt at 2.5 V and no load), step 1,862 s in 8, amplitude 895 s in 6, line 244 s in
+26, the fault runs 128 s, the model 119 s, every other bench under 60 s, and the core configuration
+199 s. Only the figures read in the moved windows changed: rail_dev_pct at ff_hot, 2.5 V and 2 mA
+0.684 against 0.642%, rail_mismatch 1.620 against 1.581% (sample 9), the rail of the function row at
+ss_cold 1.1977 against 1.1981 V. Runs that did not change took between 1% more and 16% less than in
+the run at 1d4bd7d (the gap runs at 4.0 V and no load 179 to 187 against 212 to 224 s), so part of
+the difference between the two runs is the machine and the pairing of runs, not the decks.
+
 On eight cores the CI run at 9e69a85 took 26,110 CPU seconds; the folding takes about 14% off a
 run, so the same runs on two cores cost about 1.8 times less. That is more than the 1.3 to 1.6
 measured on single runs above; those were made in another session, and machines of this kind
@@ -410,17 +428,21 @@ this one), so the factor is not known better than that.
 Where the time stands
 ---------------------
 
-CI now ends within 120 minutes on two cores, in 107 minutes, but it takes 12,631 CPU seconds, over
-its budget of 10,000 and far over the 6,000 that the allowances leave before every leaf is
-extracted and the macro added. The frontend (7,924 against 4,000 CPU seconds), step (2,527 against
-600), amplitude (1,059 against 300) and line (533 against 400) testbenches are each over their
-allowances after their recorded attempts, and are on the pending list with their figures; so is
-the main job, ``make frontend``, at 160 s on a clean clone of d169c7b against its 2 minutes. The
-bridge's commutation edges set about 200 points a carrier cycle, the rectifier's conduction within
-the cycle sets the ceiling, and the kit's PSP model of the design's 97 MOS devices sets the cost of
-a point: a run at tt, 2.5 V and 2 mA still takes about 140 s, against the 90 s that the frontend's
-allowance leaves each of its 43 runs. The levers left change the circuit or the runs that the rows
-need: fewer devices in the front end, a shorter start-up (at tt, 2.5 V and 2 mA the rail starts
-to rise 3 us after carrier on and rst_n is released 10.4 us after it, so every run from carrier on
-simulates about 140 carrier cycles before its first window), and the quiescent copy at the corners
-where no row reads it.
+CI ends within 120 minutes on two cores, in 88 minutes, and takes 10,324 CPU seconds (user and
+system), 3% over its budget of 10,000 and far over the 6,000 that the allowances leave before every
+leaf is extracted and the macro added; runs that did not change differ by up to 16% between CI
+runs, so a run of the same commit may land on either side of 10,000. The line testbench is within
+its allowance. The frontend (6,721 against 4,000 CPU seconds), step (1,862 against 600) and
+amplitude (895 against 300) testbenches are over theirs after their recorded attempts, and are on
+the pending list with their figures; so is the main job, ``make frontend``, at 169 s on a clean
+clone of a477dac against its 2 minutes. The bridge's commutation edges set about 200 points a
+carrier cycle, the rectifier's conduction within the cycle sets the ceiling, and the kit's PSP
+model of the design's 97 MOS devices sets the cost of a point. Every run now ends after its latest
+row's window, so what is left is the start-up that every run simulates from carrier on. At tt,
+2.5 V and 2 mA (one run outside CI with the inner nodes saved) bias_ok rises 0.6 us after carrier
+on, the ready delay releases the pass gate at 1.5 us, the error amplifier slews the gate down from
+vrect for about 1.6 us before the pass device conducts, the soft start brings the rail within 2%
+at 7.9 us and rst_n is released at 10.4 us, 2.4 us later: three quarters of a 13.6 us run, and of
+every mismatch sample, come before the first window. The start-up is set by the regulator and the
+1 nF output capacitor, which the next steps rebuild. The quiescent copy at 2.5 V and no load, which
+doubles those three runs, stays, since the deck cannot tell the corners apart.

@@ -29,7 +29,7 @@ vref   o---------------+---------+----[soft start]--------- fb -------+------+
 ## Results
 
 The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-26 at commit
-1d4bd7d, on two cores, simulated in ngspice 45 with the kit's models. In it `signoff run signoff/babrect.toml`
+a477dac, on two cores, simulated in ngspice 45 with the kit's models. In it `signoff run signoff/babrect.toml`
 found every row met but the two own rows on the pending list (spec OPEN) and caught both of its
 planted faults, and `signoff run signoff/core.toml` caught its one and ended SIGNOFF OPEN with
 only the five leaf rows failing; neither is a sign-off. In both configurations the rectifier and the
@@ -64,12 +64,12 @@ Whole front end (`signoff/babrect.toml`). Rows after the published case are our 
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Whole front end at typical: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1985 | V | tt iload=1m | met on the schematic |
-| Whole front end: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1981 | V | ss_cold iload=1m | met on the schematic |
+| Whole front end at typical: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1984 | V | tt iload=1m | met on the schematic |
+| Whole front end: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1977 | V | ss_cold iload=1m | met on the schematic |
 | Rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 72.51 | % | ff_hot vdd=2.5 | met on the schematic |
 | Rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 75.79 | % | tt vdd=2.5 | met on the schematic (stretch) |
-| Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak | at most 3 | 0.64221 | % | ff_hot iload=2m vdd=2.5 | met on the schematic |
-| Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA | at most 3 | 1.5812 | % | tt iload=2m vdd=2.5 sample 9 | met on the schematic |
+| Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak | at most 3 | 0.68415 | % | ff_hot iload=2m vdd=2.5 | met on the schematic |
+| Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA | at most 3 | 1.6198 | % | tt iload=2m vdd=2.5 sample 9 | met on the schematic |
 | Rail undershoot for a 0.2 to 2 mA step with 10 ns edges | at most 150 | 144.71 | mV | ss_cold vdd=2.5 | met on the schematic |
 | Regulator loop phase margin at no load and 2 mA | at least 45 | 47.2 | deg | ff_hot iload=0 | met on the schematic |
 | Highest rectified node from carrier on, 4.0 V peak, no load | at most 3.3 | 3.0876 | V | ff_hot iload=0 vdd=4.0 | met on the schematic |
@@ -92,16 +92,16 @@ Whole front end (`signoff/babrect.toml`). Rows after the published case are our 
 | Highest rail after the load falls from 2 mA to zero | at most 1.32 | 1.3114 | V | ff_hot vdd=2.5 | met on the schematic |
 | Highest vrect after the load falls from 2 mA to zero | at most 3.3 | 3.0163 | V | ff_hot vdd=4.0 | met on the schematic |
 | Highest rail after the carrier returns from the gap | at most 1.32 | 1.2041 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
-| Highest rectified node from carrier on at -20 C, 4.0 V peak, no load (first clamp before the limiter's own bias is up) | at most 3.3 | 3.0429 | V | ff_hot iload=0 temp=-20 vdd=4.0 | met on the schematic |
+| Highest rectified node from carrier on at -20 C, 4.0 V peak, no load (first clamp before the limiter's own bias is up) | at most 3.3 | 3.0429 | V | ff_hot first_clamp=1 iload=0 temp=-20 vdd=4.0 | met on the schematic |
 | Highest rectified node from carrier on through the return from a 1 us carrier gap at 16 us, 4.0 V peak, no load | at most 3.3 | 3.1295 | V | ff_hot gap_start=16u iload=0 vdd=4.0 | met on the schematic |
 | Clamp level under mismatch, 4.0 V behind 36 Ohm; 3.3 V less the 0.16 V by which the front end's vrect peak exceeds this level at ff_hot | at most 3.13 | 2.7989 | V | tt sample 15 | met on the schematic |
 | Limiter loop phase margin while clamping, under mismatch | at least 45 | 71.26 | deg | tt sample 12 | met on the schematic |
 | Clamp level, 4.0 V behind 36 Ohm; at least the sense divider's own 2.70 V (4.5 times vref), at most 3.13 V as under mismatch | at least 2.7, at most 3.13 | 2.7773 | V | ss_cold | met on the schematic |
-| Rail undershoot for the 0.2 to 2 mA step at 85 C, 2.5 V peak | at most 150 | 144.12 | mV | ss_cold temp=85 vdd=2.5 | met on the schematic |
+| Rail undershoot for the 0.2 to 2 mA step at 85 C, 2.5 V peak | at most 150 | 144.12 | mV | ss_cold temp=85 undershoot_only=1 vdd=2.5 | met on the schematic |
 | Largest fall of the rail below its running peak from carrier on to the first release of rst_n | at most 10 | 11.601 | mV | ff_hot iload=2m vdd=2.5 | missed on the schematic |
 | Rail deviation from 1.20 V while vrect ramps over 1.7 to 3.3 V at 0.16 V/us and steps by 0.3 V in 10 ns | at most 3 | 0.93631 | % | ss_cold iload=2m | met on the schematic |
 | Lowest rst_n over the same line sequence; it must stay released | at least 0.6 | 1.1888 | V | ss_cold iload=2m | met on the schematic |
-| Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot | at most 0.2 | 0.056254 | V | tt iload=2m sample 12 | met on the schematic |
+| Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot | at most 0.2 | 0.056254 | V | tt iload=2m quiet_only=1 sample 12 | met on the schematic |
 | Rail deviation from 1.20 V while the coil amplitude steps from 2.5 to 4.0 V and back with 20 ns edges | at most 3 | 5.5752 | % | ss_cold iload=2m | missed on the schematic |
 | Lowest rst_n over the same amplitude steps; it must stay released | at least 0.6 | 1.1331 | V | ss_cold iload=2m | met on the schematic |
 
@@ -121,44 +121,45 @@ its limit at three cold or fast-passive crossings, and some runs gave no figure;
 
 CI must end within 120 minutes on a machine with two cores, so the whole `.ci/run` has a budget of
 10,000 CPU seconds (the architecture document, Time); the record of what was tried is in
-`doc/sign_off_time.rst`. The CI run at 1d4bd7d on a clean clone with an empty HOME, held to two
-cores (`taskset -c 0,1`), ended green in 6447 s of wall time (107 minutes) with 12,631 CPU seconds
-of user time and 62 s of system time. So CI now ends within its 120 minutes on two cores, but it is
-still over its budget of 10,000 CPU seconds, and the frontend, step, amplitude and line testbenches
-are over their allowances; that is on the pending list, with the room that the leaves and the macro
-will need. The run's own tables give the wall seconds of each bench's runs from signoff's logs
-(with one run per core, their CPU seconds):
+`doc/sign_off_time.rst`. The CI run at a477dac on a clean clone with an empty HOME, held to two
+cores (`taskset -c 0,1`), ended green in 5253 s of wall time (88 minutes) with 10,272 CPU seconds
+of user time and 52 s of system time, 10,324 s in all: 3% over the budget of 10,000 CPU seconds,
+with no room yet for the leaves and the macro. Of the testbenches, line is now within its
+allowance; frontend, step and amplitude are over theirs. That is on the pending list. The run's own
+tables give the wall seconds of each bench's runs from signoff's logs (with one run per core, their
+CPU seconds):
 
 `signoff/babrect.toml`:
 
 | Bench | Runs | Wall seconds | Longest (wall s) | Longest run |
 |---|---|---|---|---|
-| frontend | 43 | 7924.1 | 442.2 | tt_iload_0_vdd_2.5 |
-| step | 8 | 2526.7 | 423.0 | ss_cold_vdd_4.0 |
-| amplitude | 6 | 1059.3 | 213.1 | ss_cold_iload_2m |
-| line | 26 | 533.1 | 24.4 | tt_iload_2m_sample_5 |
-| model | 1 | 132.9 | 132.9 | tt |
-| fault runs | 2 | 127.9 | 117.1 | faults/regulator_divider_short |
-| rect | 3 | 56.2 | 20.7 | ss_cold_vdd_2.5 |
-| ldo_loop | 6 | 35.2 | 18.3 | ss_cold_iload_0 |
-| limiter_loop | 23 | 31.8 | 2.2 | tt_sample_15 |
-| bias_start | 3 | 14.0 | 5.4 | tt |
-| layout, DRC, LVS, extraction | 6 | 1.9 | 0.9 | cells/limiter/extract.log |
+| frontend | 43 | 6721.3 | 398.2 | tt_iload_0_vdd_2.5 |
+| step | 8 | 1862.0 | 328.6 | ss_cold_vdd_4.0 |
+| amplitude | 6 | 895.4 | 183.2 | ss_cold_iload_2m |
+| line | 26 | 244.0 | 20.8 | ss_cold_iload_2m |
+| fault runs | 2 | 128.1 | 118.8 | faults/regulator_divider_short |
+| model | 1 | 118.5 | 118.5 | tt |
+| rect | 3 | 51.7 | 17.4 | ss_cold_vdd_2.5 |
+| ldo_loop | 6 | 27.8 | 14.3 | ss_cold_iload_0 |
+| limiter_loop | 23 | 25.7 | 1.5 | ss_cold |
+| bias_start | 3 | 11.5 | 3.9 | tt |
+| layout, DRC, LVS, extraction | 6 | 1.6 | 0.9 | cells/limiter/extract.log |
 | published | 1 | 1.1 | 1.1 | tt |
-| all runs | 128 | 12444.1 | 442.2 | spec/frontend/tt_iload_0_vdd_2.5 |
+| all runs | 128 | 10088.8 | 398.2 | spec/frontend/tt_iload_0_vdd_2.5 |
 
 `signoff/core.toml`:
 
 | Bench | Runs | Wall seconds | Longest (wall s) | Longest run |
 |---|---|---|---|---|
-| clamp | 3 | 94.0 | 31.9 | ss_cold_vdd_4.0 |
-| rect | 3 | 59.6 | 22.5 | tt_vdd_2.5 |
-| layout, DRC, LVS, extraction | 9 | 22.4 | 6.9 | drc/extra.log |
-| limiter_loop | 3 | 3.7 | 1.5 | ss_cold |
-| fault runs | 1 | 2.7 | 2.7 | faults/rectifier_gate_via |
-| all runs | 19 | 182.3 | 31.9 | spec/clamp/ss_cold_vdd_4.0 |
+| clamp | 3 | 91.0 | 31.1 | ss_cold_vdd_4.0 |
+| rect | 3 | 65.3 | 22.0 | ss_cold_vdd_2.5 |
+| layout, DRC, LVS, extraction | 9 | 37.1 | 22.9 | drc/back.log |
+| limiter_loop | 3 | 3.5 | 1.4 | ss_cold |
+| fault runs | 1 | 2.6 | 2.6 | faults/rectifier_gate_via |
+| all runs | 19 | 199.4 | 31.1 | spec/clamp/ss_cold_vdd_4.0 |
 
-The CI run at 9e69a85, before the limiter's resistor bars were folded, took 3529 s and 26,110 CPU
+The CI run at 1d4bd7d, before each run ended with its latest row, took 6447 s and 12,631 CPU seconds
+of user time on two cores (frontend 7,924, step 2,527, amplitude 1,059 and line 533 s). The CI run at 9e69a85, before the limiter's resistor bars were folded, took 3529 s and 26,110 CPU
 seconds on eight cores; runs at once on eight cores cost 1.3 to 1.6 times their CPU seconds on two
 (sign-off time page), so the two totals do not compare.
 
@@ -231,21 +232,24 @@ that everything that failed is on the pending list, which is not a sign-off.
 `make frontend` runs the front end from carrier on until 3.2 us after the release of rst_n, with the
 sign-off decks' 0.35 ns step ceiling, and prints its figures. It ends with exit 0 when the rail
 settles within 2% and rst_n is released, and with a non-zero exit otherwise. On a clean clone of
-commit d169c7b with an empty HOME, alone on an otherwise idle 8-core machine, it took 160 s of wall
-time and 162 s of CPU (user and system), over the 2-minute aim, which is on the pending list, ended
-with exit 0 and printed (schematic leaves with the extracted rectifier and limiter):
+commit a477dac with an empty HOME, alone on an otherwise idle 8-core machine, it took 169 s of wall
+time and 172 s of CPU (user and system), building the extracted core included, over the 2-minute
+aim, which is on the pending list; on a clone of d169c7b, with the run ending 4 us after the
+release, it had taken 160 s in an earlier session, as times of single runs differ between
+sessions (sign-off time page). It ended with exit 0 and printed (schematic leaves with the
+extracted rectifier and limiter):
 
-    frontend_point tt iload=1m vdd=3.0: rail_v=1.1985, rail_dev_pct=0.2853, ...
+    frontend_point tt iload=1m vdd=3.0: rail_v=1.1984, rail_dev_pct=0.33411, ...
     Not a sign-off. Schematic of sg13g2_inv_1, regulator, bias, erramp, por; runs in build/frontend/spec
     python3 scripts/frontend_summary.py build/frontend frontend_point
     tt_iload_1m_vdd_3.0:
-      settled rail, mean of the last 40 carrier cycles                   1.1985 V
-      largest rail deviation from 1.20 V there, ripple included            0.29 %
-      highest rail from carrier on                                       1.2005 V
+      settled rail, mean of the last 40 carrier cycles                   1.1984 V
+      largest rail deviation from 1.20 V there, ripple included            0.33 %
+      highest rail from carrier on                                       1.2004 V
       highest rectified node from carrier on                             2.7658 V
-      lowest rectified node over the settled window                      1.6796 V
-      rectified node, peak to peak over the settled window               1049.0 mV
-      peak to peak of its carrier-cycle mean                                0.0 mV
+      lowest rectified node over the settled window                      1.6794 V
+      rectified node, peak to peak over the settled window               1049.2 mV
+      peak to peak of its carrier-cycle mean                                0.1 mV
       carrier on to rail within 2% for good                                8.43 us
       carrier on to reset released                                        11.05 us
       first release after the rail is within 2%                            2.62 us
