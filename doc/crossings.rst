@@ -74,6 +74,200 @@ Testbenches and figures
 - frontend: the whole front end at 2.5 V and 2 mA: rail deviation, start-up times, release
   margin and rail peak.
 
+Record after the runs end with their rows
+-----------------------------------------
+
+Run: ``make crossings JOBS=8`` on 2026-12-26 in the clean clone of commit a477dac that had just
+run CI, alone on the machine (16 minutes). Every run finished; none was stopped by a time-out. It
+ended SIGNOFF FAIL, for two reasons. The undershoot misses its limit at ff_cold (150.4 mV) and at
+fs_cold (161.8 mV). At ss_best_passives (ss, -20 C, best-case passives), at 2.5 V and 2 mA, rst_n
+is never released: the frontend run reached its 21 us end and the step run its 37 us end with the
+reset held, so the frontend and step rows there have no figure ("no release" below), and signoff
+reports those rows as not measured at every crossing. Everything else meets its row. Each cell is
+the worst figure at that corner, read from the run's ``spec/values.csv`` and, for the step and
+frontend testbenches, from each run's printed figures.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Row
+     - Limit
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - ff_hot_low
+     - ss_best_passives
+     - ff_worst_passives
+   * - Efficiency (%)
+     - at least 60
+     - 74.4
+     - 73.43
+     - 77.54
+     - 75.17
+     - 75.54
+     - 73.92
+     - 72.51
+     - 74.46
+     - 77.3
+   * - vrect peak, clamp testbench (V)
+     - at most 3.3
+     - 3.065
+     - 3.056
+     - 3.038
+     - 3.083
+     - 3.032
+     - 3.077
+     - 3.102
+     - 3.118
+     - 3.06
+   * - Limiter margin (deg)
+     - at least 45
+     - 62.16
+     - 81.07
+     - 71.37
+     - 65.61
+     - 79.34
+     - 74.07
+     - 76.07
+     - 64.92
+     - 77.29
+   * - Bias start ratio
+     - at least 0.95
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Regulator margin (deg)
+     - at least 45
+     - 46.96
+     - 48.87
+     - 47.46
+     - 47.33
+     - 48.62
+     - 46.87
+     - 47.2
+     - 52.17
+     - 48.87
+   * - Line deviation (%)
+     - at most 3
+     - 0.8704
+     - 0.8896
+     - 0.8931
+     - 0.8461
+     - 0.9343
+     - 0.8813
+     - 0.8559
+     - 0.9409
+     - 0.8393
+   * - Line, lowest rst_n (V)
+     - at least 0.6
+     - 1.19
+     - 1.189
+     - 1.189
+     - 1.19
+     - 1.189
+     - 1.189
+     - 1.19
+     - 1.189
+     - 1.19
+   * - Undershoot (mV)
+     - at most 150
+     - 144.1
+     - 150.4
+     - 141.6
+     - 137.4
+     - 161.8
+     - 148.1
+     - 142.5
+     - no release
+     - 127.1
+   * - Release peak (V)
+     - at most 1.32
+     - 1.299
+     - 1.28
+     - 1.278
+     - 1.3
+     - 1.281
+     - 1.302
+     - 1.304
+     - no release
+     - 1.291
+   * - Rail deviation, frontend (%)
+     - at most 3
+     - 0.4561
+     - 0.8408
+     - 0.7186
+     - 0.5564
+     - 0.8083
+     - 0.5609
+     - 0.6842
+     - no release
+     - 0.4748
+   * - Carrier on to rail within 2% (us)
+     - at most 20
+     - 8.979
+     - 6.725
+     - 8.755
+     - 7.168
+     - 9.419
+     - 7.206
+     - 5.251
+     - no release
+     - 9.787
+   * - Carrier on to reset released (us)
+     - at most 20
+     - 12.09
+     - 8.584
+     - 11.27
+     - 9.725
+     - 11.6
+     - 9.538
+     - 7.174
+     - no release
+     - 12.53
+   * - Release after the rail is within 2% (us)
+     - at least 0
+     - 3.111
+     - 1.858
+     - 2.514
+     - 2.556
+     - 2.179
+     - 2.332
+     - 1.923
+     - no release
+     - 2.746
+   * - Highest rail from carrier on (V)
+     - at most 1.32
+     - 1.201
+     - 1.204
+     - 1.202
+     - 1.203
+     - 1.2
+     - 1.202
+     - 1.204
+     - no release
+     - 1.201
+
+At ss_best_passives the rail itself settles: 1.194 V from 8 us on, its ripple down to 1.186 V,
+vrect between 1.243 and 2.276 V (mean 1.57 V). The same frontend run taken to 14 us outside CI
+with the reset block's inner nodes saved shows why rst_n stays low: the comparator's output cmp
+rises once the rail passes its trip (1.26 to 2.2 V from 7 us on), but vrect_ok, the undervoltage
+replica's output, sits at 0.58 to 0.61 V, and the hold node is pulled down only while both are
+high through a stack of two sg13_hv_nmos devices. With vrect_ok at 0.6 V the stack does not pull
+hold down at ss and -20 C, so hold stays at the rail (1.17 V) and the delay never starts. vrect_ok
+is the replica's current into its rhigh load, which the best-case passives make smaller. Its level
+at the other corners was not saved. This is on the pending list; the reset block and the trough
+of vrect are the rail side's next steps.
+
 Record on the 60 pF reservoir
 -----------------------------
 

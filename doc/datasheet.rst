@@ -133,17 +133,21 @@ Lowest rst_n over the same amplitude steps; it must stay released               
 
 The crossings of the ranges (sf and fs, the temperature ends at ss and ff, and the passives
 against the transistors) are recorded in ``doc/crossings.rst``; they ran outside CI on the
-extracted core.
+extracted core. In the last run (commit a477dac) the undershoot misses its limit at ff_cold and
+fs_cold, and at ss_best_passives rst_n is never released at 2.5 V and 2 mA; both are on the
+pending list.
 
 Quiescent current and area
 --------------------------
 
-The quiescent current row above is the current drawn from the carrier at 2.5 V peak with no load
-at typical, in the front-end testbench. There vrect is near 1.94 V (the rect testbench gives
-1.944 V at 2.5 V into 33 kOhm, about the quiescent load, extracted bridge, efficiency map record).
-The model's regulator
-testbench measures its draw at a DC vrect of 2.5 V and gives 81.7 uA (model record); the model
-takes that figure as a constant draw at every vrect.
+The quiescent current row above is the current drawn from the carrier at 2.5 V peak with no load at
+typical, in the front-end testbench. It is not converged to a tenth of its margin at the testbench's
+0.35 ns ceiling: read at finer ceilings, or with the meter's charge integrated in the simulator, it
+is 75.8 to 76.7 uA (single runs outside CI, sign-off time page, The quiescent figure and the
+ceiling), still under 80 uA; this is on the pending list. There vrect is near 1.94 V (the rect
+testbench gives 1.944 V at 2.5 V into 33 kOhm, about the quiescent load, extracted bridge,
+efficiency map record). The model's regulator testbench measures its draw at a DC vrect of 2.5 V and
+gives 81.7 uA (model record); the model takes that figure as a constant draw at every vrect.
 
 ============================  ====================================  ==========  =====================
 Part                          Size                                  Area (mm2)  Source

@@ -265,7 +265,9 @@ Attempts on each bench over its allowance
   (14% less a run, above); (5) the coil in a turning frame, which takes no point off a run at the
   ceiling that the figures need; (6) a 1 ns ceiling at no load, which moved the quiescent current by
   0.15 of its margin. In a later session: (7) runs under load and the first-clamp runs end 3.2 us
-  after the release (Runs that end with their rows, below): 6,721 s in the CI run at a477dac.
+  after the release (Runs that end with their rows, below): 6,721 s in the CI run at a477dac;
+  (8) a 0.5 ns ceiling at no load, which moves the quiescent figure by 0.4 of its margin (The
+  quiescent figure and the ceiling, below).
 - step (600 CPU seconds): (1) the ceiling from 2 to 0.125 ns (the table above; 0.25 ns kept, 0.5 ns
   would save 16% and moves the undershoot at ss_cold by 1.1 mV of its 5.3 mV margin); (2) a start
   from the settled state, rejected (above); (3) both releases in one run with the run timer: at tt
@@ -342,6 +344,38 @@ Not taken:
   at 18 to 21 us. The gap keeps its own runs at 16 us.
 - The carrier from 0 in place of 0.5 us: the first 0.5 us of a frontend run at tt, 2.5 V and 2 mA
   took 2.4 s of about 150 s (1,435 points at the ceiling; alone, outside CI), 1.6%. Not changed.
+
+The quiescent figure and the ceiling
+------------------------------------
+
+The convergence record holds one frontend point, 2.5 V and 2 mA; the quiescent row reads the run
+at 2.5 V and no load, where the copy runs. That run was made at tt outside CI with other ceilings
+(one ngspice or ``signoff sim`` process each, six or four at once, alone on the machine):
+
+==========  ==========================  ================================  ==========  =========
+Ceiling     iq, mean of the meter (uA)  iq, charge in the simulator (uA)  vrect max   vout_dip
+==========  ==========================  ================================  ==========  =========
+0.5 ns      73.85                       75.72                             2.4085 V    4.595 mV
+0.35 ns     75.07 (CI)                  76.22                             2.4111 V    4.612 mV
+0.25 ns     75.82                       76.50                             2.4125 V    4.620 mV
+0.175 ns                                76.67                             2.4135 V    4.622 mV
+==========  ==========================  ================================  ==========  =========
+
+The copy's reservoir carries about 10 mA of carrier ripple current through its meter, against a draw
+of 75 uA, and the mean of the sampled current over the window does not add up to the charge when
+gear's steps vary. A trial deck (not committed) integrated the meter's current in the simulator on
+100 pF, with the reservoir's own integration, and read the rise of that charge over the window; the
+other figures of the run stayed the same to the last digit printed. That reading moves less with the
+ceiling, but halving 0.35 ns still moves it by 0.45 uA, 0.12 of its margin, so at the frontend
+deck's ceiling the quiescent figure is not converged to a tenth of its margin either way. Its value,
+about 76.2 to 76.7 uA, still meets the 80 uA limit. The cause of the rest (the copy's bridge with
+its coil terminals open sees the carrier ripple of vrect; the ripple's peaks still move with the
+ceiling) has not been run down. It is on the pending list.
+
+The same runs at 4.0 V and no load, with and without the carrier gap, moved every figure by at most
+0.002 of its margin between 0.5 and 0.25 ns (vrect_max 3.0439 against 3.0445 V) and took 193
+against 248 s. A 0.5 ns ceiling at no load is not used, since at 2.5 V it moves the quiescent
+figure by 0.4 of its margin.
 
 Runs in parallel
 ----------------

@@ -34,11 +34,12 @@ LOOPS = {
     "limiter_loop": (("limiter_loop.txt",), 100.0, 2e9),
 }
 
-# The frontend and step rows add conditions of their own (a carrier gap, -20 C, 85 C), and signoff
-# sim runs each as a further simulation. They are pinned to the plain case
-# (gap_start=1 s lies past the run, 27 C is the tt corner's) so that each command makes one run.
-FRONTEND_PLAIN = ("iload=2m", "gap_start=1", "temp=27")
-STEP_PLAIN = ("temp=27",)
+# The frontend and step rows add conditions of their own (a carrier gap, -20 C, 85 C, the short
+# runs for the first clamp and the undershoot alone), and signoff sim runs each as a further
+# simulation. They are pinned to the plain case (gap_start=1 s lies past the run, 27 C is the tt
+# corner's, the whole run) so that each command makes one run.
+FRONTEND_PLAIN = ("iload=2m", "gap_start=1", "temp=27", "first_clamp=0")
+STEP_PLAIN = ("temp=27", "undershoot_only=0")
 
 
 class RecordError(Exception):

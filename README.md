@@ -113,8 +113,10 @@ an extracted efficiency of 81.9% or more at the worst corner and a vrect peak of
 the peak is met, the efficiency is not, because the ripple costs about 8 points.
 
 The crossings of the ranges (ss and ff at both temperature ends, sf and fs, the passives against
-the transistors) are not in CI; their record is in `doc/crossings.rst`. There the undershoot misses
-its limit at three cold or fast-passive crossings, and some runs gave no figure; both are listed in
+the transistors) are not in CI; their record is in `doc/crossings.rst`. In its last run (commit
+a477dac, every run finished) the undershoot misses its limit at ff_cold and fs_cold, and at
+ss_best_passives (ss, -20 C, best-case passives) rst_n is never released at 2.5 V and 2 mA, because
+the reset block's undervoltage replica stays too low to let the delay start; all are listed in
 `signoff/pending`.
 
 ### Run time
