@@ -143,7 +143,7 @@ Quiescent current and area
 The quiescent current row above is the current drawn from the carrier at 2.5 V peak with no load at
 typical, in the front-end testbench. It is not converged to a tenth of its margin at the testbench's
 0.35 ns ceiling: read at finer ceilings, or with the meter's charge integrated in the simulator, it
-is 75.8 to 76.7 uA (single runs outside CI, sign-off time page, The quiescent figure and the
+is 75.8 to 76.8 uA (single runs outside CI, sign-off time page, The quiescent figure and the
 ceiling), still under 80 uA; this is on the pending list. There vrect is near 1.94 V (the rect
 testbench gives 1.944 V at 2.5 V into 33 kOhm, about the quiescent load, extracted bridge,
 efficiency map record). The model's regulator testbench measures its draw at a DC vrect of 2.5 V and

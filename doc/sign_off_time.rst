@@ -350,7 +350,7 @@ The quiescent figure and the ceiling
 
 The convergence record holds one frontend point, 2.5 V and 2 mA; the quiescent row reads the run
 at 2.5 V and no load, where the copy runs. That run was made at tt outside CI with other ceilings
-(one ngspice or ``signoff sim`` process each, six or four at once, alone on the machine):
+(one ngspice or ``signoff sim`` process each, one to six at once, alone on the machine):
 
 ==========  ==========================  ================================  ==========  =========
 Ceiling     iq, mean of the meter (uA)  iq, charge in the simulator (uA)  vrect max   vout_dip
@@ -359,6 +359,7 @@ Ceiling     iq, mean of the meter (uA)  iq, charge in the simulator (uA)  vrect 
 0.35 ns     75.07 (CI)                  76.22                             2.4111 V    4.612 mV
 0.25 ns     75.82                       76.50                             2.4125 V    4.620 mV
 0.175 ns                                76.67                             2.4135 V    4.622 mV
+0.125 ns                                76.74                             2.4139 V    4.621 mV
 ==========  ==========================  ================================  ==========  =========
 
 The copy's reservoir carries about 10 mA of carrier ripple current through its meter, against a draw
@@ -368,9 +369,12 @@ gear's steps vary. A trial deck (not committed) integrated the meter's current i
 other figures of the run stayed the same to the last digit printed. That reading moves less with the
 ceiling, but halving 0.35 ns still moves it by 0.45 uA, 0.12 of its margin, so at the frontend
 deck's ceiling the quiescent figure is not converged to a tenth of its margin either way. Its value,
-about 76.2 to 76.7 uA, still meets the 80 uA limit. The cause of the rest (the copy's bridge with
+about 76.2 to 76.8 uA, still meets the 80 uA limit. The cause of the rest (the copy's bridge with
 its coil terminals open sees the carrier ripple of vrect; the ripple's peaks still move with the
-ceiling) has not been run down. It is on the pending list.
+ceiling) has not been run down. With the charge integrated in the simulator and a 0.25 ns ceiling at
+this point, halving the ceiling moves it by 0.24 uA, 0.07 of its margin, which the convergence rule
+allows; that costs the three runs at 2.5 V and no load about a quarter more. Neither is in the decks
+yet; it is on the pending list.
 
 The same runs at 4.0 V and no load, with and without the carrier gap, moved every figure by at most
 0.002 of its margin between 0.5 and 0.25 ns (vrect_max 3.0439 against 3.0445 V) and took 193
