@@ -83,6 +83,7 @@ crossings: cells extracted
 	status=0; $(SIGNOFF) run crossings/babrect_crossings.toml --only spec -j $(JOBS) --out build/crossings || status=$$?; \
 	test $$status -le 1 && test -f build/crossings/spec/table.md
 	$(PYTHON) scripts/results_table.py build/crossings/spec/table.md
+	$(PYTHON) scripts/crossings_table.py build/crossings/spec
 
 # Each testbench at one typical point, run again with half of the deck's max_step where it has
 # one and with a tenth of the reltol, recorded in doc/convergence.rst. A figure that moves by a

@@ -82,10 +82,11 @@ run CI, alone on the machine (16 minutes). Every run finished; none was stopped 
 ended SIGNOFF FAIL, for two reasons. The undershoot misses its limit at ff_cold (150.4 mV) and at
 fs_cold (161.8 mV). At ss_best_passives (ss, -20 C, best-case passives), at 2.5 V and 2 mA, rst_n
 is never released: the frontend run reached its 21 us end and the step run its 37 us end with the
-reset held, so the frontend and step rows there have no figure ("no release" below), and signoff
+reset held, so the frontend and step rows there have no figure ("no figure" below), and signoff
 reports those rows as not measured at every crossing. Everything else meets its row. Each cell is
-the worst figure at that corner, read from the run's ``spec/values.csv`` and, for the step and
-frontend testbenches, from each run's printed figures.
+the worst figure at that corner, printed by ``scripts/crossings_table.py build/crossings/spec``
+from the run's ``spec/values.csv`` and, for the step and frontend testbenches, from each run's
+printed figures.
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +189,7 @@ frontend testbenches, from each run's printed figures.
      - 161.8
      - 148.1
      - 142.5
-     - no release
+     - no figure
      - 127.1
    * - Release peak (V)
      - at most 1.32
@@ -199,7 +200,7 @@ frontend testbenches, from each run's printed figures.
      - 1.281
      - 1.302
      - 1.304
-     - no release
+     - no figure
      - 1.291
    * - Rail deviation, frontend (%)
      - at most 3
@@ -210,7 +211,7 @@ frontend testbenches, from each run's printed figures.
      - 0.8083
      - 0.5609
      - 0.6842
-     - no release
+     - no figure
      - 0.4748
    * - Carrier on to rail within 2% (us)
      - at most 20
@@ -221,7 +222,7 @@ frontend testbenches, from each run's printed figures.
      - 9.419
      - 7.206
      - 5.251
-     - no release
+     - no figure
      - 9.787
    * - Carrier on to reset released (us)
      - at most 20
@@ -232,7 +233,7 @@ frontend testbenches, from each run's printed figures.
      - 11.6
      - 9.538
      - 7.174
-     - no release
+     - no figure
      - 12.53
    * - Release after the rail is within 2% (us)
      - at least 0
@@ -243,7 +244,7 @@ frontend testbenches, from each run's printed figures.
      - 2.179
      - 2.332
      - 1.923
-     - no release
+     - no figure
      - 2.746
    * - Highest rail from carrier on (V)
      - at most 1.32
@@ -254,7 +255,7 @@ frontend testbenches, from each run's printed figures.
      - 1.2
      - 1.202
      - 1.204
-     - no release
+     - no figure
      - 1.201
 
 At ss_best_passives the rail itself settles: 1.194 V from 8 us on, its ripple down to 1.186 V,

@@ -335,6 +335,15 @@ Testbenches
   last 40 cycles, 0.81 uA or 0.14 of the row's margin more. Every run at no load now goes on to
   21 us (75.12 uA over 18 to 21 us), and a carrier-gap run at no load ends 4 us after the carrier's
   return, where vrect has passed its highest point.
+- At the crossing ss_best_passives (ss, -20 C, best-case passives), 2.5 V and 2 mA, rst_n was never
+  released, though the rail settled at 1.194 V (make crossings on a clone of a477dac, schematic
+  reset block). Cause: the reset block's undervoltage replica output vrect_ok, the replica's
+  current into its rhigh load, sat at 0.58 to 0.61 V, since the best-case rhigh is 25% under
+  typical, and the hold node is pulled down only through two sg13_hv_nmos devices in series, one
+  gated by vrect_ok, which at ss and -20 C do not conduct at 0.6 V; hold stays at the rail and the
+  delay never starts. Not mended yet: the replica needs a level that clears the stack at every
+  corner (a larger load, or a gain stage after it), with the trough of vrect that the rail side
+  raises (pending list, crossings_reset).
 - Runs still ended well after the window of the latest row that reads them. They now end there:
   frontend runs under load 3.2 us after the release (every row's figure within 0.031 of its margin
   of the 4 us run), the runs at -20 C that serve the first clamp alone likewise, step runs 1.5 us

@@ -330,7 +330,8 @@ can land while CI runs over its time; F2 to F10 belong to the rail side and are 
        a run).
      - CI's CPU line and per-bench table (the README); the convergence record; the sign-off time
        page; ``make frontend``
-     - open: the CI run at 1d4bd7d on a clean clone, held to two cores, was green with the verdicts
-       of fd3fb57 in 107 minutes, within CI's 120, but took 12,631 CPU seconds against the budget of
-       10,000, and the frontend, step, amplitude and line testbenches are over their allowances,
-       each with its recorded attempts on the pending list
+     - open: the CI run at a477dac on a clean clone, held to two cores, was green with the verdicts
+       of fd3fb57 in 88 minutes, within CI's 120, but took 10,324 CPU seconds (user and system)
+       against the budget of 10,000, and the frontend, step and amplitude testbenches are over
+       their allowances, each with its recorded attempts on the pending list; line is within its
+       allowance

@@ -321,6 +321,8 @@ the new runs end, are the new runs' records; each change was read on them:
   other figure.
 - The runs for undershoot_hot (2.5 V, 85 C, at tt and ss_cold) carry undershoot_only and end 2 us
   after the first step; the rail's lowest point after the step came 0.08 to 0.37 us after it. The
+  row thus reads the 2 us after the step, where the locked undershoot row reads the 4 us up to the
+  release: a dip that came later than 2 us at 85 C would pass it. The
   figure script then gives the undershoot and the rail before the step alone. A run of the whole
   sequence in which the load never falls gives the same two figures, and the rows that read the
   rest of the sequence get no figure from it and fail.
