@@ -21,6 +21,11 @@ Corners
      - Temperature (C)
      - Passives
      - Corner amplitude (V)
+   * - tt_cold, tt_hot
+     - tt
+     - -20, 85
+     - typical
+     - 3.0
    * - ss_hot
      - ss
      - 85
