@@ -1,11 +1,13 @@
 .subckt regulator vrect vref vout gate fb vref_soft pull bias_bad bias_ok vss
 
 * PASS DEVICE
-* 2 mA at ss_cold from the 1.79 V vrect trough; wider only adds gate capacitance
-XMPASS vout gate vrect vrect sg13_hv_pmos w=600u l=0.4u ng=60
-* 2 pF, so the gate follows the 0.9 V carrier ripple of the 60 pF reservoir and the pass current
-* stays flat; without it the rail rippled 14 mV at 2.5 V and 2 mA
-XCTRACK vrect gate cap_cmim w=36.5u l=36.5u
+* 800 um, so 2 mA still flows at the reservoir's troughs just after a load step at -20 C; more
+* width lowers the gate pole and the 2 mA loop margin
+XMPASS vout gate vrect vrect sg13_hv_pmos w=800u l=0.4u ng=80
+* 1.3 pF beside the wider device's own gate-source capacitance, so the gate follows the 0.9 V
+* carrier ripple of the 60 pF reservoir and the pass current stays flat; without it the rail
+* rippled 14 mV at 2.5 V and 2 mA
+XCTRACK vrect gate cap_cmim w=29.4u l=29.4u
 
 * READY DELAY
 * ready follows bias_ok up after about 1 us and down at once, so the soft-start capacitor is

@@ -178,7 +178,7 @@ total and fails on a plate over 5,625 um2.
 .. include:: mim_budget.rst
 
 The rectified side is inside its share (the reservoir at 39,200 um2 of 40,000 um2). The IP as a
-whole is still 593,964 um2 over the budget, because the output capacitor holds 666,125 um2; it comes
+whole is still 593,496 um2 over the budget, because the output capacitor holds 666,125 um2; it comes
 down to about 140 pF with the regulator's new loop.
 
 Efficiency and optimum loads

@@ -175,7 +175,7 @@ Everything still open is listed with its reason in `signoff/pending`, which CI p
 | limiter | cells/limiter.spice | rhigh sense divider (14 and 4 units of 232 um), OTA against vref with its own bias, 9 pF feedforward switched on by vrect, a 480 um sg13_hv_nmos shunt from each coil terminal to vss, drawn as one common-centroid pair |
 | bias | cells/bias.spice | constant-gm reference with start-up and a bias-good flag, 2 uA sinks |
 | erramp | cells/erramp.spice | mirror OTA with a PMOS second stage (both referred to vrect), 36 pF Miller capacitor in five plates with a nulling resistor, first-stage hold, overshoot comparator |
-| regulator | cells/regulator.spice | 600 um pass PMOS with 2 pF from vrect to its gate, gate hold, ready delay resting at vss once ready, soft start, 2:1 divider with Cff, bleed, rail pull-down |
+| regulator | cells/regulator.spice | 800 um pass PMOS with 1.3 pF from vrect to its gate, gate hold, ready delay resting at vss once ready, soft start, 2:1 divider with Cff, bleed, rail pull-down |
 | por | cells/por.spice | rppd divider with hysteresis, comparator, vrect undervoltage path filtered against the carrier ripple, RC delay, Schmitt output on vout |
 | babrect | cells/babrect.spice | top level: the blocks, the reservoir and the output capacitor |
 
