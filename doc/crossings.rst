@@ -79,19 +79,19 @@ Testbenches and figures
 - frontend: the whole front end at 2.5 V and 2 mA: rail deviation, start-up times, release
   margin and rail peak.
 
-Record after the runs end with their rows
------------------------------------------
+Record
+------
 
-Run: ``make crossings JOBS=8`` on 2026-12-26 in the clean clone of commit a477dac that had just
-run CI, alone on the machine (16 minutes). Every run finished; none was stopped by a time-out. It
-ended SIGNOFF FAIL, for two reasons. The undershoot misses its limit at ff_cold (150.4 mV) and at
-fs_cold (161.8 mV). At ss_best_passives (ss, -20 C, best-case passives), at 2.5 V and 2 mA, rst_n
-is never released: the frontend run reached its 21 us end and the step run its 37 us end with the
-reset held, so the frontend and step rows there have no figure ("no figure" below), and signoff
-reports those rows as not measured at every crossing. Everything else meets its row. Each cell is
-the worst figure at that corner, printed by ``scripts/crossings_table.py build/crossings/spec``
-from the run's ``spec/values.csv`` and, for the step and frontend testbenches, from each run's
-printed figures.
+Run: ``make crossings JOBS=8`` on 2026-12-27 on the netlists and testbenches of commit ae89488
+(800 um pass device with a 1.3 pF tracking capacitor), alone on the machine (18 minutes). Every run
+finished; none was stopped by a time-out. It ended SIGNOFF FAIL for one reason. At
+ss_best_passives (ss, -20 C, best-case passives), at 2.5 V and 2 mA, rst_n is never released: the
+frontend run reached its 21 us end and the step run its 37 us end with the reset held, so the
+frontend and step rows there have no figure ("no figure" below), and signoff reports those rows as
+not measured at every crossing. Everything else meets its row, the undershoot at 137.7 mV or less
+(fs_cold the highest, tt_cold 128.0 mV). Each cell is the worst figure at that corner, printed by
+``scripts/crossings_table.py build/crossings/spec`` from the run's ``spec/values.csv`` and, for the
+step and frontend testbenches, from each run's printed figures.
 
 .. list-table::
    :header-rows: 1
@@ -99,6 +99,8 @@ printed figures.
 
    * - Row
      - Limit
+     - tt_cold
+     - tt_hot
      - ss_hot
      - ff_cold
      - sf_cold
@@ -110,6 +112,8 @@ printed figures.
      - ff_worst_passives
    * - Efficiency (%)
      - at least 60
+     - 76.58
+     - 74.59
      - 74.4
      - 73.43
      - 77.54
@@ -121,6 +125,8 @@ printed figures.
      - 77.3
    * - vrect peak, clamp testbench (V)
      - at most 3.3
+     - 3.035
+     - 3.079
      - 3.065
      - 3.056
      - 3.038
@@ -132,6 +138,8 @@ printed figures.
      - 3.06
    * - Limiter margin (deg)
      - at least 45
+     - 76.03
+     - 70.27
      - 62.16
      - 81.07
      - 71.37
@@ -152,120 +160,143 @@ printed figures.
      - 1
      - 1
      - 1
+     - 1
+     - 1
    * - Regulator margin (deg)
      - at least 45
-     - 46.96
-     - 48.87
-     - 47.46
-     - 47.33
-     - 48.62
-     - 46.87
-     - 47.2
-     - 52.17
-     - 48.87
+     - 46.64
+     - 47.57
+     - 47.44
+     - 47.06
+     - 46.01
+     - 47.81
+     - 47.27
+     - 47.37
+     - 47.69
+     - 50.63
+     - 49.33
    * - Line deviation (%)
      - at most 3
-     - 0.8704
-     - 0.8896
-     - 0.8931
-     - 0.8461
-     - 0.9343
-     - 0.8813
-     - 0.8559
-     - 0.9409
-     - 0.8393
+     - 0.926
+     - 0.8525
+     - 0.8595
+     - 0.9109
+     - 0.9089
+     - 0.8372
+     - 0.9443
+     - 0.8687
+     - 0.8462
+     - 0.9422
+     - 0.8378
    * - Line, lowest rst_n (V)
      - at least 0.6
+     - 1.189
+     - 1.19
      - 1.19
      - 1.189
      - 1.189
      - 1.19
      - 1.189
-     - 1.189
+     - 1.19
      - 1.19
      - 1.189
      - 1.19
    * - Undershoot (mV)
      - at most 150
-     - 144.1
-     - 150.4
-     - 141.6
-     - 137.4
-     - 161.8
-     - 148.1
-     - 142.5
+     - 128
+     - 125.9
+     - 128
+     - 125.1
+     - 119.2
+     - 122.3
+     - 137.7
+     - 130.8
+     - 126.3
      - no figure
-     - 127.1
+     - 113.7
    * - Release peak (V)
      - at most 1.32
+     - 1.274
+     - 1.297
+     - 1.296
+     - 1.276
+     - 1.274
+     - 1.296
+     - 1.275
      - 1.299
-     - 1.28
-     - 1.278
-     - 1.3
-     - 1.281
-     - 1.302
-     - 1.304
+     - 1.298
      - no figure
-     - 1.291
+     - 1.288
    * - Rail deviation, frontend (%)
      - at most 3
-     - 0.4561
-     - 0.8408
-     - 0.7186
-     - 0.5564
-     - 0.8083
-     - 0.5609
-     - 0.6842
+     - 0.7827
+     - 0.5928
+     - 0.4907
+     - 0.8738
+     - 0.7532
+     - 0.5941
+     - 0.8227
+     - 0.5914
+     - 0.7154
      - no figure
-     - 0.4748
+     - 0.5313
    * - Carrier on to rail within 2% (us)
      - at most 20
-     - 8.979
-     - 6.725
-     - 8.755
-     - 7.168
-     - 9.419
-     - 7.206
-     - 5.251
+     - 9.087
+     - 6.948
+     - 8.904
+     - 6.653
+     - 8.68
+     - 7.094
+     - 9.345
+     - 7.096
+     - 5.177
      - no figure
-     - 9.787
+     - 9.679
    * - Carrier on to reset released (us)
      - at most 20
-     - 12.09
-     - 8.584
-     - 11.27
-     - 9.725
-     - 11.6
-     - 9.538
-     - 7.174
+     - 11.41
+     - 9.371
+     - 11.98
+     - 8.501
+     - 11.16
+     - 9.626
+     - 11.51
+     - 9.427
+     - 7.092
      - no figure
-     - 12.53
+     - 12.4
    * - Release after the rail is within 2% (us)
      - at least 0
-     - 3.111
-     - 1.858
-     - 2.514
-     - 2.556
-     - 2.179
-     - 2.332
-     - 1.923
+     - 2.32
+     - 2.423
+     - 3.075
+     - 1.848
+     - 2.477
+     - 2.532
+     - 2.16
+     - 2.33
+     - 1.915
      - no figure
-     - 2.746
+     - 2.726
    * - Highest rail from carrier on (V)
      - at most 1.32
-     - 1.201
-     - 1.204
      - 1.202
      - 1.203
-     - 1.2
      - 1.202
      - 1.204
-     - no figure
+     - 1.203
+     - 1.203
      - 1.201
+     - 1.203
+     - 1.204
+     - no figure
+     - 1.202
 
-At ss_best_passives the rail itself settles: 1.194 V from 8 us on, its ripple down to 1.186 V,
-vrect between 1.243 and 2.276 V (mean 1.57 V). The same frontend run taken to 14 us outside CI
-with the reset block's inner nodes saved shows why rst_n stays low: the comparator's output cmp
+At ss_best_passives the rail itself settles in this run: 1.194 V from 8 us on, its ripple down to
+1.183 V, vrect between 1.249 and 2.264 V (mean 1.58 V). The same frontend point on commit a477dac
+(600 um pass device), taken to 14 us outside CI with the reset block's inner nodes saved, shows why
+rst_n stays low: the comparator's output cmp
 rises once the rail passes its trip (1.26 to 2.2 V from 7 us on), but vrect_ok, the undervoltage
 replica's output, sits at 0.58 to 0.61 V, and the hold node is pulled down only while both are
 high through a stack of two sg13_hv_nmos devices. With vrect_ok at 0.6 V the stack does not pull

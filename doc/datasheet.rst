@@ -131,11 +131,11 @@ Rail deviation from 1.20 V while the coil amplitude steps from 2.5 to 4.0 V and 
 Lowest rst_n over the same amplitude steps; it must stay released                                                                                  amplitude_reset                at least 0.6                   1.1331       V     ss_cold iload=2m                               0.5331   mixed   met on the schematic
 =================================================================================================================================================  =============================  =============================  ===========  ====  =============================================  =======  ======  ==============================
 
-The crossings of the ranges (sf and fs, the temperature ends at ss and ff, and the passives
+The crossings of the ranges (sf and fs, the temperature ends at tt, ss and ff, and the passives
 against the transistors) are recorded in ``doc/crossings.rst``; they ran outside CI on the
-extracted core. In the last run (commit a477dac) the undershoot misses its limit at ff_cold and
-fs_cold, and at ss_best_passives rst_n is never released at 2.5 V and 2 mA; both are on the
-pending list.
+extracted core. In the last run (the netlists of commit ae89488) every row with a figure is met,
+the undershoot at 137.7 mV or less; at ss_best_passives rst_n is never released at 2.5 V and 2 mA,
+which is on the pending list.
 
 Quiescent current and area
 --------------------------
@@ -147,7 +147,7 @@ is 75.8 to 76.8 uA (single runs outside CI, sign-off time page, The quiescent fi
 ceiling), still under 80 uA; this is on the pending list. There vrect is near 1.94 V (the rect
 testbench gives 1.944 V at 2.5 V into 33 kOhm, about the quiescent load, extracted bridge,
 efficiency map record). The model's regulator testbench measures its draw at a DC vrect of 2.5 V and
-gives 81.7 uA (model record); the model takes that figure as a constant draw at every vrect.
+gives 81.8 uA (model record); the model takes that figure as a constant draw at every vrect.
 
 ============================  ====================================  ==========  =====================
 Part                          Size                                  Area (mm2)  Source

@@ -111,10 +111,11 @@ from ``signoff sim`` runs at commits 9f5973d to 5ac5665, on the schematic unless
     lowered the amplifier's second pole, and the loop margin at 2 mA fell to 30.4 degrees at
     ss_cold (ldo_loop testbench). 1 pF gave 9.8 mV at tt and 38.8 degrees.
   - 2 pF with the nulling resistor cut from 85 to 60 um of rppd (proportional gain from about 8
-    to about 6) gives 9.0 mV at tt and 6.1 mV at ss_cold, a loop margin of at least 47.2 degrees
+    to about 6) gave 9.0 mV at tt and 6.1 mV at ss_cold, a loop margin of at least 47.2 degrees
     (ff_hot, no load), an undershoot of 142 mV at ss_cold and 145 mV at ss, 85 C (was 83 to 87 mV),
-    and a release peak of 1.310 V at ff_hot. This is the circuit now. The undershoot margin is
-    thin, and the regulator's loop is rebuilt for the smaller output capacitor next.
+    and a release peak of 1.310 V at ff_hot. The nulling resistor stays at 60 um. The thin
+    undershoot margin failed at -20 C, and the pass device and its tracking capacitor changed
+    again (Error amplifier and regulator, below).
 - The first limiter on the terminals stopped ngspice at 0.91 us with a time step too small at the
   coil node (frontend, tt, 2.5 V, no load), where the shunt drains swing below vss. The frontend and
   amplitude testbenches then limited the step to 0.25 ns, as the step testbench did. That ceiling
@@ -230,6 +231,32 @@ Error amplifier and regulator
   5.8 mV at ss_cold and 11.6 mV at ff_hot (2.5 V, 2 mA, ``signoff run signoff/babrect.toml`` on a
   clone of commit bc74709, extracted rectifier and limiter). The fall at ff_hot is the carrier
   ripple on the rail, not a fall of its rise, and the row stays open there.
+- At tt, -20 C and typical passives (the crossing tt_cold), 2.5 V, the 0.2 to 2 mA step undershot
+  151.4 mV, over the 150 mV limit (142.3 mV at tt, 85 C; 150.4 mV at ff_cold and 161.8 mV at
+  fs_cold). Within about 0.15 us of the step the troughs of vrect on the 60 pF reservoir fall from
+  1.51 V to 1.18 V, below the rail plus what the 600 um pass device needs to carry 2 mA, so
+  the pass current collapsed at every trough and the rail followed until the loop caught up. The
+  cold device needs more gate drive, so it loses more at the troughs than at 27 C. The pass device is now 800 um, which carries 2 mA with
+  less drain-source voltage at the trough, and the tracking capacitor is 1.3 pF (was 2 pF), so the
+  gate's capacitance and the 2 mA loop margin stay about where they were. The step now undershoots
+  128.0 mV at tt_cold. Attempts, each a single run of the step testbench at tt_cold unless named
+  otherwise (schematic regulator, extracted rectifier and limiter, on commit 59782c0 with the sizes
+  changed in the regulator and error amplifier netlists):
+
+  - 750, 900 and 1200 um with 2 pF gave 135.5, 123.7 and 108.0 mV, but the 2 mA loop margin at
+    ss_cold and vrect 3.3 V fell from 47.5 to 43.0 degrees at 750 um and 39.3 degrees at 900 um
+    (ldo_loop testbench), and at 900 um amplitude_rail rose from 5.58 to 6.16% at ss_cold, more
+    than a tenth.
+  - 900 um with 1 pF gave 118.3 mV and a margin of 46.2 degrees, but startup_monotonic rose from
+    11.60 to 12.81 mV at ff_hot, 2.5 V and 2 mA, more than a tenth.
+  - With 900 um and 2 pF, a nulling resistor of 50 um (was 60 um) or a Cff of 18 by 18 um (was 22
+    by 22 um) gave the 2 mA margin back only to 46.8 and 43.3 degrees and took the no-load margin
+    at ff_hot to 40.9 and 45.6 degrees; a 2.4:1 sink in the second stage gave 40.2 degrees at 2 mA.
+    A 3 pF tracking capacitor with 600 um gave 153.9 mV.
+  - 800 um with 1.3 pF: 128.0 mV, a 2 mA margin of 46.5 degrees at ss_cold, startup_monotonic
+    12.24 mV at ff_hot (+5.5%) and amplitude_rail 5.94% at ss_cold (+6.5%). This is the circuit
+    now. ``make crossings`` on it gives 137.7 mV or less at every crossing with a figure (fs_cold
+    the highest), and every other row holds where it held before (crossings record).
 
 Bias
 ----

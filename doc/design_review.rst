@@ -269,7 +269,7 @@ is taken in two steps: the rectified side (reservoir, limiter, plates) first, th
      - The shunt is a common-centroid pair from each coil terminal to vss, drawn again. The ripple
        turned out to be set by the coil and the reservoir, not by where the shunt sits (0.85 to
        1.0 V at 4.0 V, design notes), and the clamp holds vrect under 3.3 V. The trough is 1.29 to
-       1.39 V at 2.5 V and 2 mA, and a 2 pF capacitor from vrect to the pass gate keeps the rail's
+       1.39 V at 2.5 V and 2 mA, and a 1.3 pF capacitor from vrect to the pass gate keeps the rail's
        ripple inside the start-up band.
      - vrect_max, vrect_max_cold, vrect_after_gap from carrier on at 4.0 V, every corner; rail rows
        at 2.5 V and 2 mA with the trough and the ripple printed; startup_monotonic
@@ -335,3 +335,26 @@ can land while CI runs over its time; F2 to F10 belong to the rail side and are 
        against the budget of 10,000, and the frontend, step and amplitude testbenches are over
        their allowances, each with its recorded attempts on the pending list; line is within its
        allowance
+
+Later cases
+-----------
+
+Cases found on the built circuit after the plan's reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - tt, -20 C, 2.5 V: the 0.2 to 2 mA step undershoots 151.4 mV, as the reservoir's troughs
+       fall below what the pass device needs.
+     - major
+     - An 800 um pass device with a 1.3 pF tracking capacitor.
+     - ``make crossings``, corners tt_cold and tt_hot
+     - met, 128.0 mV

@@ -196,12 +196,13 @@ found what adds the missing 18 to 27 Ohm.
 
 At 4.0 V the transistors sit 17 mV above the limiter's DC clamp line at tt. In the clamp
 testbench vrect carries a ripple at twice the carrier, which the DC sweep does not, and we have
-not separated its share. The tt run at commit 3273b4f gave v_th 0.672 V (NMOS) and 0.633 V
-(PMOS), v_clamp 2.776 V with r_clamp 0.20 Ohm, v_rail 1.1995 V, v_dropout 0.155 V and i_quiescent
-81.7 uA. That draw is taken at a DC vrect of 2.5 V. It is not the quiescent row of the
-specification, which the front-end testbench measures from the carrier at 2.5 V peak, where vrect
-is near 1.94 V (rect testbench into 33 kOhm, efficiency map record), and the model holds it
-constant at every vrect.
+not separated its share. The tt run of the model testbench on the 800 um pass device (``signoff
+sim signoff/babrect.toml model --corner tt`` on the netlists of commit ae89488) gave v_th 0.672 V
+(NMOS) and 0.633 V (PMOS), v_clamp 2.775 V with r_clamp 0.20 Ohm, v_rail 1.1995 V, v_dropout
+0.152 V and i_quiescent 81.8 uA. That draw is taken at a DC vrect of 2.5 V. It is not the
+quiescent row of the specification, which the front-end testbench measures from the carrier at
+2.5 V peak, where vrect is near 1.94 V (rect testbench into 33 kOhm, efficiency map record), and
+the model holds it constant at every vrect.
 
 Efficiency
 ----------

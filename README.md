@@ -112,12 +112,12 @@ come from the 0.9 to 1.0 V of carrier ripple on the 60 pF reservoir. The goals o
 an extracted efficiency of 81.9% or more at the worst corner and a vrect peak of 3.2 V or less:
 the peak is met, the efficiency is not, because the ripple costs about 8 points.
 
-The crossings of the ranges (ss and ff at both temperature ends, sf and fs, the passives against
-the transistors) are not in CI; their record is in `doc/crossings.rst`. In its last run (commit
-a477dac, every run finished) the undershoot misses its limit at ff_cold and fs_cold, and at
-ss_best_passives (ss, -20 C, best-case passives) rst_n is never released at 2.5 V and 2 mA, because
-the reset block's undervoltage replica stays too low to let the delay start; all are listed in
-`signoff/pending`.
+The crossings of the ranges (tt, ss and ff at both temperature ends, sf and fs, the passives
+against the transistors) are not in CI; their record is in `doc/crossings.rst`. In its last run
+(the netlists of commit ae89488, every run finished) every row with a figure is met, the undershoot
+at 137.7 mV or less. At ss_best_passives (ss, -20 C, best-case passives) rst_n is never released
+at 2.5 V and 2 mA, because the reset block's undervoltage replica stays too low to let the delay
+start, so the step and frontend rows have no figure there; this is listed in `signoff/pending`.
 
 ### Run time
 
