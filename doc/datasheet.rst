@@ -213,8 +213,26 @@ The model's efficiency optimum does not serve as a design figure. The series-tun
 beyond 1 MOhm, where the transistors convert less than 1%, and the stiff closure at 112 to 215 Ohm
 with 50 to 56%, where the transistors convert 73 to 77%. On the transistors the efficiency peaks
 near 1 kOhm at 2.5 V (83.2%) and near 330 Ohm at 4.0 V (81.0%) among the loads of the efficiency
-map record, whose model and transistor figures stand side by side. The model's VRECT stays within
-2.2% of the transistors' over 100 Ohm to 100 kOhm at 2.5 and 4.0 V.
+map record, whose model and transistor figures stand side by side.
+
+On the 60 pF reservoir the model's VRECT is held to the transistors at the model testbench's four
+points, 4.65% at worst at tt in the CI run. Its error grows with the load current. Single runs
+outside CI at tt give the figures below: the rect testbench on the extracted rectifier (with the
+limiter and bias as that testbench loads them, ``signoff sim signoff/babrect.toml rect --corner tt
+--at vdd=2.5,4.0 --at rload=100,330,1000`` and again with 3300 to 100000 Ohm, on commit ba0fd3f) and the model with its limiter, on the
+parameters of the model testbench's tt run on the same netlists. From 1 kOhm up at 4.0 V the
+limiter clamps, and the model's clamp sits below the transistors'.
+
+============  ===================  =================  ===================  =================
+Load (Ohm)    2.5 V, model (V)     2.5 V, error (%)   4.0 V, model (V)     4.0 V, error (%)
+============  ===================  =================  ===================  =================
+100           1.123                +4.0               2.098                +4.3
+330           1.594                +4.7               2.693                +4.0
+1 k           1.794                +2.6               2.776                -1.4
+3.3 k         1.871                +0.9               2.776                -2.1
+10 k          1.894                +0.3               2.777                -2.3
+100 k         1.905                +0.0               2.777                -2.4
+============  ===================  =================  ===================  =================
 
 .. image:: plots/efficiency_load.png
 

@@ -207,26 +207,32 @@ the model holds it constant at every vrect.
 Efficiency
 ----------
 
-The model's efficiency is far from the transistors' away from the heavy loads. The record of
-``make efficiency-map`` gives the figures; at 2.5 V into 1 kOhm the series-tuned closure gives
-about 95% against 83% on the transistors. The closure counts only the conduction loss of the
-carrier current in r'ON and the off devices' leakage. The transistors also lose a share that does
-not depend on the load (about 0.6 mW at 2.5 V, the terminal power left at 100 kOhm). At each
-commutation the coil's inductance rings with the terminal capacitance and flips the crossed pairs
-back for part of the cycle, so the reservoir discharges into the coil (design notes, Rectifier),
-and the terminal and gate capacitances of the bridge are charged each half cycle. The model has
-neither. That loss is why the transistors' efficiency peaks near 1 kOhm and falls to a few percent
-at 100 kOhm, where the model gives nearly 100%. The stiff closure errs the other way: a voltage-fed
-bridge conducts backwards whenever the input lies between V_TH and VRECT, which the coil's 230 Ohm
-at the third harmonic prevents, so at 2.5 V it gives 36 to 54% from 100 Ohm to 1 kOhm where the
-transistors give 61 to 83%.
+Except where the 60 pF reservoir is named, the figures of this section come from the records of
+``make efficiency-map`` and ``make optimum-load``, which were made on the 0.5 nF reservoir and have
+not been made again on the 60 pF one. On the 60 pF reservoir the model testbench gives 94.6% on the model against 75.8% on
+the transistors at 2.5 V into 1 kOhm (tt, the run named above).
+
+The model's efficiency is far from the transistors' away from the heavy loads. At 2.5 V into
+1 kOhm the series-tuned closure gave about 95% against 83% on the transistors. The closure counts
+only the conduction loss of the carrier current in r'ON and the off devices' leakage. The
+transistors also lose a share that does not depend on the load (about 0.6 mW at 2.5 V, the
+terminal power left at 100 kOhm). At each commutation the coil's inductance rings with the terminal
+capacitance and flips the crossed pairs back for part of the cycle, so the reservoir discharges
+into the coil (design notes, Rectifier), and the terminal and gate capacitances of the bridge are
+charged each half cycle. The model has neither. That loss is why the transistors' efficiency peaks
+near 1 kOhm and falls to a few percent at 100 kOhm, where the model gives nearly 100%. The stiff
+closure errs the other way: a voltage-fed bridge conducts backwards whenever the input lies
+between V_TH and VRECT, which the coil's 230 Ohm at the third harmonic prevents, so at 2.5 V it
+gave 36 to 54% from 100 Ohm to 1 kOhm where the transistors gave 61 to 83%.
 
 The optimum loads follow from the same closures. The series-tuned closure puts the power optimum
 at its source resistance, (pi^2/8) (R_coil + r'ON), which the search finds at 51 to 83 Ohm over
-2.5 to 4.0 V, and there the transistors deliver within 6% of the model's power. Its efficiency
-optimum lies near the geometric mean of (pi^2/8) r'ON and the off resistance, beyond the 1 MOhm
-end of the search, where the transistors convert less than 1%. The record of ``make optimum-load``
-checks each optimum once on the transistors.
+2.5 to 4.0 V, and there the transistors delivered within 6% of the model's power. That has not
+been checked on the 60 pF reservoir. There the model's VRECT at 4.0 V into 100 Ohm is 4.3% above
+the transistors' (datasheet, Efficiency and optimum loads), so its power is about 9% high. The
+efficiency optimum lies near the geometric mean of (pi^2/8) r'ON and the off resistance, beyond
+the 1 MOhm end of the search, where the transistors convert less than 1%. The record of ``make
+optimum-load`` checks each optimum once on the transistors.
 
 Tests
 -----
