@@ -48,7 +48,7 @@ name it in the Where column.
 Electrical characteristics
 --------------------------
 
-The figures come from the CI run of ``.ci/run`` on a clean clone on 2026-12-26 at commit a477dac,
+The figures come from the CI run of ``.ci/run`` on a clean clone on 2026-12-27 at commit f8465ac,
 on two cores. In it ``signoff run signoff/babrect.toml`` found every row met but the two own rows on
 the pending list and caught both planted faults, and ``signoff run signoff/core.toml`` ended
 SIGNOFF OPEN with only the five leaf rows failing. Neither is a sign-off. The tables are printed
@@ -89,46 +89,46 @@ The whole front end (``signoff/babrect.toml``):
 =================================================================================================================================================  =============================  =============================  ===========  ====  =============================================  =======  ======  ==============================
 Row                                                                                                                                                Name                           Limit                          Worst        Unit  Where                                          Margin   Source  Status
 =================================================================================================================================================  =============================  =============================  ===========  ====  =============================================  =======  ======  ==============================
-Whole front end at typical: settled rail at the corner amplitude and 1 mA                                                                          function_typical               at least 1.164, at most 1.236  1.1984       V     tt iload=1m                                    0.0344   mixed   met on the schematic
+Whole front end at typical: settled rail at the corner amplitude and 1 mA                                                                          function_typical               at least 1.164, at most 1.236  1.1983       V     tt iload=1m                                    0.0343   mixed   met on the schematic
 Whole front end: settled rail at the corner amplitude and 1 mA                                                                                     function                       at least 1.164, at most 1.236  1.1977       V     ss_cold iload=1m                               0.0337   mixed   met on the schematic
 Rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir                                                                                   efficiency                     at least 60                    72.51        %     ff_hot vdd=2.5                                 12.51    mixed   met on the schematic
 Rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch)                                                                                  efficiency_stretch             at least 75                    75.79        %     tt vdd=2.5                                     0.79     mixed   met on the schematic (stretch)
-Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak                                                                        rail                           at most 3                      0.68415      %     ff_hot iload=2m vdd=2.5                        2.316    mixed   met on the schematic
-Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA                                                                                        rail_mismatch                  at most 3                      1.6198       %     tt iload=2m vdd=2.5 sample 9                   1.38     mixed   met on the schematic
-Rail undershoot for a 0.2 to 2 mA step with 10 ns edges                                                                                            undershoot                     at most 150                    144.71       mV    ss_cold vdd=2.5                                5.29     mixed   met on the schematic
-Regulator loop phase margin at no load and 2 mA                                                                                                    loop_phase_margin              at least 45                    47.2         deg   ff_hot iload=0                                 2.2      mixed   met on the schematic
-Highest rectified node from carrier on, 4.0 V peak, no load                                                                                        vrect_max                      at most 3.3                    3.0876       V     ff_hot iload=0 vdd=4.0                         0.2124   mixed   met on the schematic
+Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak                                                                        rail                           at most 3                      0.71542      %     ff_hot iload=2m vdd=2.5                        2.285    mixed   met on the schematic
+Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA                                                                                        rail_mismatch                  at most 3                      1.6565       %     tt iload=2m vdd=2.5 sample 9                   1.343    mixed   met on the schematic
+Rail undershoot for a 0.2 to 2 mA step with 10 ns edges                                                                                            undershoot                     at most 150                    126.27       mV    ff_hot vdd=2.5                                 23.73    mixed   met on the schematic
+Regulator loop phase margin at no load and 2 mA                                                                                                    loop_phase_margin              at least 45                    46.46        deg   ss_cold iload=2m                               1.46     mixed   met on the schematic
+Highest rectified node from carrier on, 4.0 V peak, no load                                                                                        vrect_max                      at most 3.3                    3.0877       V     ff_hot iload=0 vdd=4.0                         0.2123   mixed   met on the schematic
 Limiter loop phase margin while clamping                                                                                                           limiter_phase_margin           at least 45                    66.46        deg   ss_cold                                        21.46    mixed   met on the schematic
-Carrier on to rail within 2% for good                                                                                                              startup_rail                   at most 20                     12.368       us    ss_cold iload=2m vdd=4.0                       7.632    mixed   met on the schematic
-Carrier on to reset released                                                                                                                       startup_reset                  at most 20                     15.621       us    ss_cold iload=2m vdd=4.0                       4.379    mixed   met on the schematic
-First reset release after the rail is within 2% for good                                                                                           no_early_release               at least 0                     1.9226       us    ff_hot iload=2m vdd=2.5                        1.923    mixed   met on the schematic
-Carrier on to reset released under mismatch, 2.5 V peak, 2 mA                                                                                      startup_reset_mismatch         at most 20                     11.072       us    tt iload=2m vdd=2.5 sample 3                   8.928    mixed   met on the schematic
-No early release under mismatch, 2.5 V peak, 2 mA                                                                                                  no_early_release_mismatch      at least 0                     1.449        us    tt iload=2m vdd=2.5 sample 9                   1.449    mixed   met on the schematic
+Carrier on to rail within 2% for good                                                                                                              startup_rail                   at most 20                     12.33        us    ss_cold iload=2m vdd=4.0                       7.67     mixed   met on the schematic
+Carrier on to reset released                                                                                                                       startup_reset                  at most 20                     15.548       us    ss_cold iload=2m vdd=4.0                       4.452    mixed   met on the schematic
+First reset release after the rail is within 2% for good                                                                                           no_early_release               at least 0                     1.9153       us    ff_hot iload=2m vdd=2.5                        1.915    mixed   met on the schematic
+Carrier on to reset released under mismatch, 2.5 V peak, 2 mA                                                                                      startup_reset_mismatch         at most 20                     10.963       us    tt iload=2m vdd=2.5 sample 3                   9.037    mixed   met on the schematic
+No early release under mismatch, 2.5 V peak, 2 mA                                                                                                  no_early_release_mismatch      at least 0                     1.3934       us    tt iload=2m vdd=2.5 sample 9                   1.393    mixed   met on the schematic
 Bias current after a slow and a fast supply ramp, over its forced operating value                                                                  bias_startup                   at least 0.95                  0.99998            tt                                             0.04998  mixed   met on the schematic
-Quiescent current at 2.5 V peak, no load, limiter off                                                                                              quiescent                      at most 80                     75.07        uA    tt iload=0 vdd=2.5                             4.93     mixed   met on the schematic
+Quiescent current at 2.5 V peak, no load, limiter off                                                                                              quiescent                      at most 80                     74.821       uA    tt iload=0 vdd=2.5                             5.179    mixed   met on the schematic
 Real-number model against transistors on the rectified voltage                                                                                     model_agreement                at most 5                      4.655        %     tt                                             0.345    model   met on the schematic
 Model against the published cross-coupled case: power, efficiency and both optimum loads                                                           published_case                 at most 5                      1.264        %     tt                                             3.736    model   met
-Highest rail from carrier on; it feeds thin-oxide logic                                                                                            vout_peak                      at most 1.32                   1.2176       V     ff_hot iload=0 vdd=2.5                         0.1024   mixed   met on the schematic
-Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation)                        vrect_wobble                   at most 20                     4.6052       mV    ss_cold iload=0 vdd=4.0                        15.39    mixed   met on the schematic
-Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA                                                    carrier_gap_reset              at most 0.3                    -0.00015362  V     ff_hot gap_start=16u iload=2m vdd=2.5          0.3002   mixed   met on the schematic
-Reset release after the gap, counted from the rail's return through 1.13 V                                                                         carrier_gap_delay              at least 2                     2.9453       us    ff_hot gap_start=16u iload=2m vdd=2.5          0.9453   mixed   met on the schematic
-Lowest rst_n after the 0.2 to 2 mA step and the release; it must stay released                                                                     reset_after_step               at least 0.6                   1.0536       V     ss_cold vdd=2.5                                0.4536   mixed   met on the schematic
-Highest rail after the load falls from 2 to 0.2 mA                                                                                                 release_overshoot              at most 1.32                   1.3037       V     ff_hot vdd=2.5                                 0.0163   mixed   met on the schematic
-Highest rail after the load falls from 2 mA to zero                                                                                                release_overshoot_no_load      at most 1.32                   1.3114       V     ff_hot vdd=2.5                                 0.0086   mixed   met on the schematic
-Highest vrect after the load falls from 2 mA to zero                                                                                               release_vrect                  at most 3.3                    3.0163       V     ff_hot vdd=4.0                                 0.2837   mixed   met on the schematic
-Highest rail after the carrier returns from the gap                                                                                                carrier_gap_vout_peak          at most 1.32                   1.2041       V     ff_hot gap_start=16u iload=2m vdd=2.5          0.1159   mixed   met on the schematic
+Highest rail from carrier on; it feeds thin-oxide logic                                                                                            vout_peak                      at most 1.32                   1.2164       V     ff_hot iload=0 vdd=2.5                         0.1036   mixed   met on the schematic
+Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation)                        vrect_wobble                   at most 20                     4.6056       mV    ss_cold iload=0 vdd=4.0                        15.39    mixed   met on the schematic
+Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA                                                    carrier_gap_reset              at most 0.3                    -0.00015224  V     ff_hot gap_start=16u iload=2m vdd=2.5          0.3002   mixed   met on the schematic
+Reset release after the gap, counted from the rail's return through 1.13 V                                                                         carrier_gap_delay              at least 2                     2.938        us    ff_hot gap_start=16u iload=2m vdd=2.5          0.938    mixed   met on the schematic
+Lowest rst_n after the 0.2 to 2 mA step and the release; it must stay released                                                                     reset_after_step               at least 0.6                   1.0727       V     ff_hot vdd=2.5                                 0.4727   mixed   met on the schematic
+Highest rail after the load falls from 2 to 0.2 mA                                                                                                 release_overshoot              at most 1.32                   1.2978       V     ff_hot vdd=2.5                                 0.0222   mixed   met on the schematic
+Highest rail after the load falls from 2 mA to zero                                                                                                release_overshoot_no_load      at most 1.32                   1.308        V     ff_hot vdd=2.5                                 0.012    mixed   met on the schematic
+Highest vrect after the load falls from 2 mA to zero                                                                                               release_vrect                  at most 3.3                    3.0161       V     ff_hot vdd=4.0                                 0.2839   mixed   met on the schematic
+Highest rail after the carrier returns from the gap                                                                                                carrier_gap_vout_peak          at most 1.32                   1.2043       V     ff_hot gap_start=16u iload=2m vdd=2.5          0.1157   mixed   met on the schematic
 Highest rectified node from carrier on at -20 C, 4.0 V peak, no load (first clamp before the limiter's own bias is up)                             vrect_max_cold                 at most 3.3                    3.0429       V     ff_hot first_clamp=1 iload=0 temp=-20 vdd=4.0  0.2571   mixed   met on the schematic
-Highest rectified node from carrier on through the return from a 1 us carrier gap at 16 us, 4.0 V peak, no load                                    vrect_after_gap                at most 3.3                    3.1295       V     ff_hot gap_start=16u iload=0 vdd=4.0           0.1705   mixed   met on the schematic
+Highest rectified node from carrier on through the return from a 1 us carrier gap at 16 us, 4.0 V peak, no load                                    vrect_after_gap                at most 3.3                    3.1299       V     ff_hot gap_start=16u iload=0 vdd=4.0           0.1701   mixed   met on the schematic
 Clamp level under mismatch, 4.0 V behind 36 Ohm; 3.3 V less the 0.16 V by which the front end's vrect peak exceeds this level at ff_hot            clamp_mismatch                 at most 3.13                   2.7989       V     tt sample 15                                   0.3311   mixed   met on the schematic
 Limiter loop phase margin while clamping, under mismatch                                                                                           limiter_phase_margin_mismatch  at least 45                    71.26        deg   tt sample 12                                   26.26    mixed   met on the schematic
 Clamp level, 4.0 V behind 36 Ohm; at least the sense divider's own 2.70 V (4.5 times vref), at most 3.13 V as under mismatch                       clamp_level                    at least 2.7, at most 3.13     2.7773       V     ss_cold                                        0.0773   mixed   met on the schematic
-Rail undershoot for the 0.2 to 2 mA step at 85 C, 2.5 V peak                                                                                       undershoot_hot                 at most 150                    144.12       mV    ss_cold temp=85 undershoot_only=1 vdd=2.5      5.88     mixed   met on the schematic
-Largest fall of the rail below its running peak from carrier on to the first release of rst_n                                                      startup_monotonic              at most 10                     11.601       mV    ff_hot iload=2m vdd=2.5                        -1.601   mixed   missed on the schematic
-Rail deviation from 1.20 V while vrect ramps over 1.7 to 3.3 V at 0.16 V/us and steps by 0.3 V in 10 ns                                            line_rail                      at most 3                      0.93631      %     ss_cold iload=2m                               2.064    mixed   met on the schematic
-Lowest rst_n over the same line sequence; it must stay released                                                                                    line_reset                     at least 0.6                   1.1888       V     ss_cold iload=2m                               0.5888   mixed   met on the schematic
-Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot  comparator_settled_mismatch    at most 0.2                    0.056254     V     tt iload=2m quiet_only=1 sample 12             0.1437   mixed   met on the schematic
-Rail deviation from 1.20 V while the coil amplitude steps from 2.5 to 4.0 V and back with 20 ns edges                                              amplitude_rail                 at most 3                      5.5752       %     ss_cold iload=2m                               -2.575   mixed   missed on the schematic
-Lowest rst_n over the same amplitude steps; it must stay released                                                                                  amplitude_reset                at least 0.6                   1.1331       V     ss_cold iload=2m                               0.5331   mixed   met on the schematic
+Rail undershoot for the 0.2 to 2 mA step at 85 C, 2.5 V peak                                                                                       undershoot_hot                 at most 150                    128.05       mV    ss_cold temp=85 undershoot_only=1 vdd=2.5      21.95    mixed   met on the schematic
+Largest fall of the rail below its running peak from carrier on to the first release of rst_n                                                      startup_monotonic              at most 10                     12.24        mV    ff_hot iload=2m vdd=2.5                        -2.24    mixed   missed on the schematic
+Rail deviation from 1.20 V while vrect ramps over 1.7 to 3.3 V at 0.16 V/us and steps by 0.3 V in 10 ns                                            line_rail                      at most 3                      0.94558      %     ss_cold iload=2m                               2.054    mixed   met on the schematic
+Lowest rst_n over the same line sequence; it must stay released                                                                                    line_reset                     at least 0.6                   1.1886       V     ss_cold iload=2m                               0.5886   mixed   met on the schematic
+Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot  comparator_settled_mismatch    at most 0.2                    0.056255     V     tt iload=2m quiet_only=1 sample 12             0.1437   mixed   met on the schematic
+Rail deviation from 1.20 V while the coil amplitude steps from 2.5 to 4.0 V and back with 20 ns edges                                              amplitude_rail                 at most 3                      5.9354       %     ss_cold iload=2m                               -2.935   mixed   missed on the schematic
+Lowest rst_n over the same amplitude steps; it must stay released                                                                                  amplitude_reset                at least 0.6                   1.1288       V     ss_cold iload=2m                               0.5288   mixed   met on the schematic
 =================================================================================================================================================  =============================  =============================  ===========  ====  =============================================  =======  ======  ==============================
 
 The crossings of the ranges (sf and fs, the temperature ends at tt, ss and ff, and the passives
@@ -142,9 +142,10 @@ Quiescent current and area
 
 The quiescent current row above is the current drawn from the carrier at 2.5 V peak with no load at
 typical, in the front-end testbench. It is not converged to a tenth of its margin at the testbench's
-0.35 ns ceiling: read at finer ceilings, or with the meter's charge integrated in the simulator, it
-is 75.8 to 76.8 uA (single runs outside CI, sign-off time page, The quiescent figure and the
-ceiling), still under 80 uA; this is on the pending list. There vrect is near 1.94 V (the rect
+0.35 ns ceiling. On the circuit before the 800 um pass device, where this row read 75.07 uA, it
+was 75.8 to 76.8 uA at finer ceilings or with the meter's charge integrated in the simulator
+(single runs outside CI, sign-off time page, The quiescent figure and the ceiling), still under
+80 uA; this is on the pending list. There vrect is near 1.94 V (the rect
 testbench gives 1.944 V at 2.5 V into 33 kOhm, about the quiescent load, extracted bridge,
 efficiency map record). The model's regulator testbench measures its draw at a DC vrect of 2.5 V and
 gives 81.8 uA (model record); the model takes that figure as a constant draw at every vrect.

@@ -273,7 +273,8 @@ is taken in two steps: the rectified side (reservoir, limiter, plates) first, th
        ripple inside the start-up band.
      - vrect_max, vrect_max_cold, vrect_after_gap from carrier on at 4.0 V, every corner; rail rows
        at 2.5 V and 2 mA with the trough and the ripple printed; startup_monotonic
-     - done, but for startup_monotonic at ff_hot (11.6 mV), which is pending
+     - done, but for startup_monotonic at ff_hot (12.24 mV in the CI run at f8465ac), which is
+       pending
    * - M7
      - The regulator's no-load loop keeps 19.5 degrees near 15 to 21 kHz below its crossover.
      - major
@@ -289,8 +290,8 @@ is taken in two steps: the rectified side (reservoir, limiter, plates) first, th
        so a moving vrect needs no follow-up; the por's undervoltage path follows the mean of vrect.
      - own amplitude testbench, 2.5 to 4.0 V and back with 20 ns edges, 0 and 2 mA, every corner:
        rows amplitude_rail (3%) and amplitude_reset (rst_n at least 0.6 V)
-     - holds mended and rst_n stays released; the rail still falls 4.3 to 5.6% on the step back
-       at 2 mA, so amplitude_rail is pending with three recorded attempts
+     - holds mended and rst_n stays released; the rail still falls 4.6 to 5.9% on the step back
+       at 2 mA (CI run at f8465ac), so amplitude_rail is pending with three recorded attempts
 
 Fourth round
 ------------
@@ -330,11 +331,11 @@ can land while CI runs over its time; F2 to F10 belong to the rail side and are 
        a run).
      - CI's CPU line and per-bench table (the README); the convergence record; the sign-off time
        page; ``make frontend``
-     - open: the CI run at a477dac on a clean clone, held to two cores, was green with the verdicts
-       of fd3fb57 in 88 minutes, within CI's 120, but took 10,324 CPU seconds (user and system)
-       against the budget of 10,000, and the frontend, step and amplitude testbenches are over
-       their allowances, each with its recorded attempts on the pending list; line is within its
-       allowance
+     - open: the CI run at f8465ac on a clean clone, held to two cores, was green with the
+       verdicts of fd3fb57 but took 124 minutes and 14,696 CPU seconds (user and system), on a
+       machine that ran unchanged runs about 1.5 times as long as in the CI run at a477dac (88
+       minutes, 10,324 CPU seconds against the budget of 10,000); the frontend, step and amplitude
+       testbenches are over their allowances, each with its recorded attempts on the pending list
 
 Later cases
 -----------

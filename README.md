@@ -28,8 +28,8 @@ vref   o---------------+---------+----[soft start]--------- fb -------+------+
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-26 at commit
-a477dac, on two cores, simulated in ngspice 45 with the kit's models. In it `signoff run signoff/babrect.toml`
+The figures below come from the CI run of `.ci/run` on a clean clone on 2026-12-27 at commit
+f8465ac, on two cores, simulated in ngspice 45 with the kit's models. In it `signoff run signoff/babrect.toml`
 found every row met but the two own rows on the pending list (spec OPEN) and caught both of its
 planted faults, and `signoff run signoff/core.toml` caught its one and ended SIGNOFF OPEN with
 only the five leaf rows failing; neither is a sign-off. In both configurations the rectifier and the
@@ -64,46 +64,46 @@ Whole front end (`signoff/babrect.toml`). Rows after the published case are our 
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Whole front end at typical: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1984 | V | tt iload=1m | met on the schematic |
+| Whole front end at typical: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1983 | V | tt iload=1m | met on the schematic |
 | Whole front end: settled rail at the corner amplitude and 1 mA | at least 1.164, at most 1.236 | 1.1977 | V | ss_cold iload=1m | met on the schematic |
 | Rectifier efficiency at 2.5 V peak into 1 kOhm and the reservoir | at least 60 | 72.51 | % | ff_hot vdd=2.5 | met on the schematic |
 | Rectifier efficiency at 2.5 V peak into 1 kOhm, typical (stretch) | at least 75 | 75.79 | % | tt vdd=2.5 | met on the schematic (stretch) |
-| Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak | at most 3 | 0.68415 | % | ff_hot iload=2m vdd=2.5 | met on the schematic |
-| Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA | at most 3 | 1.6198 | % | tt iload=2m vdd=2.5 sample 9 | met on the schematic |
-| Rail undershoot for a 0.2 to 2 mA step with 10 ns edges | at most 150 | 144.71 | mV | ss_cold vdd=2.5 | met on the schematic |
-| Regulator loop phase margin at no load and 2 mA | at least 45 | 47.2 | deg | ff_hot iload=0 | met on the schematic |
-| Highest rectified node from carrier on, 4.0 V peak, no load | at most 3.3 | 3.0876 | V | ff_hot iload=0 vdd=4.0 | met on the schematic |
+| Rail deviation from 1.20 V, ripple included, 0 and 2 mA, 2.5 and 4.0 V peak | at most 3 | 0.71542 | % | ff_hot iload=2m vdd=2.5 | met on the schematic |
+| Rail deviation from 1.20 V under mismatch, 2.5 V peak, 2 mA | at most 3 | 1.6565 | % | tt iload=2m vdd=2.5 sample 9 | met on the schematic |
+| Rail undershoot for a 0.2 to 2 mA step with 10 ns edges | at most 150 | 126.27 | mV | ff_hot vdd=2.5 | met on the schematic |
+| Regulator loop phase margin at no load and 2 mA | at least 45 | 46.46 | deg | ss_cold iload=2m | met on the schematic |
+| Highest rectified node from carrier on, 4.0 V peak, no load | at most 3.3 | 3.0877 | V | ff_hot iload=0 vdd=4.0 | met on the schematic |
 | Limiter loop phase margin while clamping | at least 45 | 66.46 | deg | ss_cold | met on the schematic |
-| Carrier on to rail within 2% for good | at most 20 | 12.368 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
-| Carrier on to reset released | at most 20 | 15.621 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
-| First reset release after the rail is within 2% for good | at least 0 | 1.9226 | us | ff_hot iload=2m vdd=2.5 | met on the schematic |
-| Carrier on to reset released under mismatch, 2.5 V peak, 2 mA | at most 20 | 11.072 | us | tt iload=2m vdd=2.5 sample 3 | met on the schematic |
-| No early release under mismatch, 2.5 V peak, 2 mA | at least 0 | 1.449 | us | tt iload=2m vdd=2.5 sample 9 | met on the schematic |
+| Carrier on to rail within 2% for good | at most 20 | 12.33 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
+| Carrier on to reset released | at most 20 | 15.548 | us | ss_cold iload=2m vdd=4.0 | met on the schematic |
+| First reset release after the rail is within 2% for good | at least 0 | 1.9153 | us | ff_hot iload=2m vdd=2.5 | met on the schematic |
+| Carrier on to reset released under mismatch, 2.5 V peak, 2 mA | at most 20 | 10.963 | us | tt iload=2m vdd=2.5 sample 3 | met on the schematic |
+| No early release under mismatch, 2.5 V peak, 2 mA | at least 0 | 1.3934 | us | tt iload=2m vdd=2.5 sample 9 | met on the schematic |
 | Bias current after a slow and a fast supply ramp, over its forced operating value | at least 0.95 | 0.99998 |  | tt | met on the schematic |
-| Quiescent current at 2.5 V peak, no load, limiter off | at most 80 | 75.07 | uA | tt iload=0 vdd=2.5 | met on the schematic |
+| Quiescent current at 2.5 V peak, no load, limiter off | at most 80 | 74.821 | uA | tt iload=0 vdd=2.5 | met on the schematic |
 | Real-number model against transistors on the rectified voltage | at most 5 | 4.655 | % | tt | met on the schematic |
 | Model against the published cross-coupled case: power, efficiency and both optimum loads | at most 5 | 1.264 | % | tt | met |
-| Highest rail from carrier on; it feeds thin-oxide logic | at most 1.32 | 1.2176 | V | ff_hot iload=0 vdd=2.5 | met on the schematic |
-| Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation) | at most 20 | 4.6052 | mV | ss_cold iload=0 vdd=4.0 | met on the schematic |
-| Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA | at most 0.3 | -0.00015362 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
-| Reset release after the gap, counted from the rail's return through 1.13 V | at least 2 | 2.9453 | us | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
-| Lowest rst_n after the 0.2 to 2 mA step and the release; it must stay released | at least 0.6 | 1.0536 | V | ss_cold vdd=2.5 | met on the schematic |
-| Highest rail after the load falls from 2 to 0.2 mA | at most 1.32 | 1.3037 | V | ff_hot vdd=2.5 | met on the schematic |
-| Highest rail after the load falls from 2 mA to zero | at most 1.32 | 1.3114 | V | ff_hot vdd=2.5 | met on the schematic |
-| Highest vrect after the load falls from 2 mA to zero | at most 3.3 | 3.0163 | V | ff_hot vdd=4.0 | met on the schematic |
-| Highest rail after the carrier returns from the gap | at most 1.32 | 1.2041 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Highest rail from carrier on; it feeds thin-oxide logic | at most 1.32 | 1.2164 | V | ff_hot iload=0 vdd=2.5 | met on the schematic |
+| Peak-to-peak of the carrier-cycle mean of vrect over the last 40 cycles, 4.0 V, no load (no sustained envelope oscillation) | at most 20 | 4.6056 | mV | ss_cold iload=0 vdd=4.0 | met on the schematic |
+| Highest rst_n from 0.5 us into a 1 us carrier gap at 16 us to the carrier's return, 2.5 V, 2 mA | at most 0.3 | -0.00015224 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Reset release after the gap, counted from the rail's return through 1.13 V | at least 2 | 2.938 | us | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
+| Lowest rst_n after the 0.2 to 2 mA step and the release; it must stay released | at least 0.6 | 1.0727 | V | ff_hot vdd=2.5 | met on the schematic |
+| Highest rail after the load falls from 2 to 0.2 mA | at most 1.32 | 1.2978 | V | ff_hot vdd=2.5 | met on the schematic |
+| Highest rail after the load falls from 2 mA to zero | at most 1.32 | 1.308 | V | ff_hot vdd=2.5 | met on the schematic |
+| Highest vrect after the load falls from 2 mA to zero | at most 3.3 | 3.0161 | V | ff_hot vdd=4.0 | met on the schematic |
+| Highest rail after the carrier returns from the gap | at most 1.32 | 1.2043 | V | ff_hot gap_start=16u iload=2m vdd=2.5 | met on the schematic |
 | Highest rectified node from carrier on at -20 C, 4.0 V peak, no load (first clamp before the limiter's own bias is up) | at most 3.3 | 3.0429 | V | ff_hot first_clamp=1 iload=0 temp=-20 vdd=4.0 | met on the schematic |
-| Highest rectified node from carrier on through the return from a 1 us carrier gap at 16 us, 4.0 V peak, no load | at most 3.3 | 3.1295 | V | ff_hot gap_start=16u iload=0 vdd=4.0 | met on the schematic |
+| Highest rectified node from carrier on through the return from a 1 us carrier gap at 16 us, 4.0 V peak, no load | at most 3.3 | 3.1299 | V | ff_hot gap_start=16u iload=0 vdd=4.0 | met on the schematic |
 | Clamp level under mismatch, 4.0 V behind 36 Ohm; 3.3 V less the 0.16 V by which the front end's vrect peak exceeds this level at ff_hot | at most 3.13 | 2.7989 | V | tt sample 15 | met on the schematic |
 | Limiter loop phase margin while clamping, under mismatch | at least 45 | 71.26 | deg | tt sample 12 | met on the schematic |
 | Clamp level, 4.0 V behind 36 Ohm; at least the sense divider's own 2.70 V (4.5 times vref), at most 3.13 V as under mismatch | at least 2.7, at most 3.13 | 2.7773 | V | ss_cold | met on the schematic |
-| Rail undershoot for the 0.2 to 2 mA step at 85 C, 2.5 V peak | at most 150 | 144.12 | mV | ss_cold temp=85 undershoot_only=1 vdd=2.5 | met on the schematic |
-| Largest fall of the rail below its running peak from carrier on to the first release of rst_n | at most 10 | 11.601 | mV | ff_hot iload=2m vdd=2.5 | missed on the schematic |
-| Rail deviation from 1.20 V while vrect ramps over 1.7 to 3.3 V at 0.16 V/us and steps by 0.3 V in 10 ns | at most 3 | 0.93631 | % | ss_cold iload=2m | met on the schematic |
-| Lowest rst_n over the same line sequence; it must stay released | at least 0.6 | 1.1888 | V | ss_cold iload=2m | met on the schematic |
-| Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot | at most 0.2 | 0.056254 | V | tt iload=2m quiet_only=1 sample 12 | met on the schematic |
-| Rail deviation from 1.20 V while the coil amplitude steps from 2.5 to 4.0 V and back with 20 ns edges | at most 3 | 5.5752 | % | ss_cold iload=2m | missed on the schematic |
-| Lowest rst_n over the same amplitude steps; it must stay released | at least 0.6 | 1.1331 | V | ss_cold iload=2m | met on the schematic |
+| Rail undershoot for the 0.2 to 2 mA step at 85 C, 2.5 V peak | at most 150 | 128.05 | mV | ss_cold temp=85 undershoot_only=1 vdd=2.5 | met on the schematic |
+| Largest fall of the rail below its running peak from carrier on to the first release of rst_n | at most 10 | 12.24 | mV | ff_hot iload=2m vdd=2.5 | missed on the schematic |
+| Rail deviation from 1.20 V while vrect ramps over 1.7 to 3.3 V at 0.16 V/us and steps by 0.3 V in 10 ns | at most 3 | 0.94558 | % | ss_cold iload=2m | met on the schematic |
+| Lowest rst_n over the same line sequence; it must stay released | at least 0.6 | 1.1886 | V | ss_cold iload=2m | met on the schematic |
+| Highest overshoot-comparator output on the settled rail before the line ramp, under mismatch; the rail pull-down draws 1.6 uA at 0.45 V at ff_hot | at most 0.2 | 0.056255 | V | tt iload=2m quiet_only=1 sample 12 | met on the schematic |
+| Rail deviation from 1.20 V while the coil amplitude steps from 2.5 to 4.0 V and back with 20 ns edges | at most 3 | 5.9354 | % | ss_cold iload=2m | missed on the schematic |
+| Lowest rst_n over the same amplitude steps; it must stay released | at least 0.6 | 1.1288 | V | ss_cold iload=2m | met on the schematic |
 
 Two own rows are missed and stay on the pending list with three recorded attempts each (design
 notes): the rail after the coil amplitude steps from 4.0 back to 2.5 V at 2 mA (amplitude_rail),
@@ -123,47 +123,49 @@ start, so the step and frontend rows have no figure there; this is listed in `si
 
 CI must end within 120 minutes on a machine with two cores, so the whole `.ci/run` has a budget of
 10,000 CPU seconds (the architecture document, Time); the record of what was tried is in
-`doc/sign_off_time.rst`. The CI run at a477dac on a clean clone with an empty HOME, held to two
-cores (`taskset -c 0,1`), ended green in 5253 s of wall time (88 minutes) with 10,272 CPU seconds
-of user time and 52 s of system time, 10,324 s in all: 3% over the budget of 10,000 CPU seconds,
-with no room yet for the leaves and the macro. Of the testbenches, line is now within its
-allowance; frontend, step and amplitude are over theirs. That is on the pending list. The run's own
-tables give the wall seconds of each bench's runs from signoff's logs (with one run per core, their
-CPU seconds):
+`doc/sign_off_time.rst`. The CI run at f8465ac on a clean clone with an empty HOME, held to two
+cores (`taskset -c 0,1`) and alone on the machine, ended green in 7468 s of wall time (124 minutes)
+with 14,624 CPU seconds of user time and 72 s of system time: over CI's 120 minutes and 47% over
+the budget. The runs themselves did not grow. With the 800 um pass device a step run takes
+90,797 time points against 90,796 before, and a frontend run 44,174 against 44,444 (single runs
+outside CI at tt, -20 C and at ff_hot, 2.5 V, 2 mA). The core configuration, whose circuits did not
+change, took 294 s against 199 s in the CI run at a477dac (clamp 143 against 91 s, rect 94 against
+65 s), so the same runs took about 1.5 times as long on that machine. The run at a477dac took
+5253 s (88 minutes) and 10,324 CPU seconds. Both are on the pending list, with the frontend, step and amplitude testbenches, which are
+over their allowances. The run's own tables give the wall seconds of each bench's runs from
+signoff's logs (with one run per core, their CPU seconds):
 
 `signoff/babrect.toml`:
 
 | Bench | Runs | Wall seconds | Longest (wall s) | Longest run |
 |---|---|---|---|---|
-| frontend | 43 | 6721.3 | 398.2 | tt_iload_0_vdd_2.5 |
-| step | 8 | 1862.0 | 328.6 | ss_cold_vdd_4.0 |
-| amplitude | 6 | 895.4 | 183.2 | ss_cold_iload_2m |
-| line | 26 | 244.0 | 20.8 | ss_cold_iload_2m |
-| fault runs | 2 | 128.1 | 118.8 | faults/regulator_divider_short |
-| model | 1 | 118.5 | 118.5 | tt |
-| rect | 3 | 51.7 | 17.4 | ss_cold_vdd_2.5 |
-| ldo_loop | 6 | 27.8 | 14.3 | ss_cold_iload_0 |
-| limiter_loop | 23 | 25.7 | 1.5 | ss_cold |
-| bias_start | 3 | 11.5 | 3.9 | tt |
-| layout, DRC, LVS, extraction | 6 | 1.6 | 0.9 | cells/limiter/extract.log |
-| published | 1 | 1.1 | 1.1 | tt |
-| all runs | 128 | 10088.8 | 398.2 | spec/frontend/tt_iload_0_vdd_2.5 |
+| frontend | 43 | 9872.7 | 596.3 | ff_hot_iload_0_vdd_2.5 |
+| step | 8 | 2547.7 | 439.1 | ss_cold_vdd_4.0 |
+| amplitude | 6 | 1100.0 | 230.3 | ss_cold_iload_2m |
+| line | 26 | 306.0 | 26.3 | ss_cold_iload_2m |
+| model | 1 | 187.7 | 187.7 | tt |
+| fault runs | 2 | 168.5 | 157.4 | faults/regulator_divider_short |
+| rect | 3 | 69.2 | 23.8 | ss_cold_vdd_2.5 |
+| ldo_loop | 6 | 52.7 | 20.5 | ss_cold_iload_2m |
+| limiter_loop | 23 | 35.4 | 2.6 | ss_cold |
+| bias_start | 3 | 18.4 | 6.8 | ss_cold |
+| published | 1 | 2.2 | 2.2 | tt |
+| layout, DRC, LVS, extraction | 6 | 2.1 | 1.3 | cells/limiter/extract.log |
+| all runs | 128 | 14362.7 | 596.3 | spec/frontend/ff_hot_iload_0_vdd_2.5 |
 
 `signoff/core.toml`:
 
 | Bench | Runs | Wall seconds | Longest (wall s) | Longest run |
 |---|---|---|---|---|
-| clamp | 3 | 91.0 | 31.1 | ss_cold_vdd_4.0 |
-| rect | 3 | 65.3 | 22.0 | ss_cold_vdd_2.5 |
-| layout, DRC, LVS, extraction | 9 | 37.1 | 22.9 | drc/back.log |
-| limiter_loop | 3 | 3.5 | 1.4 | ss_cold |
-| fault runs | 1 | 2.6 | 2.6 | faults/rectifier_gate_via |
-| all runs | 19 | 199.4 | 31.1 | spec/clamp/ss_cold_vdd_4.0 |
+| clamp | 3 | 143.0 | 52.4 | ss_cold_vdd_4.0 |
+| rect | 3 | 94.2 | 34.0 | tt_vdd_2.5 |
+| layout, DRC, LVS, extraction | 9 | 47.1 | 29.2 | drc/back.log |
+| limiter_loop | 3 | 6.0 | 2.6 | ss_cold |
+| fault runs | 1 | 3.7 | 3.7 | faults/rectifier_gate_via |
+| all runs | 19 | 294.0 | 52.4 | spec/clamp/ss_cold_vdd_4.0 |
 
-The CI run at 1d4bd7d, before each run ended with its latest row, took 6447 s and 12,631 CPU seconds
-of user time on two cores (frontend 7,924, step 2,527, amplitude 1,059 and line 533 s). The CI run at 9e69a85, before the limiter's resistor bars were folded, took 3529 s and 26,110 CPU
-seconds on eight cores; runs at once on eight cores cost 1.3 to 1.6 times their CPU seconds on two
-(sign-off time page), so the two totals do not compare.
+The CI run at a477dac took 10,088.8 s over all runs of `signoff/babrect.toml` (frontend 6,721, step
+1,862, amplitude 895, line 244) and 199.4 s for `signoff/core.toml`.
 
 Everything still open is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -234,28 +236,26 @@ that everything that failed is on the pending list, which is not a sign-off.
 `make frontend` runs the front end from carrier on until 3.2 us after the release of rst_n, with the
 sign-off decks' 0.35 ns step ceiling, and prints its figures. It ends with exit 0 when the rail
 settles within 2% and rst_n is released, and with a non-zero exit otherwise. On a clean clone of
-commit a477dac with an empty HOME, alone on an otherwise idle 8-core machine, it took 169 s of wall
-time and 172 s of CPU (user and system), building the extracted core included, over the 2-minute
-aim, which is on the pending list; on a clone of d169c7b, with the run ending 4 us after the
-release, it had taken 160 s in an earlier session, as times of single runs differ between
-sessions (sign-off time page). It ended with exit 0 and printed (schematic leaves with the
+commit f8465ac with an empty HOME, alone on an otherwise idle 8-core machine, it took 174 s of wall
+time and 176 s of CPU (user and system), building the extracted core included, over the 2-minute
+aim, which is on the pending list. It ended with exit 0 and printed (schematic leaves with the
 extracted rectifier and limiter):
 
-    frontend_point tt iload=1m vdd=3.0: rail_v=1.1984, rail_dev_pct=0.33411, ...
+    frontend_point tt iload=1m vdd=3.0: rail_v=1.1983, rail_dev_pct=0.39449, ...
     Not a sign-off. Schematic of sg13g2_inv_1, regulator, bias, erramp, por; runs in build/frontend/spec
     python3 scripts/frontend_summary.py build/frontend frontend_point
     tt_iload_1m_vdd_3.0:
-      settled rail, mean of the last 40 carrier cycles                   1.1984 V
-      largest rail deviation from 1.20 V there, ripple included            0.33 %
-      highest rail from carrier on                                       1.2004 V
-      highest rectified node from carrier on                             2.7658 V
-      lowest rectified node over the settled window                      1.6794 V
-      rectified node, peak to peak over the settled window               1049.2 mV
+      settled rail, mean of the last 40 carrier cycles                   1.1983 V
+      largest rail deviation from 1.20 V there, ripple included            0.39 %
+      highest rail from carrier on                                       1.2012 V
+      highest rectified node from carrier on                             2.7549 V
+      lowest rectified node over the settled window                      1.6877 V
+      rectified node, peak to peak over the settled window               1016.9 mV
       peak to peak of its carrier-cycle mean                                0.1 mV
-      carrier on to rail within 2% for good                                8.43 us
-      carrier on to reset released                                        11.05 us
-      first release after the rail is within 2%                            2.62 us
-      largest rail dip below its running peak before the release            3.5 mV
+      carrier on to rail within 2% for good                                8.42 us
+      carrier on to reset released                                        11.00 us
+      first release after the rail is within 2%                            2.57 us
+      largest rail dip below its running peak before the release            5.0 mV
 
 `.ci/run` calls `make test`, which runs `python3 -m unittest discover -s tests`, the MIM count
 (its last line is printed in CI and it fails on a plate over 75 x 75 um), the rule measure, the
