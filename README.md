@@ -125,15 +125,15 @@ CI must end within 120 minutes on a machine with two cores, so the whole `.ci/ru
 10,000 CPU seconds (the architecture document, Time); the record of what was tried is in
 `doc/sign_off_time.rst`. The CI run at f8465ac on a clean clone with an empty HOME, held to two
 cores (`taskset -c 0,1`) and alone on the machine, ended green in 7468 s of wall time (124 minutes)
-with 14,624 CPU seconds of user time and 72 s of system time: over CI's 120 minutes and 47% over
-the budget. The runs themselves did not grow. With the 800 um pass device a step run takes
-90,797 time points against 90,796 before, and a frontend run 44,174 against 44,444 (single runs
-outside CI at tt, -20 C and at ff_hot, 2.5 V, 2 mA). The core configuration, whose circuits did not
-change, took 294 s against 199 s in the CI run at a477dac (clamp 143 against 91 s, rect 94 against
-65 s), so the same runs took about 1.5 times as long on that machine. The run at a477dac took
-5253 s (88 minutes) and 10,324 CPU seconds. Both are on the pending list, with the frontend, step and amplitude testbenches, which are
-over their allowances. The run's own tables give the wall seconds of each bench's runs from
-signoff's logs (with one run per core, their CPU seconds):
+with 14,624 CPU seconds of user time and 72 s of system time: over CI's 120 minutes and 47% over the
+budget. The runs themselves did not grow. With the 800 um pass device a step run takes 90,797 time
+points against 90,796 before, and a frontend run 44,174 against 44,444 (single runs outside CI at
+tt, -20 C and at ff_hot, 2.5 V, 2 mA). The core configuration, whose circuits did not change, took
+294 s against 199 s in the CI run at a477dac (clamp 143 against 91 s, rect 94 against 65 s), so the
+machine of the run at f8465ac took about 1.5 times as long for the same runs. The run at a477dac took 5253 s (88 minutes)
+and 10,324 CPU seconds. The budget and CI's time are on the pending list, with the frontend, step
+and amplitude testbenches, which are over their allowances. The run's own tables give the wall
+seconds of each bench's runs from signoff's logs (with one run per core, their CPU seconds):
 
 `signoff/babrect.toml`:
 
