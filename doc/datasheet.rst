@@ -217,12 +217,14 @@ near 1 kOhm at 2.5 V (83.2%) and near 330 Ohm at 4.0 V (81.0%) among the loads o
 map record, whose model and transistor figures stand side by side.
 
 On the 60 pF reservoir the model's VRECT is held to the transistors at the model testbench's four
-points, 4.65% at worst at tt in the CI run. Its error grows with the load current. Single runs
-outside CI at tt give the figures below: the rect testbench on the extracted rectifier (with the
-limiter and bias as that testbench loads them, ``signoff sim signoff/babrect.toml rect --corner tt
---at vdd=2.5,4.0 --at rload=100,330,1000`` and again with 3300 to 100000 Ohm, on commit ba0fd3f) and the model with its limiter, on the
-parameters of the model testbench's tt run on the same netlists. From 1 kOhm up at 4.0 V the
-limiter clamps, and the model's clamp sits below the transistors'.
+points, 4.65% at worst at tt in the CI run. Its error grows with the load current. The table below
+comes from single runs outside CI at tt on commit ba0fd3f. The transistor figures are the rect
+testbench's (extracted rectifier and limiter, schematic bias block, ``signoff sim
+signoff/babrect.toml rect --corner tt --at vdd=2.5,4.0 --at rload=100,330,1000`` and again with 3300
+to 100000 Ohm). The model figures come from the model with its limiter, run in Icarus by the model
+testbench's own point runner (``run_model`` in ``scripts/model_bench.py``,
+``benches/model_points.sv``) on the parameters of the model testbench's tt run on the same netlists.
+From 1 kOhm up at 4.0 V the limiter clamps, and the model's clamp sits below the transistors'.
 
 ============  ===================  =================  ===================  =================
 Load (Ohm)    2.5 V, model (V)     2.5 V, error (%)   4.0 V, model (V)     4.0 V, error (%)

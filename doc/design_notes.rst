@@ -235,13 +235,14 @@ Error amplifier and regulator
   151.4 mV, over the 150 mV limit (142.3 mV at tt, 85 C; 150.4 mV at ff_cold and 161.8 mV at
   fs_cold). Within about 0.15 us of the step the troughs of vrect on the 60 pF reservoir fall from
   1.51 V to 1.18 V, below the rail plus what the 600 um pass device needs to carry 2 mA, so the pass
-  current collapsed at every trough and the rail followed until the loop caught up. The cold device
-  needs more gate drive, so it loses more at the troughs than at 27 C. The pass device is now
-  800 um, which carries 2 mA with less drain-source voltage at the trough, and the tracking capacitor is
-  1.3 pF (was 2 pF), so the gate's capacitance and the 2 mA loop margin stay about where they were.
-  The step now undershoots 128.0 mV at tt_cold. Attempts, each a single run of the step testbench at
-  tt_cold unless named otherwise (schematic regulator, extracted rectifier and limiter, on commit
-  59782c0 with the sizes changed in the regulator and error amplifier netlists):
+  current collapsed at every trough and the rail followed until the loop caught up. With the 600 um
+  device the dip was deeper at -20 C than at 85 C at each process corner (these runs, and the CI run
+  and crossings record at a477dac). The pass device is now 800 um, which carries 2 mA with less
+  drain-source voltage at the trough, and the tracking capacitor is 1.3 pF (was 2 pF), so the gate's
+  capacitance and the 2 mA loop margin stay about where they were. The step now undershoots 128.0 mV
+  at tt_cold. Attempts, each a single run of the step testbench at tt_cold unless named otherwise
+  (schematic regulator, extracted rectifier and limiter, on commit 59782c0 with the sizes changed in
+  the regulator and error amplifier netlists):
 
   - 750, 900 and 1200 um with 2 pF gave 135.5, 123.7 and 108.0 mV, but the 2 mA loop margin at
     ss_cold and vrect 3.3 V fell from 47.5 to 43.0 degrees at 750 um and 39.3 degrees at 900 um

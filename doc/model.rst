@@ -209,8 +209,8 @@ Efficiency
 
 Except where the 60 pF reservoir is named, the figures of this section come from the records of
 ``make efficiency-map`` and ``make optimum-load``, which were made on the 0.5 nF reservoir and have
-not been made again on the 60 pF one. On the 60 pF reservoir the model testbench gives 94.6% on the model against 75.8% on
-the transistors at 2.5 V into 1 kOhm (tt, the run named above).
+not been made again on the 60 pF one. On the 60 pF reservoir the model testbench gives 94.6% on the
+model against 75.8% on the transistors at 2.5 V into 1 kOhm (tt, the run named above).
 
 The model's efficiency is far from the transistors' away from the heavy loads. At 2.5 V into
 1 kOhm the series-tuned closure gave about 95% against 83% on the transistors. The closure counts

@@ -459,8 +459,8 @@ ss_cold 1.1977 against 1.1981 V. Runs that did not change took between 1% more a
 the run at 1d4bd7d (the gap runs at 4.0 V and no load 179 to 187 against 212 to 224 s), so part of
 the difference between the two runs is the machine and the pairing of runs, not the decks.
 
-The CI run at f8465ac, with the 800 um pass device and its 1.3 pF tracking capacitor, was made
-the same way. It was green with the same verdicts: startup_monotonic (12.24 mV) and amplitude_rail
+The CI run at f8465ac, with the 800 um pass device and its 1.3 pF tracking capacitor, was made the
+same way. It was green with the same verdicts: startup_monotonic (12.24 mV) and amplitude_rail
 (5.94%) missed and pending, every planted fault caught, core.toml failing only on the five leaf
 rows. It took 7468 s of wall time (124 minutes) and 14,624 CPU seconds of user time, with 72 s of
 system time: frontend 9,873 s in 43 runs (the longest 596 s, ff_hot at 2.5 V and no load), step
@@ -468,9 +468,9 @@ system time: frontend 9,873 s in 43 runs (the longest 596 s, ff_hot at 2.5 V and
 other bench under 70 s, and the core configuration 294 s. The circuit change did not add time
 points: single runs outside CI gave 90,797 points against 90,796 for a step run at tt, -20 C, and
 44,174 against 44,444 for a frontend run at ff_hot, 2.5 V and 2 mA. The core configuration, whose
-circuits and decks did not change, took 294 s against 199 s (clamp 143 against 91 s, rect 94
-against 65 s), and the model testbench 188 against 119 s, so this session's machine ran the same
-runs about 1.5 times as long as the one that made the run at a477dac.
+circuits and decks did not change, took 294 s against 199 s (clamp 143 against 91 s, rect 94 against
+65 s), and the model testbench 188 against 119 s, so the machine of that run ran the same runs about
+1.5 times as long as the one that made the run at a477dac.
 
 On eight cores the CI run at 9e69a85 took 26,110 CPU seconds; the folding takes about 14% off a
 run, so the same runs on two cores cost about 1.8 times less. That is more than the 1.3 to 1.6
@@ -485,12 +485,12 @@ CI took 124 minutes on two cores and 14,696 CPU seconds (user and system) in its
 f8465ac, on a machine that ran unchanged runs about 1.5 times as long as the one that gave 88
 minutes and 10,324 CPU seconds at a477dac. Either way it is over its budget of 10,000 and far over
 the 6,000 that the allowances leave before every leaf is extracted and the macro added, and on a
-machine as slow as this session's it is over CI's 120 minutes; runs that did not change differ by up
-to 16% between CI runs on one kind of machine. The line testbench is within its allowance. The
-frontend (9,873 against 4,000 CPU seconds), step (2,548 against 600) and amplitude (1,100 against
-300) testbenches are over theirs after their recorded attempts, and are on the pending list with
-their figures; so is the main job, ``make frontend``, at 174 s on a clean clone of f8465ac against
-its 2 minutes. The bridge's commutation edges set about 200 points a carrier cycle, the rectifier's
+machine as slow as that one it is over CI's 120 minutes; runs that did not change differ by up to
+16% between CI runs on one kind of machine. The line testbench is within its allowance. The frontend
+(9,873 against 4,000 CPU seconds), step (2,548 against 600) and amplitude (1,100 against 300)
+testbenches are over theirs after their recorded attempts, and are on the pending list with their
+figures; so is the main job, ``make frontend``, at 174 s on a clean clone of f8465ac against its 2
+minutes. The bridge's commutation edges set about 200 points a carrier cycle, the rectifier's
 conduction within the cycle sets the ceiling, and the kit's PSP model of the design's 97 MOS devices
 sets the cost of a point. Every run now ends after its latest row's window, so what is left is the
 start-up that every run simulates from carrier on. At tt, 2.5 V and 2 mA (one run outside CI with

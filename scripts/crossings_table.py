@@ -11,8 +11,8 @@ import os
 import re
 import sys
 
-CORNERS = ["tt_cold", "tt_hot", "ss_hot", "ff_cold", "sf_cold", "sf_hot", "fs_cold", "fs_hot", "ff_hot_low", "ss_best_passives",
-           "ff_worst_passives"]
+CORNERS = ["tt_cold", "tt_hot", "ss_hot", "ff_cold", "sf_cold", "sf_hot", "fs_cold", "fs_hot", "ff_hot_low",
+           "ss_best_passives", "ff_worst_passives"]
 NO_FIGURE = "no figure"
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)$")
 
